@@ -1,0 +1,20 @@
+#!/usr/bin/env python3
+"""Settling figures from the settling deck's waveform."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dobbin.settling import read_waveform, settle_time  # noqa: E402
+
+BAND = 0.5 * 1.5 / 1024
+EDGES = {"rise": (2e-6, 6e-6), "fall": (6e-6, 10e-6), "mid": (10e-6, 14e-6)}
+
+times, values = read_waveform(Path(os.environ["SIGNOFF_DIR"]) / "settle.txt")
+result = {name: settle_time(times, values, edge, end, BAND) for name, (edge, end) in EDGES.items()}
+for name, (seconds, final) in result.items():
+    print(f"# {name}: {seconds * 1e6:.3f} us to {final:.5f} V")
+print(f"settle_us = {max(result['rise'][0], result['fall'][0]) * 1e6:.4f}")
+print(f"settle_mid_us = {result['mid'][0] * 1e6:.4f}")

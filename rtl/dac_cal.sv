@@ -1,0 +1,185 @@
+// Start-up calibration of the two interpolation buffers.
+// After reset, or a pulse on cal_start, we hold both buffer inputs on the mid tap and trim buffer A,
+// then buffer B, against that tap through the comparator. For each buffer the two ends of the trim
+// range must decide apart, else both words go to mid-code, fail is raised and the run starts again
+// 1024 clocks later. The word is then found MSB first, each bit judged by four comparator decisions.
+
+`timescale 1ns / 1ps
+
+module dac_cal #(
+    parameter int unsigned SETTLE_CYCLES = 4,
+    parameter int unsigned RETRY_CYCLES = 1024
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cal_start,
+    input  logic       cmp,
+    output logic       cal,
+    output logic       sel_b,
+    output logic       strobe,
+    output logic [5:0] trim_a,
+    output logic [5:0] trim_b,
+    output logic       busy,
+    output logic       fail
+);
+
+  localparam logic [5:0] MID_CODE = 6'b100000;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    SETTLE,
+    STROBE,
+    SAMPLE,
+    JUDGE,
+    RETRY
+  } state_t;
+
+  // steps of one buffer: range low, range high, then bits 5 down to 0
+  localparam logic [2:0] RANGE_LOW = 3'd0;
+  localparam logic [2:0] RANGE_HIGH = 3'd1;
+  localparam logic [2:0] BIT5 = 3'd2;
+  localparam logic [2:0] BIT0 = 3'd7;
+
+  state_t state;
+  logic [2:0] step;
+  logic buffer_b;
+  logic [5:0] word;
+  logic [5:0] trial;
+  logic [10:0] count;
+  logic [1:0] decision;
+  logic [2:0] highs;
+  logic low_end_high;
+  logic [1:0] start_sync;
+
+  // cal_start comes from the MCU clock domain
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) start_sync <= 2'b00;
+    else start_sync <= {start_sync[0], cal_start};
+  end
+
+  always_comb begin
+    unique case (step)
+      RANGE_LOW: trial = 6'b000000;
+      RANGE_HIGH: trial = 6'b111111;
+      default: trial = word | (6'b100000 >> (step - BIT5));
+    endcase
+  end
+
+  wire judged_high = highs >= 3'd2;
+  wire range_failed = (step == RANGE_HIGH) && (low_end_high || !judged_high);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= SETTLE;
+      step <= RANGE_LOW;
+      buffer_b <= 1'b0;
+      word <= 6'b000000;
+      count <= '0;
+      decision <= '0;
+      highs <= '0;
+      low_end_high <= 1'b0;
+      trim_a <= MID_CODE;
+      trim_b <= MID_CODE;
+      busy <= 1'b1;
+      fail <= 1'b0;
+      strobe <= 1'b0;
+    end else begin
+      strobe <= 1'b0;
+      unique case (state)
+        IDLE: begin
+          if (start_sync[1]) begin
+            state <= SETTLE;
+            step <= RANGE_LOW;
+            buffer_b <= 1'b0;
+            word <= 6'b000000;
+            count <= '0;
+            busy <= 1'b1;
+          end
+        end
+
+        SETTLE: begin
+          if (buffer_b) trim_b <= trial;
+          else trim_a <= trial;
+          if (count == 11'(SETTLE_CYCLES - 1)) begin
+            count <= '0;
+            decision <= '0;
+            highs <= '0;
+            strobe <= 1'b1;
+            state <= STROBE;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        // the comparator decides within 100 ns, so one whole clock after the strobe
+        // edge its latched output is settled and is sampled without a synchroniser
+        STROBE: state <= SAMPLE;
+
+        SAMPLE: begin
+          highs <= highs + {2'b00, cmp};
+          decision <= decision + 1'b1;
+          if (decision == 2'd3) begin
+            state <= JUDGE;
+          end else begin
+            strobe <= 1'b1;
+            state <= STROBE;
+          end
+        end
+
+        JUDGE: begin
+          state <= SETTLE;
+          if (step == RANGE_LOW) begin
+            low_end_high <= judged_high;
+            step <= RANGE_HIGH;
+          end else if (range_failed) begin
+            trim_a <= MID_CODE;
+            trim_b <= MID_CODE;
+            fail <= 1'b1;
+            busy <= 1'b0;
+            count <= '0;
+            state <= RETRY;
+          end else if (step == RANGE_HIGH) begin
+            step <= BIT5;
+          end else begin
+            // a 2:2 tie clears the bit
+            if (!judged_high) word <= trial;
+            if (step == BIT0) begin
+              if (buffer_b) trim_b <= judged_high ? word : trial;
+              else trim_a <= judged_high ? word : trial;
+              step <= RANGE_LOW;
+              word <= 6'b000000;
+              if (buffer_b) begin
+                busy <= 1'b0;
+                fail <= 1'b0;
+                state <= IDLE;
+              end else begin
+                buffer_b <= 1'b1;
+              end
+            end else begin
+              step <= step + 1'b1;
+            end
+          end
+        end
+
+        RETRY: begin
+          if (count == 11'(RETRY_CYCLES - 1)) begin
+            count <= '0;
+            step <= RANGE_LOW;
+            buffer_b <= 1'b0;
+            word <= 6'b000000;
+            busy <= 1'b1;
+            state <= SETTLE;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+  assign cal = busy;
+  assign sel_b = buffer_b;
+
+endmodule
