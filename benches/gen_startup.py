@@ -58,15 +58,15 @@ def measures(probe_us):
     for index, code in enumerate(PROBES):
         lines.append(f"let error = abs(probe{index} - probe0 - {code} * lsb) / lsb")
         lines.append(f"echo \"# code {code}: $&probe{index} V, $&error LSB off the endpoint line\"")
-        lines.append("if error > worst")
+        lines.append("if error gt worst")
         lines.append("let worst = error")
         lines.append("end")
     for side in "ab":
-        terms = " + ".join(f"{2 ** bit} * (t{side}{bit} > vddd_half)" for bit in range(6))
+        terms = " + ".join(f"{2 ** bit} * (t{side}{bit} gt vddd_half)" for bit in range(6))
         lines.append(f"let trim_{side} = {terms}")
-    lines.append("let busy_left = busy_end > vddd_half")
-    lines.append("let fail_left = fail_end > vddd_half")
-    lines.append("let fail_seen = fail_peak > vddd_half")
+    lines.append("let busy_left = busy_end gt vddd_half")
+    lines.append("let fail_left = fail_end gt vddd_half")
+    lines.append("let fail_seen = fail_peak gt vddd_half")
     lines.append("echo \"code_error_lsb = $&worst\"")
     lines.append("echo \"lsb_mv = $&lsb\"")
     for name in ("trim_a", "trim_b", "busy_left", "fail_left", "fail_seen"):

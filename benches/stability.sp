@@ -97,7 +97,7 @@ foreach code 0 16 528
   meas ac phase find loopph at = fc
   let pm = 180 + phase
   echo "# obuf code $code crossover $&fc Hz margin $&pm deg"
-  if pm < pm_o
+  if pm lt pm_o
     let pm_o = pm
   end
   destroy
@@ -107,7 +107,7 @@ alter vinjo acmag = 0
 * interpolation buffers at both ends, at T16 through the tree, and on the calibration switch
 * code -1 stands for calibration mode
 foreach code 0 512 1023 -1
-  if $code < 0
+  if $code lt 0
     alter vcalon dc = 1
     alter vcode dc = 0
   else
@@ -123,7 +123,7 @@ foreach code 0 512 1023 -1
   meas ac phase find loopph at = fc
   let pm = 180 + phase
   echo "# buffer A at $code crossover $&fc Hz margin $&pm deg"
-  if pm < pm_a
+  if pm lt pm_a
     let pm_a = pm
   end
   destroy
@@ -137,7 +137,7 @@ foreach code 0 512 1023 -1
   meas ac phase find loopph at = fc
   let pm = 180 + phase
   echo "# buffer B at $code crossover $&fc Hz margin $&pm deg"
-  if pm < pm_b
+  if pm lt pm_b
     let pm_b = pm
   end
   destroy

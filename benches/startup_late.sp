@@ -104,49 +104,49 @@ let lsb = (probe7 - probe0) / 1023
 let worst = 0
 let error = abs(probe0 - probe0 - 0 * lsb) / lsb
 echo "# code 0: $&probe0 V, $&error LSB off the endpoint line"
-if error > worst
+if error gt worst
 let worst = error
 end
 let error = abs(probe1 - probe0 - 31 * lsb) / lsb
 echo "# code 31: $&probe1 V, $&error LSB off the endpoint line"
-if error > worst
+if error gt worst
 let worst = error
 end
 let error = abs(probe2 - probe0 - 32 * lsb) / lsb
 echo "# code 32: $&probe2 V, $&error LSB off the endpoint line"
-if error > worst
+if error gt worst
 let worst = error
 end
 let error = abs(probe3 - probe0 - 511 * lsb) / lsb
 echo "# code 511: $&probe3 V, $&error LSB off the endpoint line"
-if error > worst
+if error gt worst
 let worst = error
 end
 let error = abs(probe4 - probe0 - 512 * lsb) / lsb
 echo "# code 512: $&probe4 V, $&error LSB off the endpoint line"
-if error > worst
+if error gt worst
 let worst = error
 end
 let error = abs(probe5 - probe0 - 528 * lsb) / lsb
 echo "# code 528: $&probe5 V, $&error LSB off the endpoint line"
-if error > worst
+if error gt worst
 let worst = error
 end
 let error = abs(probe6 - probe0 - 992 * lsb) / lsb
 echo "# code 992: $&probe6 V, $&error LSB off the endpoint line"
-if error > worst
+if error gt worst
 let worst = error
 end
 let error = abs(probe7 - probe0 - 1023 * lsb) / lsb
 echo "# code 1023: $&probe7 V, $&error LSB off the endpoint line"
-if error > worst
+if error gt worst
 let worst = error
 end
-let trim_a = 1 * (ta0 > vddd_half) + 2 * (ta1 > vddd_half) + 4 * (ta2 > vddd_half) + 8 * (ta3 > vddd_half) + 16 * (ta4 > vddd_half) + 32 * (ta5 > vddd_half)
-let trim_b = 1 * (tb0 > vddd_half) + 2 * (tb1 > vddd_half) + 4 * (tb2 > vddd_half) + 8 * (tb3 > vddd_half) + 16 * (tb4 > vddd_half) + 32 * (tb5 > vddd_half)
-let busy_left = busy_end > vddd_half
-let fail_left = fail_end > vddd_half
-let fail_seen = fail_peak > vddd_half
+let trim_a = 1 * (ta0 gt vddd_half) + 2 * (ta1 gt vddd_half) + 4 * (ta2 gt vddd_half) + 8 * (ta3 gt vddd_half) + 16 * (ta4 gt vddd_half) + 32 * (ta5 gt vddd_half)
+let trim_b = 1 * (tb0 gt vddd_half) + 2 * (tb1 gt vddd_half) + 4 * (tb2 gt vddd_half) + 8 * (tb3 gt vddd_half) + 16 * (tb4 gt vddd_half) + 32 * (tb5 gt vddd_half)
+let busy_left = busy_end gt vddd_half
+let fail_left = fail_end gt vddd_half
+let fail_seen = fail_peak gt vddd_half
 echo "code_error_lsb = $&worst"
 echo "lsb_mv = $&lsb"
 echo "trim_a = $&trim_a"

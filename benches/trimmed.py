@@ -29,7 +29,7 @@ TRAN_STOP_NS = 1700
 BENCH = """\
 .include {root}/spice/dac_core.spice
 .include {root}/spice/dobbin_dac.spice
-.option method=gear reltol=1e-4 interp
+.option method=gear reltol=1e-4 interp klu
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -41,7 +41,7 @@ ibias vdda ibias 10u
 rbias vdda ibias 10meg
 
 * code generator: vcode is swept, each bit reaches its pin through 1 kOhm
-vcode vcode 0 0
+{code_source}
 {code_bits}
 {controls}
 vstb stb_src 0 dc 0 pulse(0 {vddd} 100n 2n 2n 198n 400n 4)
@@ -88,7 +88,7 @@ def decide(vddd):
     lines = [f"tran {TRAN_STEP_NS}n {TRAN_STOP_NS}n", "let highs = 0"]
     for time_ns in STROBE_TIMES_NS:
         index = time_ns // TRAN_STEP_NS
-        lines.append(f"if v(cmp)[{index}] > {vddd / 2}")
+        lines.append(f"if v(cmp)[{index}] gt {vddd / 2}")
         lines.append("let highs = highs + 1")
         lines.append("end")
     lines.append("destroy")
@@ -101,11 +101,11 @@ def search(side, vddd):
     lines += set_word(side, "trial", vddd) + decide(vddd)
     lines += ["let low_high = highs", "let trial = 63"]
     lines += set_word(side, "trial", vddd) + decide(vddd)
-    lines += ["if low_high >= 2 | highs < 2", "let range_fail = range_fail + 1", "end"]
+    lines += ["if low_high ge 2 | highs lt 2", "let range_fail = range_fail + 1", "end"]
     lines += [f"let word_{side} = 0", "let weight = 32", "while weight >= 1",
               f"let trial = word_{side} + weight"]
     lines += set_word(side, "trial", vddd) + decide(vddd)
-    lines += ["if highs < 2", f"let word_{side} = trial", "end",
+    lines += ["if highs lt 2", f"let word_{side} = trial", "end",
               f"echo trim step {side} $&trial highs $&highs",
               "let weight = weight / 2", "end"]
     lines += set_word(side, f"word_{side}", vddd)
@@ -117,20 +117,25 @@ def residual(tag):
             f"echo RESIDUAL {tag} $&offset", "destroy"]
 
 
+def code_source(codes):
+    """All codes: vcode is the swept source. A list: an index is swept and vcode follows a table,
+    so that one DC sweep visits the listed codes in order and each point starts from the last."""
+    if codes is None:
+        return "vcode vcode 0 0"
+    table = ", ".join(f"{index}, {code}" for index, code in enumerate(codes))
+    return f"vindex vindex 0 0\nbindex vcode 0 v = pwl(v(vindex), {table})"
+
+
 def sweep(tag, codes):
     if codes is None:
         return ["dc vcode 0 1023 1", f"wrdata sweep_{tag}.txt v(vout)", "destroy"]
-    lines = []
-    for code in codes:
-        lines += [f"alter vcode dc = {code}", "op", "let volts = v(vout)", f"echo POINT {tag} {code} $&volts",
-                  "destroy"]
-    return lines
+    return [f"dc vindex 0 {len(codes) - 1} 1", f"wrdata index_{tag}.txt v(vout)", "destroy"]
 
 
 def control_script(vddd, codes):
     lines = [".control", "set noaskquit", "let range_fail = 0", "let word_a = 0", "let word_b = 0",
              "let highs = 0", "let low_high = 0", "let trial = 0", "let level = 0", "let weight = 0",
-             "let offset = 0", "let volts = 0"]
+             "let offset = 0"]
 
     # untrimmed: both words at mid-code
     lines += ["let mid = 32"] + set_word("a", "mid", vddd) + set_word("b", "mid", vddd)
@@ -139,7 +144,7 @@ def control_script(vddd, codes):
 
     # calibration run, then the trimmed figures
     lines += [f"alter vcal dc = {vddd}"] + search("a", vddd) + search("b", vddd)
-    lines += ["if range_fail > 0", "let mid = 32"] + set_word("a", "mid", vddd) + set_word("b", "mid", vddd)
+    lines += ["if range_fail gt 0", "let mid = 32"] + set_word("a", "mid", vddd) + set_word("b", "mid", vddd)
     lines += ["end", "echo WORDS $&word_a $&word_b $&range_fail"]
     lines += residual("trimmed")
     lines += ["alter vcal dc = 0", "alter vsel_b dc = 0"] + sweep("trimmed", codes)
@@ -147,12 +152,11 @@ def control_script(vddd, codes):
     return "\n".join(lines)
 
 
-def read_points(log, tag, codes, path):
-    points = {}
-    for match in re.finditer(rf"^POINT {tag} (\d+) (\S+)$", log, re.M):
-        points[int(match.group(1))] = float(match.group(2))
+def read_points(tag, codes, path):
+    """The listed codes' sweep, from the index sweep."""
+    by_index = linearity.read_sweep(path / f"index_{tag}.txt", codes=range(len(codes)))
     out = path / f"sweep_{tag}.txt"
-    out.write_text("".join(f"{code} {volts:.9e}\n" for code, volts in sorted(points.items())))
+    out.write_text("".join(f"{code} {by_index[index]:.9e}\n" for index, code in enumerate(codes)))
     return linearity.read_sweep(out, codes=codes)
 
 
@@ -178,8 +182,8 @@ def main():
         f"* dobbin-taps {args.mode}: trim search and sweep",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        BENCH.format(root=ROOT, vdd=vdd, vddd=vddd, code_bits=code_bits(vddd), controls=controls(),
-                     code_pins=pins),
+        BENCH.format(root=ROOT, vdd=vdd, vddd=vddd, code_source=code_source(codes), code_bits=code_bits(vddd),
+                     controls=controls(), code_pins=pins),
         control_script(vddd, codes),
     ])
     (work / "trimmed.sp").write_text(deck + "\n")
@@ -210,7 +214,7 @@ def main():
             lsb_mv = linearity.lsb_of(sweep_data) * 1000
             print(f"# {tag} endpoint LSB {lsb_mv:.5f} mV, ideal {LSB_MV:.5f} mV")
         else:
-            sweep_data = read_points(log, tag, codes, work)
+            sweep_data = read_points(tag, codes, work)
             code, value = linearity.worst(linearity.boundary_dnl(sweep_data))
             print(f"dnl_boundary{suffix}_lsb = {abs(value):.5f}")
             print(f"# worst {tag} boundary DNL {value:+.4f} LSB into code {code}")

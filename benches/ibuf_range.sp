@@ -1,0 +1,148 @@
+* ibuf_range: interpolation buffer on the bias block, range, trim, output resistance and loop margin
+.option method=gear reltol=1e-4
+
+.param vin=0.95
+.param code=32
+.param b5={floor(code/32)}
+.param b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
+
+* supply
+VDD VDDA 0 {vdd}
+VSUP VDDA VBUF 0
+
+* bias block
+IBIAS VDDA IBIAS 10u
+RBIAS VDDA IBIAS 10Meg
+VMID MIDS 0 0.95
+RMID MIDS TAP_MID 8k
+VMIDH MIDHS 0 0.9734375
+RMIDH MIDHS TAP_MIDH 8k
+XBIAS IBIAS TAP_MID TAP_MIDH IB_A IB_B IB_O IB_C ITRIM_A ITRIM_B VDDA 0 bias
+
+* bias inputs of buffer B, output buffer and comparator
+XLB IB_B IB_B 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1
+XLO IB_O IB_O 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1
+XLC IB_C IB_C 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1
+XLT ITRIM_B ITRIM_B 0 0 sg13_hv_nmos w=8u l=4u ng=1 m=1
+
+* buffer A behind the tap tree
+VIN INS 0 {vin}
+RIN INS INP 20k
+XBUF INP FB OUT T5 T4 T3 T2 T1 T0 TB5 TB4 TB3 TB2 TB1 TB0 IB_A ITRIM_A VBUF 0 ibuf
+
+* FB is tied to OUT through the injection source of the loop gain
+VINJ FB OUT dc 0 ac 0
+IOUT 0 OUT dc 0 ac 0
+
+* fine string to buffer B one coarse unit higher, comparator and wire
+RSTR OUT FAR 900k
+LFAR FARS FAR 1e12
+CBOOT OUT FAR 1
+VFAR FARS 0 {vin+0.046875}
+CL OUT 0 250f
+
+* trim word
+VT5 T5S 0 {vdd*b5}
+VT4 T4S 0 {vdd*b4}
+VT3 T3S 0 {vdd*b3}
+VT2 T2S 0 {vdd*b2}
+VT1 T1S 0 {vdd*b1}
+VT0 T0S 0 {vdd*b0}
+VTB5 TB5S 0 {vdd*(1-b5)}
+VTB4 TB4S 0 {vdd*(1-b4)}
+VTB3 TB3S 0 {vdd*(1-b3)}
+VTB2 TB2S 0 {vdd*(1-b2)}
+VTB1 TB1S 0 {vdd*(1-b1)}
+VTB0 TB0S 0 {vdd*(1-b0)}
+RT5 T5S T5 1k
+RT4 T4S T4 1k
+RT3 T3S T3 1k
+RT2 T2S T2 1k
+RT1 T1S T1 1k
+RT0 T0S T0 1k
+RTB5 TB5S TB5 1k
+RTB4 TB4S TB4 1k
+RTB3 TB3S TB3 1k
+RTB2 TB2S TB2 1k
+RTB1 TB1S TB1 1k
+RTB0 TB0S TB0 1k
+
+.control
+save v(out) v(inp) v(fb) i(vsup)
+
+* supply current and error at mid-scale
+op
+let idd = i(vsup)*1e6
+let err_mid = (v(out)-v(inp))*1e3
+set err_mid = $&err_mid
+echo "idd_ua = $&idd"
+
+* error at the bottom tap
+alterparam vin=0.2
+reset
+op
+let err_low = (v(out)-v(inp))*1e3
+let delta = err_low-$err_mid
+echo "error_delta_mv = $&delta"
+
+* trim end points at mid-scale
+alterparam vin=0.95
+alterparam code=0
+reset
+op
+let out_low = v(out)
+set out_low = $&out_low
+alterparam code=63
+reset
+op
+let out_high = v(out)
+let step = (out_high-$out_low)/63*1e3
+let span = (out_high-$out_low)/2*1e3
+echo "trim_step_mv = $&step"
+echo "trim_span_mv = $&span"
+
+* open-loop gain at the bottom of the range
+* The far end of the string follows OUT at AC here, so the figure is the gain of the buffer alone.
+alterparam code=32
+alterparam vin=0.2
+reset
+alter vinj acmag=1
+ac lin 1 1 1
+let gain_low = db(-v(out)/v(fb))
+echo "gain_0v2_db = $&gain_low"
+alterparam vin=0.25
+reset
+alter vinj acmag=1
+ac lin 1 1 1
+let gain_up = db(-v(out)/v(fb))
+echo "gain_0v25_db = $&gain_up"
+
+* closed-loop output resistance
+alterparam vin=0.95
+reset
+alter iout acmag=1
+ac lin 1 1 1
+let rout = mag(v(out))/1e3
+echo "rout_kohm = $&rout"
+
+* phase margin in place, far end of the string held by its source
+reset
+alter lfar=1e-9
+alter cboot=1e-18
+alter vinj acmag=1
+ac dec 40 1k 1g
+let loop = -v(out)/v(fb)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf when loop_db=0
+meas ac phase_ugf find loop_deg when loop_db=0
+let pm = 180+phase_ugf
+echo "pm_deg = $&pm"
+let ugf_mhz = ugf/1e6
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+.end
