@@ -135,7 +135,7 @@ rload vout 0 10k
 
 .control
 let vddd_half = 0
-tran 10n {end:.1f}u
+tran 10n {end:.1f}u 0 50n
 let vddd_half = v(vddd)[length(v(vddd)) - 1] / 2
 {measure_lines}
 .endc

@@ -75,7 +75,7 @@ rload vout 0 10k
 
 .control
 let vddd_half = 0
-tran 10n 297.0u
+tran 10n 297.0u 0 50n
 let vddd_half = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran probe0 find v(vout) at = 268.8u
 meas tran probe1 find v(vout) at = 272.8u

@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
-"""Trim search on the macro, then a code sweep, in one ngspice process (signoff command bench).
+"""Trim search on the analog core, then a code sweep, in one ngspice process (signoff command bench).
 
 The search repeats dac_cal step for step: both range ends, then the SAR from the MSB, each step judged by
 four strobed comparator decisions in one short transient, a 2:2 tie clearing the bit. Mismatch is drawn
 once for the run, so the words found here are applied to the same sample that the sweep sees.
+
+The bench drives dac_core at VDDA levels. The 26 level shifters of dobbin_dac are latches, and in a DC
+sweep every flip of one cost a gmin-stepping solve, several seconds a code; they are covered by the
+level_shift bench and by the start-up run of the whole macro.
 """
 
 import argparse
@@ -18,7 +22,6 @@ sys.path.insert(0, str(ROOT))
 
 from dobbin import linearity  # noqa: E402
 
-MID_CODE = 32
 LSB_MV = 1500.0 / 1024
 
 # strobe: 200 ns high every 400 ns from 100 ns; judged 350 ns after each rising edge
@@ -28,11 +31,9 @@ TRAN_STOP_NS = 1700
 
 BENCH = """\
 .include {root}/spice/dac_core.spice
-.include {root}/spice/dobbin_dac.spice
-.option method=gear reltol=1e-4 interp klu
+.option method=gear reltol=1e-4 interp
 
 vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
 vrefh refh 0 1.7
 rrefh refh vrefh 10
 vrefl refl 0 0.2
@@ -40,124 +41,150 @@ rrefl refl vrefl 10
 ibias vdda ibias 10u
 rbias vdda ibias 10meg
 
-* code generator: vcode is swept, each bit reaches its pin through 1 kOhm
-{code_source}
+* code bits and their complements at VDDA level, each through 1 kOhm
 {code_bits}
+
+* calibration controls and trims, each through 1 kOhm
 {controls}
-vstb stb_src 0 dc 0 pulse(0 {vddd} 100n 2n 2n 198n 400n 4)
+vstb stb_src 0 dc 0 pulse(0 {vdd} 100n 2n 2n 198n 400n 4)
 rstb stb_src strobe 1k
 
-xdut vrefh vrefl ibias vout {code_pins} cal sel_b strobe
-+ trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
-+ cmp vdda vddd 0 dobbin_dac
+xcore vrefh vrefl ibias c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 f0 f1 f2 f3 f4 fn0 fn1 fn2 fn3 fn4
++ ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0 tb5 tb4 tb3 tb2 tb1 tb0 tbb5 tbb4 tbb3 tbb2 tbb1 tbb0
++ cal calb sel selb strobe cmp fa fa fb fb vout vout vdda 0 dac_core
 cload vout 0 50p
 rload vout 0 10k
 ccmp cmp 0 5f
 """
 
 
-def code_bits(vddd):
+def code_bits(vdd, codes):
+    """All codes: the bits follow the swept source vcode. A list of codes: an index is swept and vcode
+    follows a table of the codes, so one DC sweep visits them in order."""
     lines = []
-    for bit in range(10):
-        lines.append(f"bcode{bit} code{bit}_src 0 v = {vddd} * (floor((v(vcode) + 0.5) / {2 ** bit})"
+    if codes is None:
+        lines.append("vcode vcode 0 0")
+    else:
+        table = ", ".join(f"{index}, {code}" for index, code in enumerate(codes))
+        lines += ["vindex vindex 0 0", f"bindex vcode 0 v = pwl(v(vindex), {table})"]
+    names = [f"f{bit}" for bit in range(5)] + [f"c{bit}" for bit in range(5)]
+    for bit, name in enumerate(names):
+        complement = name.replace("f", "fn") if name.startswith("f") else name.replace("c", "cb")
+        lines.append(f"b{name} {name}_src 0 v = {vdd} * (floor((v(vcode) + 0.5) / {2 ** bit})"
                      f" - 2 * floor((v(vcode) + 0.5) / {2 ** (bit + 1)}))")
-        lines.append(f"rcode{bit} code{bit}_src code{bit} 1k")
+        lines.append(f"b{complement} {complement}_src 0 v = {vdd} - v({name}_src)")
+        lines.append(f"r{name} {name}_src {name} 1k")
+        lines.append(f"r{complement} {complement}_src {complement} 1k")
     return "\n".join(lines)
 
 
 def controls():
-    names = ["cal", "sel_b"] + [f"trim_{side}{bit}" for side in "ab" for bit in range(6)]
+    pairs = [("cal", "calb"), ("sel", "selb")]
+    pairs += [(f"t{side}{bit}", f"t{side}b{bit}") for side in "ab" for bit in range(6)]
     lines = []
-    for name in names:
-        lines.append(f"v{name} {name}_src 0 0")
-        lines.append(f"r{name} {name}_src {name} 1k")
+    for name, complement in pairs:
+        for node in (name, complement):
+            lines.append(f"v{node} {node}_src 0 0")
+            lines.append(f"r{node} {node}_src {node} 1k")
     return "\n".join(lines)
 
 
-def set_word(side, vector, vddd):
-    """Control lines that drive trim_<side> from the control vector."""
+def drive(name, complement, level, vdd):
+    """Control lines that set a control and its complement from a 0/1 control expression."""
+    return [f"let level = {vdd} * ({level})", f"alter v{name} dc = $&level",
+            f"let level = {vdd} * (1 - ({level}))", f"alter v{complement} dc = $&level"]
+
+
+def set_word(side, vector, vdd):
+    """Control lines that drive trim word <side> from the control vector."""
     lines = []
     for bit in range(6):
-        lines.append(f"let level = {vddd} * (floor({vector} / {2 ** bit}) - 2 * floor({vector} / {2 ** (bit + 1)}))")
-        lines.append(f"alter vtrim_{side}{bit} dc = $&level")
+        level = f"floor({vector} / {2 ** bit}) - 2 * floor({vector} / {2 ** (bit + 1)})"
+        lines += drive(f"t{side}{bit}", f"t{side}b{bit}", level, vdd)
     return lines
 
 
-def decide(vddd):
+def decide(vdd):
     """One transient, four strobes; leaves the count of high decisions in 'highs'."""
     lines = [f"tran {TRAN_STEP_NS}n {TRAN_STOP_NS}n", "let highs = 0"]
     for time_ns in STROBE_TIMES_NS:
-        index = time_ns // TRAN_STEP_NS
-        lines.append(f"if v(cmp)[{index}] gt {vddd / 2}")
-        lines.append("let highs = highs + 1")
-        lines.append("end")
+        lines += [f"if v(cmp)[{time_ns // TRAN_STEP_NS}] gt {vdd / 2}", "let highs = highs + 1", "end"]
     lines.append("destroy")
     return lines
 
 
-def search(side, vddd):
+def search(side, vdd):
     """Range check and SAR for one buffer, as dac_cal does it."""
-    lines = [f"alter vsel_b dc = {vddd if side == 'b' else 0}", "let trial = 0"]
-    lines += set_word(side, "trial", vddd) + decide(vddd)
-    lines += ["let low_high = highs", "let trial = 63"]
-    lines += set_word(side, "trial", vddd) + decide(vddd)
+    lines = drive("sel", "selb", "1" if side == "b" else "0", vdd)
+    lines += ["let trial = 0"] + set_word(side, "trial", vdd) + decide(vdd)
+    lines += ["let low_high = highs", "let trial = 63"] + set_word(side, "trial", vdd) + decide(vdd)
     lines += ["if low_high ge 2 | highs lt 2", "let range_fail = range_fail + 1", "end"]
-    lines += [f"let word_{side} = 0", "let weight = 32", "while weight >= 1",
+    lines += [f"let word_{side} = 0", "let weight = 32", "while weight ge 1",
               f"let trial = word_{side} + weight"]
-    lines += set_word(side, "trial", vddd) + decide(vddd)
+    lines += set_word(side, "trial", vdd) + decide(vdd)
     lines += ["if highs lt 2", f"let word_{side} = trial", "end",
-              f"echo trim step {side} $&trial highs $&highs",
+              f"echo TRIAL {side} $&trial highs $&highs",
               "let weight = weight / 2", "end"]
-    lines += set_word(side, f"word_{side}", vddd)
+    lines += set_word(side, f"word_{side}", vdd)
     return lines
 
 
 def residual(tag):
-    return ["op", f"let offset = (v(xdut.fa) - v(xdut.fb)) * 1000",
-            f"echo RESIDUAL {tag} $&offset", "destroy"]
-
-
-def code_source(codes):
-    """All codes: vcode is the swept source. A list: an index is swept and vcode follows a table,
-    so that one DC sweep visits the listed codes in order and each point starts from the last."""
-    if codes is None:
-        return "vcode vcode 0 0"
-    table = ", ".join(f"{index}, {code}" for index, code in enumerate(codes))
-    return f"vindex vindex 0 0\nbindex vcode 0 v = pwl(v(vindex), {table})"
+    return ["op", "let offset = (v(fa) - v(fb)) * 1000", f"echo RESIDUAL {tag} $&offset", "destroy"]
 
 
 def sweep(tag, codes):
-    if codes is None:
-        return ["dc vcode 0 1023 1", f"wrdata sweep_{tag}.txt v(vout)", "destroy"]
-    return [f"dc vindex 0 {len(codes) - 1} 1", f"wrdata index_{tag}.txt v(vout)", "destroy"]
+    """DC sweep of the code, restarted from a fresh operating point wherever a step fails to converge.
+
+    A point that even a fresh operating point misses is left out, so the sweep then fails its
+    completeness check rather than being filled in.
+    """
+    source, last = ("vcode", 1023) if codes is None else ("vindex", len(codes) - 1)
+    return ["let start = 0",
+            f"while start le {last}",
+            f"echo SWEEP {tag} from $&start",
+            f"dc {source} $&start {last} 1",
+            "let done = length(v(vout))",
+            f"wrdata sweep_{tag}.part v(vout)",
+            "destroy",
+            "if done lt 1",
+            "let done = 1",
+            "end",
+            "let start = start + done",
+            "end"]
 
 
-def control_script(vddd, codes):
-    lines = [".control", "set noaskquit", "let range_fail = 0", "let word_a = 0", "let word_b = 0",
-             "let highs = 0", "let low_high = 0", "let trial = 0", "let level = 0", "let weight = 0",
-             "let offset = 0"]
+def control_script(vdd, codes):
+    lines = [".control", "set noaskquit", "set appendwrite"]
+    for name in ("range_fail", "start", "done", "word_a", "word_b", "highs", "low_high", "trial", "level",
+                 "weight", "offset", "mid"):
+        lines.append(f"let {name} = 0")
 
     # untrimmed: both words at mid-code
-    lines += ["let mid = 32"] + set_word("a", "mid", vddd) + set_word("b", "mid", vddd)
-    lines += [f"alter vcal dc = {vddd}"] + residual("untrimmed")
-    lines += ["alter vcal dc = 0"] + sweep("untrimmed", codes)
+    lines += ["let mid = 32"] + set_word("a", "mid", vdd) + set_word("b", "mid", vdd)
+    lines += drive("cal", "calb", "1", vdd) + residual("untrimmed")
+    lines += drive("cal", "calb", "0", vdd) + sweep("untrimmed", codes)
 
     # calibration run, then the trimmed figures
-    lines += [f"alter vcal dc = {vddd}"] + search("a", vddd) + search("b", vddd)
-    lines += ["if range_fail gt 0", "let mid = 32"] + set_word("a", "mid", vddd) + set_word("b", "mid", vddd)
+    lines += drive("cal", "calb", "1", vdd) + search("a", vdd) + search("b", vdd)
+    lines += ["if range_fail gt 0"] + set_word("a", "mid", vdd) + set_word("b", "mid", vdd)
     lines += ["end", "echo WORDS $&word_a $&word_b $&range_fail"]
     lines += residual("trimmed")
-    lines += ["alter vcal dc = 0", "alter vsel_b dc = 0"] + sweep("trimmed", codes)
+    lines += drive("cal", "calb", "0", vdd) + drive("sel", "selb", "0", vdd) + sweep("trimmed", codes)
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
 
-def read_points(tag, codes, path):
-    """The listed codes' sweep, from the index sweep."""
-    by_index = linearity.read_sweep(path / f"index_{tag}.txt", codes=range(len(codes)))
-    out = path / f"sweep_{tag}.txt"
-    out.write_text("".join(f"{code} {by_index[index]:.9e}\n" for index, code in enumerate(codes)))
-    return linearity.read_sweep(out, codes=codes)
+def read_sweep(tag, codes, path):
+    """The sweep of one tag, keyed by code."""
+    part = path / f"sweep_{tag}.part"
+    if codes is None:
+        sweep_data = linearity.read_sweep(part)
+    else:
+        by_index = linearity.read_sweep(part, codes=range(len(codes)))
+        sweep_data = {code: by_index[index] for index, code in enumerate(codes)}
+    (path / f"sweep_{tag}.txt").write_text("".join(f"{code} {volts:.9e}\n" for code, volts in sweep_data.items()))
+    return sweep_data
 
 
 def one_value(log, pattern):
@@ -174,17 +201,14 @@ def main():
 
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ["SIGNOFF_VDDD"])
     codes = None if args.mode == "linearity" else linearity.boundary_codes()
 
-    pins = " ".join(f"code{bit}" for bit in range(9, -1, -1))
     deck = "\n".join([
         f"* dobbin-taps {args.mode}: trim search and sweep",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        BENCH.format(root=ROOT, vdd=vdd, vddd=vddd, code_source=code_source(codes), code_bits=code_bits(vddd),
-                     controls=controls(), code_pins=pins),
-        control_script(vddd, codes),
+        BENCH.format(root=ROOT, vdd=vdd, code_bits=code_bits(vdd, codes), controls=controls()),
+        control_script(vdd, codes),
     ])
     (work / "trimmed.sp").write_text(deck + "\n")
     result = subprocess.run(["ngspice", "-b", "trimmed.sp"], cwd=work, capture_output=True, text=True)
@@ -194,6 +218,8 @@ def main():
         sys.stdout.write(log[-3000:])
         raise SystemExit("ngspice failed, see trimmed.log")
 
+    restarts = len(re.findall(r"^SWEEP \S+ from [1-9]", log, re.M))
+    print(f"# {restarts} sweep restarts from a fresh operating point")
     word_a, word_b, range_fail = (round(float(value)) for value in one_value(log, r"^WORDS (\S+) (\S+) (\S+)$"))
     residuals = {tag: float(one_value(log, rf"^RESIDUAL {tag} (\S+)$")) for tag in ("untrimmed", "trimmed")}
     print(f"trim_a = {word_a}")
@@ -204,8 +230,8 @@ def main():
         print(f"residual_offset_untrimmed_mv = {abs(residuals['untrimmed']):.5f}")
 
     for tag, suffix in (("trimmed", ""), ("untrimmed", "_untrimmed")):
+        sweep_data = read_sweep(tag, codes, work)
         if codes is None:
-            sweep_data = linearity.read_sweep(work / f"sweep_{tag}.txt")
             inl_code, inl_value = linearity.worst(linearity.inl(sweep_data))
             dnl_code, dnl_value = linearity.worst(linearity.dnl(sweep_data))
             print(f"inl{suffix}_lsb = {abs(inl_value):.5f}")
@@ -214,7 +240,6 @@ def main():
             lsb_mv = linearity.lsb_of(sweep_data) * 1000
             print(f"# {tag} endpoint LSB {lsb_mv:.5f} mV, ideal {LSB_MV:.5f} mV")
         else:
-            sweep_data = read_points(tag, codes, work)
             code, value = linearity.worst(linearity.boundary_dnl(sweep_data))
             print(f"dnl_boundary{suffix}_lsb = {abs(value):.5f}")
             print(f"# worst {tag} boundary DNL {value:+.4f} LSB into code {code}")

@@ -16,10 +16,10 @@ xls_f2 CODE2 f2 fn2 VDDD VDDA VSS lsup
 xls_f3 CODE3 f3 fn3 VDDD VDDA VSS lsup
 xls_f4 CODE4 f4 fn4 VDDD VDDA VSS lsup
 
-* calibration controls
-xls_cal CAL cal calb VDDD VDDA VSS lsup
-xls_sel SEL_B sel selb VDDD VDDA VSS lsup
-xls_stb STROBE strobe strobeb VDDD VDDA VSS lsup
+* calibration controls; SPICE names are case-blind, so VDDA-side nets carry _hv
+xls_cal CAL cal_hv calb_hv VDDD VDDA VSS lsup
+xls_sel SEL_B sel_hv selb_hv VDDD VDDA VSS lsup
+xls_stb STROBE strobe_hv strobeb_hv VDDD VDDA VSS lsup
 xls_ta5 TRIM_A5 ta5 tab5 VDDD VDDA VSS lsup
 xls_ta4 TRIM_A4 ta4 tab4 VDDD VDDA VSS lsup
 xls_ta3 TRIM_A3 ta3 tab3 VDDD VDDA VSS lsup
@@ -39,5 +39,5 @@ xcore VREFH VREFL IBIAS
 + f0 f1 f2 f3 f4 fn0 fn1 fn2 fn3 fn4
 + ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0
 + tb5 tb4 tb3 tb2 tb1 tb0 tbb5 tbb4 tbb3 tbb2 tbb1 tbb0
-+ cal calb sel selb strobe cmp_a fa fa fb fb VOUT VOUT VDDA VSS dac_core
++ cal_hv calb_hv sel_hv selb_hv strobe_hv cmp_a fa fa fb fb VOUT VOUT VDDA VSS dac_core
 .ends dobbin_dac

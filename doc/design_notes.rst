@@ -1,0 +1,115 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from the block
+benches on the schematic at the corner named.
+
+Interpolation buffer and bias
+-----------------------------
+
+Tail current 25% high
+   The first cut mirrored IB into the PMOS reference with an L=1u NMOS at 2.2 V drain while the IB
+   diode sat at 0.6 V. Weak-inversion hv NMOS devices have strong DIBL at short L, so the copy ran at
+   12.4 uA. Every NMOS mirror is now L=4u, and a cascode holds the reference copy's drain at the fold
+   voltage like the sinks.
+
+Fold nodes at 0.45 V and 1 uA in the cascodes
+   The cascode bias diode (1u/4u) ran in strong inversion and set VCN at 1.12 V. It is now 2.2u/2u,
+   which puts the fold reference near 0.11 V at 27 C.
+
+Possible zero-current state
+   Cascoding the reference copy with a VCN fed from VBP made a loop with a stable all-off point. VCN
+   is now fed from a copy of the VCP branch, and VCP comes from an uncascoded IB mirror that always
+   conducts.
+
+Gain of 54 dB at 0.25 V and 43 dB at 0.2 V with plain cascodes
+   With these models an hv NMOS in weak inversion needs about 0.15 V of Vds before gds/Id falls
+   below 0.5 /V, at any length. A sink and a cascode cannot both get that within 0.25 V. Each NMOS
+   cascode now has a gain-boost amplifier, which gives 89 dB at 0.2 V and 100 dB at 0.25 V at tt and
+   77 dB at 0.2 V at ss_hot (``ibuf_range`` bench).
+
+Booster set point drifting 100 mV over temperature
+   The first booster set the fold voltage by the difference of an NMOS and a PMOS gate voltage, and
+   the PMOS threshold falls faster with temperature. The booster is now a PMOS pair that compares each
+   fold node with an NMOS-only reference, and the fold voltage stays within 0.10 to 0.13 V.
+
+Phase margin of 35 degrees behind the 20 kOhm source
+   The input pair sits in a well tied to its tail, so its gate-to-bulk capacitance couples INP to the
+   tail and put the input pole near 23 MHz. About 1 kOhm of rppd in series with the 9.6 pF output
+   capacitor and 0.22 pF on each booster output give 62 to 74 degrees.
+
+27 mV overshoot after a full-scale step
+   During slewing the idle fold node rose to the tail voltage and its booster pulled the cascode gate
+   to 0 V. Clamps on the fold nodes and booster outputs, and 6 uA booster tails, fixed it.
+
+Trim step 7% high
+   A 1:2 split of the replica difference current gave 0.40 mV a step, because one mirror device ran
+   at a higher Vds. The difference mirror in ``bias`` is now 15:7, and the step is 0.373 to 0.383 mV
+   over the corners.
+
+Output buffer
+-------------
+
+Slew short of 3 V/us in the first draft
+   The fold sinks carried 22 uA against a 30 uA tail, because the mirrors mixed 5u and 10u fingers at
+   L=1u and ran at different drain voltages. The mirrors now use 5u fingers at L=2u, and each cascode
+   keeps at least half the tail.
+
+PMOS cascode out of saturation at ff_hot
+   At 3.6 V and 0.2 V out the cascode had 20 mV of margin, which cost 10 dB. Lowering PCASC made it
+   worse. Raising it (bias diode L from 8u to 6u) shares the room between the two PMOS devices.
+
+Gain below 80 dB at 0.2 V out at ff_hot (open)
+   Avalanche current in the NMOS cascode at 2.56 V drain to source loads the first stage like
+   20 MOhm, leaving 78.5 dB. A longer cascode gained 0.7 dB. A second stacked cascode is the fix.
+
+Offset sigma about 5 mV
+   The fold sinks run at a gm/Id five times the degenerated pair's, so their mismatch dominated.
+   Sinks at 160u/4u bring it to 2.7 mV over 20 seeds at tt.
+
+Comparator and level shifters
+-----------------------------
+
+Decisions at 0.1 mV repeated the previous result
+   The hold-latch NAND gates hung directly on the latch outputs and loaded them differently in each
+   state, which acted as about 2 mV of hysteresis. Each latch output now drives two identical
+   inverters.
+
+Latch kickback flipped the preamplifier output
+   A 6u/0.5u latch pair kicked a +2.25 mV preamp signal to -10 mV through the 133 kOhm loads. The
+   pair is now 2u/0.45u with 51 fF across the preamp outputs.
+
+Preamp gain of 13 at ss_hot
+   With the pair's body on its source, the pair had 0.16 V across it. The body now goes to VDDA and
+   the loads are 250u long.
+
+Preamp offset of 1.3 mV with a 160u/0.6u pair
+   The kit models a fixed length mismatch that is large at short L. A 240u/1u pair gives 0.63 mV
+   over 30 seeds at tt.
+
+Macro
+-----
+
+Level shifter outputs shorted to their inputs
+   ``dobbin_dac`` named the level-shifted copy of CAL ``cal`` and that of STROBE ``strobe``. SPICE
+   names are case-blind, so each shifter's output was its own input, and the comparator never saw a
+   clean enable or strobe. The first start-up run failed its range check at tt and ended with
+   CAL_FAIL high. The VDDA-side nets now carry the suffix ``_hv``, and every netlist was checked for
+   names that differ only in case.
+
+Operating point with the comparator enabled did not converge
+   An early comparator made gmin and source stepping fail once EN was high in the whole macro, so
+   every trim decision transient of the search failed at its first point. The comparator delivered
+   for the macro converges in 6 s at tt with KLU.
+
+Benches
+-------
+
+Comparisons in ngspice control blocks
+   ``>`` and ``<`` redirect output even inside ``let`` and ``if``. Every bench compares with ``gt``,
+   ``lt`` and ``ge``.
+
+Vectors lost between analyses
+   A vector made with ``let`` after an analysis belongs to that analysis's plot. Vectors the trim
+   search carries from one transient to the next are made before the first analysis, and figures of
+   the block benches are echoed right after their own analysis.
