@@ -160,7 +160,8 @@ def control_script(vdd, codes):
                  "weight", "offset", "mid"):
         lines.append(f"let {name} = 0")
 
-    # untrimmed: both words at mid-code
+    # untrimmed: both words at mid-code, comparator input on FA
+    lines += drive("sel", "selb", "0", vdd)
     lines += ["let mid = 32"] + set_word("a", "mid", vdd) + set_word("b", "mid", vdd)
     lines += drive("cal", "calb", "1", vdd) + residual("untrimmed")
     lines += drive("cal", "calb", "0", vdd) + sweep("untrimmed", codes)

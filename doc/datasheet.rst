@@ -111,7 +111,51 @@ Performance
 Figures are from the schematic at the typical corner (tt, 3.3 V, 27 C) unless stated, each from a
 ``signoff sim`` run of the bench named.
 
-PERFORMANCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Bench
+   * - INL after calibration
+     - 0.100 LSB (0.147 LSB worst corner, ss_hot)
+     - ``linearity``
+   * - DNL after calibration
+     - 0.102 LSB (0.135 LSB worst corner, ff_hot)
+     - ``linearity``
+   * - DNL at coarse boundaries, 6 mismatch seeds
+     - 0.197 LSB (0.203 LSB worst corner, ss_hot)
+     - ``boundaries``
+   * - Residual buffer offset after calibration, 6 seeds
+     - 0.283 mV (0.358 mV worst corner, ss_cold)
+     - ``boundaries``
+   * - Full-scale settling to 0.5 LSB
+     - 1.01 us at ss_hot, 0.97 us at ss_cold
+     - ``settling``
+   * - Mid fine-tap settling (code 0 to 528)
+     - 0.70 us at ss_hot
+     - ``settling``
+   * - Phase margin, output buffer (codes 0, 16, 528)
+     - 74.0 degrees (67.3 at ff_hot)
+     - ``stability``
+   * - Phase margin, interpolation buffers
+     - 71.5 and 72.5 degrees (68.9 at ff_hot)
+     - ``stability``
+   * - Supply current at code 512, load current excluded
+     - 505 uA
+     - ``supply``
+   * - Trim step, input-referred
+     - 0.378 mV (0.373 to 0.383 mV over the corners)
+     - ``ibuf_range``
+   * - Comparator input noise, estimate from .noise
+     - 0.041 mV rms
+     - ``comparator``
+   * - Level shifter delay, lsup and lsdn
+     - 1.23 ns and 0.83 ns
+     - ``level_shift``
+   * - Calibration at power-up, probe codes off the endpoint line
+     - 0.099 LSB
+     - ``startup``
 
 The limits at every corner, and the figures not met yet, are in ``signoff/pending`` and in the table
 that ``signoff run`` writes.

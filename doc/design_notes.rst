@@ -59,6 +59,12 @@ PMOS cascode out of saturation at ff_hot
    At 3.6 V and 0.2 V out the cascode had 20 mV of margin, which cost 10 dB. Lowering PCASC made it
    worse. Raising it (bias diode L from 8u to 6u) shares the room between the two PMOS devices.
 
+Falling slew of 2.99 V/us at ss_hot
+   The first cut's 11 uA tails just missed 3 V/us at the slow, hot corner (``obuf_step`` bench).
+   The tails are now nine 5u/2u fingers, 12.4 uA, which gives 3.15 V/us at ss_hot and costs about
+   3 uA of supply; the cascodes still keep 11.6 uA at full steering. The margin at ff_hot fell from
+   63.2 to 62.3 degrees.
+
 Gain below 80 dB at 0.2 V out at ff_hot (open)
    Avalanche current in the NMOS cascode at 2.56 V drain to source loads the first stage like
    20 MOhm, leaving 78.5 dB. A longer cascode gained 0.7 dB. A second stacked cascode is the fix.
@@ -104,6 +110,19 @@ Operating point with the comparator enabled did not converge
 
 Benches
 -------
+
+Untrimmed boundary steps of up to 5 LSB in the upper segments
+   The trim-search bench left SEL and SELB both at 0 V until the search began, so both PMOS devices
+   of the comparator input mux conducted and shorted FA to FB through about 10 kOhm at high codes.
+   The untrimmed sweep ran first and showed boundary steps growing from 0.3 LSB at code 704 to 5 LSB
+   at code 992. The bench now drives SEL low before the first sweep. In the macro dac_cal drives
+   SEL_B from reset, so the product was not affected.
+
+Level-shifter latches in DC sweeps
+   With the whole macro in the linearity sweep, every code step that flipped a level shifter needed a
+   gmin-stepping solve, about 2 s a code, and steps such as 191 to 192 failed outright. The sweep now
+   restarts from a fresh operating point where a step fails, and the linearity and boundary benches
+   drive dac_core at VDDA levels, which sweeps 100 codes in 8 s.
 
 Comparisons in ngspice control blocks
    ``>`` and ``<`` redirect output even inside ``let`` and ``if``. Every bench compares with ``gt``,

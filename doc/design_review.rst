@@ -35,9 +35,9 @@ First round
    * - R3
      - ibuf gain collapses at a 0.2 V output at 105 C.
      - Serious
-     - NMOS cascode bias derived from the bias current so that it tracks temperature. The gain limit
-       itself is out of reach at 105 C (second round, case 4), so the project's row bounds the
-       change of the buffer's error between 0.95 V and 0.2 V instead, and prints the gains.
+     - Gain-boosted NMOS cascodes, the fold voltage set against an NMOS-only reference so that it
+       tracks temperature. The project rows hold the gain at 0.2 V and 0.25 V and the change of the
+       buffer's error between 0.95 V and 0.2 V.
      - ``ibuf_range`` bench at every corner; ``linearity`` bench at the hot corners.
    * - R4
      - A dead comparator during calibration ends silently at a trim rail.
@@ -106,8 +106,9 @@ Second round
      - Code 16 added to the output buffer's runs, the lowest margin is reported.
      - ``stability`` bench.
    * - 4
-     - The ibuf gain limits at 0.2 V and 0.25 V cannot be met at 105 C by any sizing.
+     - The ibuf gain limits at 0.2 V and 0.25 V cannot be met at 105 C with plain cascodes.
      - Minor
-     - The project's binding row is the change of input-to-output error between 0.95 V and 0.2 V
-       (0.44 mV, 0.3 LSB) at every corner; the gains are printed as stretch rows.
-     - ``ibuf_range`` bench.
+     - Held for plain cascodes (54 dB at 0.25 V at tt). The buffer uses gain-boosted cascodes, which
+       give 77 dB at 0.2 V and 89 dB at 0.25 V at ss_hot, so both gain rows stay. The suggested row on
+       the change of input-to-output error between 0.95 V and 0.2 V (0.44 mV) was added as well.
+     - ``ibuf_range`` bench at every corner.

@@ -18,9 +18,9 @@ s.pmos("MP2", "NCASC", "PBIAS", "VDDA", "5u", "2u", 1,
        "one finger for the NMOS cascode bias", at=s.grid(2, 2))
 s.nmos("MN3", "NCASC", "NCASC", "VSS", "1u", "12u", 1,
        "weak diode, fold nodes at about 0.4 V", at=s.grid(2, 1))
-s.pmos("MP3", "TAIL_P", "PBIAS", "VDDA", "40u", "2u", 8,
-       "tail 11 uA, one per side because of the degeneration", at=s.grid(3, 0))
-s.pmos("MP4", "TAIL_N", "PBIAS", "VDDA", "40u", "2u", 8, "tail 11 uA", at=s.grid(4, 0))
+s.pmos("MP3", "TAIL_P", "PBIAS", "VDDA", "45u", "2u", 9,
+       "tail 12.4 uA, one per side because of the degeneration", at=s.grid(3, 0))
+s.pmos("MP4", "TAIL_N", "PBIAS", "VDDA", "45u", "2u", 9, "tail 12.4 uA", at=s.grid(4, 0))
 s.pmos("MP5", "FOLD_P", "INP", "TAIL_P", "80u", "1u", 8,
        "weak inversion, 80 um2 of gate for matching, own well", b="TAIL_P", at=s.grid(3, 1))
 s.pmos("MP6", "FOLD_N", "FB", "TAIL_N", "80u", "1u", 8, "same as MP5", b="TAIL_N", at=s.grid(4, 1))

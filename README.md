@@ -32,7 +32,22 @@ from the schematic netlists (no layout is drawn yet) in a `signoff sim` run of t
 named corner, without mismatch. The full table of every corner is written by `signoff run` to
 `build/signoff/dobbin_taps/spec/table.md`.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run (schematic, no layout) |
+|---|---|---|---|
+| INL after calibration | at most 1 LSB | 0.100 LSB at tt; 0.110 to 0.147 at the other corners | `linearity` bench at each corner |
+| DNL after calibration | at most 0.5 LSB | 0.102 LSB at tt; 0.085 to 0.135 at the other corners | `linearity` bench at each corner |
+| DNL at coarse boundaries after calibration | at most 0.5 LSB | 0.197 LSB worst of 6 seeds at tt; 0.203 worst of all corners and seeds (ss_hot) | `boundaries` bench, 6 mismatch seeds at each corner |
+| DNL at coarse boundaries, trims at mid-code | reported | 0.194 LSB at tt, 0.199 worst of all (ss_hot) | `boundaries` bench |
+| Residual offset between buffers after calibration | at most 0.5 mV | 0.283 mV worst of 6 seeds at tt; 0.358 mV worst of all (ss_cold) | `boundaries` bench |
+| Offset between buffers, trims at mid-code | reported | up to 2.70 mV (ff_hot) | `boundaries` bench |
+| Full-scale settling to 0.5 LSB | at most 2 us (stretch 1 us) | 1.01 us at ss_hot, 0.97 us at ss_cold | `settling` bench |
+| Phase margin, output buffer | at least 55 deg | 74.0 deg at tt, 67.3 deg lowest (ff_hot) | `stability` bench |
+| Phase margin, interpolation buffers | at least 55 deg | 71.5 and 72.5 deg at tt, 68.9 deg lowest (ff_hot) | `stability` bench |
+| Supply current at mid-scale, load excluded | at most 600 uA | 505 uA at tt | `supply` bench |
+| Comparator input noise, estimate from .noise | stretch 0.3 mV | 0.041 mV at tt, 0.054 mV worst (ff_hot) | `comparator` bench |
+| Start-up with dac_cal in the loop, probe codes | within 1 LSB | 0.099 LSB at tt | `startup` bench |
+| VDDA 20 us after reset | CAL_FAIL seen, then within 1 LSB | CAL_FAIL seen, 0.099 LSB after the retry | `startup_late` bench at tt |
+| Model against transistor INL | within 0.15 LSB | not built | |
 
 Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints.
 
