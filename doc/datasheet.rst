@@ -108,8 +108,8 @@ CAL_BUSY is high.
 Performance
 -----------
 
-Figures are from the schematic at the typical corner (tt, 3.3 V, 27 C) unless stated, each from a
-``signoff sim`` run of the bench named.
+Figures are from the schematic at the typical corner (tt, 3.3 V, 27 C) unless stated, each from the
+bench named in the whole ``signoff run`` of release 0.1.
 
 .. list-table::
    :header-rows: 1
@@ -118,28 +118,28 @@ Figures are from the schematic at the typical corner (tt, 3.3 V, 27 C) unless st
      - Figure
      - Bench
    * - INL after calibration
-     - 0.100 LSB (0.147 LSB worst corner, ss_hot)
+     - 0.100 LSB (0.148 LSB worst corner, ss_hot)
      - ``linearity``
    * - DNL after calibration
      - 0.102 LSB (0.135 LSB worst corner, ff_hot)
      - ``linearity``
-   * - DNL at coarse boundaries, 6 mismatch seeds
-     - 0.197 LSB (0.203 LSB worst corner, ss_hot)
+   * - DNL at coarse boundaries, 6 mismatch seeds at every corner
+     - 0.203 LSB worst of all corners and seeds (ss_hot)
      - ``boundaries``
-   * - Residual buffer offset after calibration, 6 seeds
-     - 0.283 mV (0.358 mV worst corner, ss_cold)
+   * - Residual buffer offset after calibration, 6 seeds at every corner
+     - 0.358 mV worst of all corners and seeds (ss_cold)
      - ``boundaries``
    * - Full-scale settling to 0.5 LSB
-     - 1.01 us at ss_hot, 0.97 us at ss_cold
+     - 0.968 us at ss_hot, 0.956 us at ss_cold
      - ``settling``
    * - Mid fine-tap settling (code 0 to 528)
-     - 0.70 us at ss_hot
+     - 0.694 us at ss_hot, 0.684 us at ss_cold
      - ``settling``
    * - Phase margin, output buffer (codes 0, 16, 528)
-     - 74.0 degrees (67.3 at ff_hot)
+     - 73.6 degrees (67.3 at ff_hot)
      - ``stability``
    * - Phase margin, interpolation buffers
-     - 71.5 and 72.5 degrees (68.9 at ff_hot)
+     - 71.5 and 72.5 degrees (68.9 and 70.2 at ff_hot)
      - ``stability``
    * - Supply current at code 512, load current excluded
      - 505 uA

@@ -28,26 +28,29 @@ The design is described in `doc/`: the datasheet (`doc/datasheet.rst`), the revi
 ## Results
 
 Release 0.1 is the whole macro as schematics, working at the typical corner. Every figure below comes
-from the schematic netlists (no layout is drawn yet) in a `signoff sim` run of the named bench at the
-named corner, without mismatch. The full table of every corner is written by `signoff run` to
-`build/signoff/dobbin_taps/spec/table.md`.
+from the whole `signoff run signoff/dobbin_taps.toml` of this release, on the schematic netlists (no
+layout is drawn yet), over the four corners and, where stated, six fixed mismatch seeds. The run writes
+its full table to `build/signoff/dobbin_taps/spec/table.md`. It took 2,836 s on 8 cores, over the
+30 minutes aimed at, mostly in the 24 trim-search runs of the boundaries bench and the two start-up runs.
 
-| Row | Limit | Figure | Run (schematic, no layout) |
+| Row | Limit | Worst figure, where | Bench |
 |---|---|---|---|
-| INL after calibration | at most 1 LSB | 0.100 LSB at tt; 0.110 to 0.147 at the other corners | `linearity` bench at each corner |
-| DNL after calibration | at most 0.5 LSB | 0.102 LSB at tt; 0.085 to 0.135 at the other corners | `linearity` bench at each corner |
-| DNL at coarse boundaries after calibration | at most 0.5 LSB | 0.197 LSB worst of 6 seeds at tt; 0.203 worst of all corners and seeds (ss_hot) | `boundaries` bench, 6 mismatch seeds at each corner |
-| DNL at coarse boundaries, trims at mid-code | reported | 0.194 LSB at tt, 0.199 worst of all (ss_hot) | `boundaries` bench |
-| Residual offset between buffers after calibration | at most 0.5 mV | 0.283 mV worst of 6 seeds at tt; 0.358 mV worst of all (ss_cold) | `boundaries` bench |
-| Offset between buffers, trims at mid-code | reported | up to 2.70 mV (ff_hot) | `boundaries` bench |
-| Full-scale settling to 0.5 LSB | at most 2 us (stretch 1 us) | 1.01 us at ss_hot, 0.97 us at ss_cold | `settling` bench |
-| Phase margin, output buffer | at least 55 deg | 74.0 deg at tt, 67.3 deg lowest (ff_hot) | `stability` bench |
-| Phase margin, interpolation buffers | at least 55 deg | 71.5 and 72.5 deg at tt, 68.9 deg lowest (ff_hot) | `stability` bench |
-| Supply current at mid-scale, load excluded | at most 600 uA | 505 uA at tt | `supply` bench |
-| Comparator input noise, estimate from .noise | stretch 0.3 mV | 0.041 mV at tt, 0.054 mV worst (ff_hot) | `comparator` bench |
-| Start-up with dac_cal in the loop, probe codes | within 1 LSB | 0.099 LSB at tt | `startup` bench |
-| VDDA 20 us after reset | CAL_FAIL seen, then within 1 LSB | CAL_FAIL seen, 0.099 LSB after the retry | `startup_late` bench at tt |
+| INL after calibration | at most 1 LSB | 0.148 LSB, ss_hot (0.100 at tt) | `linearity` |
+| DNL after calibration | at most 0.5 LSB | 0.135 LSB, ff_hot (0.102 at tt) | `linearity` |
+| DNL at coarse boundaries after calibration | at most 0.5 LSB | 0.203 LSB, ss_hot seed 4 | `boundaries`, 6 seeds |
+| DNL at coarse boundaries, trims at mid-code | reported | 0.199 LSB | `boundaries`, 6 seeds |
+| Residual offset between buffers after calibration | at most 0.5 mV | 0.358 mV, ss_cold seed 6 | `boundaries`, 6 seeds |
+| Full-scale settling to 0.5 LSB | at most 2 us (stretch 1 us) | 0.968 us, ss_hot | `settling` |
+| Phase margin, output buffer (codes 0, 16, 528) | at least 55 deg | 67.3 deg, ff_hot | `stability` |
+| Phase margin, interpolation buffers A and B | at least 55 deg | 68.9 and 70.2 deg, ff_hot | `stability` |
+| Supply current at mid-scale, load excluded | at most 600 uA | 505 uA, tt | `supply` |
+| Comparator input noise, estimate from .noise | stretch, 0.3 mV | 0.054 mV, ff_hot | `comparator` |
+| Start-up with dac_cal in the loop, probe codes | within 1 LSB | 0.099 LSB, tt | `startup` |
+| VDDA 20 us after reset | CAL_FAIL seen, then within 1 LSB | CAL_FAIL seen, 0.099 LSB after the retry, tt | `startup_late` |
 | Model against transistor INL | within 0.15 LSB | not built | |
+
+The project's own rows (buffer gain and range, trim step and span, output buffer slew, comparator
+gain and speed, level shifters at the supply pairings the corners do not make) are met as well.
 
 Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints.
 
