@@ -6,7 +6,7 @@ four strobed comparator decisions in one short transient, a 2:2 tie clearing the
 once for the run, so the words found here are applied to the same sample that the sweep sees.
 
 The bench drives dac_core at VDDA levels. The 26 level shifters of dobbin_dac are latches, and in a DC
-sweep every flip of one cost a gmin-stepping solve, several seconds a code; they are covered by the
+sweep every flip of one cost a gmin-stepping solve, about 2 s a code; they are covered by the
 level_shift bench and by the start-up run of the whole macro.
 """
 

@@ -124,6 +124,12 @@ Level-shifter latches in DC sweeps
    restarts from a fresh operating point where a step fails, and the linearity and boundary benches
    drive dac_core at VDDA levels, which sweeps 100 codes in 8 s.
 
+Start-up run with a late VDDA over its time limit
+   The 297 us transient of ``startup_late`` had not finished after 30 minutes, because a 10 ns
+   output step also capped the time step at 10 ns through the long idle wait before the retry. The
+   start-up decks now allow 50 ns steps (the clock edges still force short ones), and the bench may
+   take 60 minutes. It then ran in 27 minutes at tt beside other runs.
+
 Comparisons in ngspice control blocks
    ``>`` and ``<`` redirect output even inside ``let`` and ``if``. Every bench compares with ``gt``,
    ``lt`` and ``ge``.
