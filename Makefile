@@ -7,7 +7,7 @@ CONFIG := signoff/dobbin_taps.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim test sweep settling plot check clean
+.PHONY: all netlists cosim test sweep coarse-mismatch clean
 all: netlists cosim sweep
 
 netlists: $(NETLISTS)
@@ -48,6 +48,10 @@ sweep: netlists cosim $(PY)
 	signoff sim $(CONFIG) linearity --corner tt
 	signoff sim $(CONFIG) settling --corner ss_hot
 	$(PY) doc/plots/plot_linearity.py $(BUILD)/signoff/dobbin_taps.sim.linearity/spec/linearity/tt doc/plots/linearity_tt.png
+
+# unit mismatch of the coarse string alone over 16 seeds, recorded in doc/design_notes.rst
+coarse-mismatch: netlists
+	signoff sim $(CONFIG) coarse_units --corner tt --samples 16
 
 clean:
 	rm -rf $(BUILD)

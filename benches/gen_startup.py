@@ -5,16 +5,16 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 PROBES = [0, 31, 32, 511, 512, 528, 992, 1023]
-PROBE_US = 4.0
+PROBE_US = 2.0
 EDGE_NS = 2
 
 CASES = {
     # references up last, reset released once every input is settled
     "startup": dict(title="whole macro from power-up, calibration by dac_cal through d_cosim",
-                    vdda_us=0.5, ref_us=2.0, reset_us=5.0, probe_us=50.0),
-    # VDDA comes up 20 us after reset: the range check must fail, retry and then pass
+                    vdda_us=0.5, ref_us=2.0, reset_us=5.0, probe_us=48.0),
+    # VDDA comes up 20 us after reset: the range check must fail, retry 128 clocks later and then pass
     "startup_late": dict(title="VDDA rising 20 us after reset, calibration retried by dac_cal",
-                         vdda_us=25.0, ref_us=26.0, reset_us=5.0, probe_us=265.0),
+                         vdda_us=25.0, ref_us=26.0, reset_us=5.0, probe_us=82.0),
 }
 
 
@@ -76,11 +76,17 @@ def measures(probe_us):
 
 def deck(name, title, vdda_us, ref_us, reset_us, probe_us):
     measure_lines, end = measures(probe_us)
+    saved = " ".join(f"trim_{side}{bit}" for side in "ab" for bit in range(6))
     return f"""\
 * dobbin-taps {title}
 .include $ROOT/spice/dac_core.spice
+.include $ROOT/spice/dac_trimmed.spice
 .include $ROOT/spice/dobbin_dac.spice
 .option interp
+
+* KLU for speed, with 1 TOhm on every node so that it does not stop at the internal nodes of
+* PSP devices that are off; trtol at the analog default instead of the 1 that XSPICE forces
+.option klu rshunt=1e12 xtrtol=7
 
 * supplies, references and bias
 {ramp("ddd", "vddd", 0.1, 1, "vddd")}
@@ -135,6 +141,7 @@ rload vout 0 10k
 
 .control
 let vddd_half = 0
+save vout vddd busy fail {saved}
 tran 10n {end:.1f}u 0 50n
 let vddd_half = v(vddd)[length(v(vddd)) - 1] / 2
 {measure_lines}

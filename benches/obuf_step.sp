@@ -59,9 +59,13 @@ echo "idd_ua = $&idd"
 
 * open-loop gain and phase margin of each case
 ac dec 40 0.1 1g
-let gain = db(-v(out_mid)/v(xmid.fb))
-meas ac gain_dc find gain at=0.1
-echo "gain_db = $&gain_dc"
+foreach case low mid high
+  let gain = db(-v(out_{$case})/v(x{$case}.fb))
+  meas ac gain_{$case} find gain at=0.1
+end
+echo "gain_0v2_db = $&gain_low"
+echo "gain_0v95_db = $&gain_mid"
+echo "gain_1v7_db = $&gain_high"
 let pm_worst = 180
 foreach case low low_tap mid mid_tap high high_tap
   let loop = -v(out_{$case})/v(x{$case}.fb)

@@ -1,7 +1,12 @@
 * dobbin-taps whole macro from power-up, calibration by dac_cal through d_cosim
 .include $ROOT/spice/dac_core.spice
+.include $ROOT/spice/dac_trimmed.spice
 .include $ROOT/spice/dobbin_dac.spice
 .option interp
+
+* KLU for speed, with 1 TOhm on every node so that it does not stop at the internal nodes of
+* PSP devices that are off; trtol at the analog default instead of the 1 that XSPICE forces
+.option klu rshunt=1e12 xtrtol=7
 
 * supplies, references and bias
 vddd vddd 0 pwl(0 0 0.1u 0 1.1u {vddd})
@@ -21,25 +26,25 @@ rrst rst_s rst_n 1k
 rstart cal_start 0 1k
 
 * probe codes once the calibration has ended
-vcode0 code0_s 0 pwl(0 0 54.0u 0 54.002u {vddd} 58.0u {vddd} 58.002u 0 62.0u 0 62.002u {vddd} 66.0u {vddd} 66.002u 0 78.0u 0 78.002u {vddd})
+vcode0 code0_s 0 pwl(0 0 50.0u 0 50.002u {vddd} 52.0u {vddd} 52.002u 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 62.0u 0 62.002u {vddd})
 rcode0 code0_s code0 1k
-vcode1 code1_s 0 pwl(0 0 54.0u 0 54.002u {vddd} 58.0u {vddd} 58.002u 0 62.0u 0 62.002u {vddd} 66.0u {vddd} 66.002u 0 78.0u 0 78.002u {vddd})
+vcode1 code1_s 0 pwl(0 0 50.0u 0 50.002u {vddd} 52.0u {vddd} 52.002u 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 62.0u 0 62.002u {vddd})
 rcode1 code1_s code1 1k
-vcode2 code2_s 0 pwl(0 0 54.0u 0 54.002u {vddd} 58.0u {vddd} 58.002u 0 62.0u 0 62.002u {vddd} 66.0u {vddd} 66.002u 0 78.0u 0 78.002u {vddd})
+vcode2 code2_s 0 pwl(0 0 50.0u 0 50.002u {vddd} 52.0u {vddd} 52.002u 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 62.0u 0 62.002u {vddd})
 rcode2 code2_s code2 1k
-vcode3 code3_s 0 pwl(0 0 54.0u 0 54.002u {vddd} 58.0u {vddd} 58.002u 0 62.0u 0 62.002u {vddd} 66.0u {vddd} 66.002u 0 78.0u 0 78.002u {vddd})
+vcode3 code3_s 0 pwl(0 0 50.0u 0 50.002u {vddd} 52.0u {vddd} 52.002u 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 62.0u 0 62.002u {vddd})
 rcode3 code3_s code3 1k
-vcode4 code4_s 0 pwl(0 0 54.0u 0 54.002u {vddd} 58.0u {vddd} 58.002u 0 62.0u 0 62.002u {vddd} 66.0u {vddd} 66.002u 0 70.0u 0 70.002u {vddd} 74.0u {vddd} 74.002u 0 78.0u 0 78.002u {vddd})
+vcode4 code4_s 0 pwl(0 0 50.0u 0 50.002u {vddd} 52.0u {vddd} 52.002u 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 58.0u 0 58.002u {vddd} 60.0u {vddd} 60.002u 0 62.0u 0 62.002u {vddd})
 rcode4 code4_s code4 1k
-vcode5 code5_s 0 pwl(0 0 58.0u 0 58.002u {vddd} 66.0u {vddd} 66.002u 0 74.0u 0 74.002u {vddd})
+vcode5 code5_s 0 pwl(0 0 52.0u 0 52.002u {vddd} 56.0u {vddd} 56.002u 0 60.0u 0 60.002u {vddd})
 rcode5 code5_s code5 1k
-vcode6 code6_s 0 pwl(0 0 62.0u 0 62.002u {vddd} 66.0u {vddd} 66.002u 0 74.0u 0 74.002u {vddd})
+vcode6 code6_s 0 pwl(0 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 60.0u 0 60.002u {vddd})
 rcode6 code6_s code6 1k
-vcode7 code7_s 0 pwl(0 0 62.0u 0 62.002u {vddd} 66.0u {vddd} 66.002u 0 74.0u 0 74.002u {vddd})
+vcode7 code7_s 0 pwl(0 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 60.0u 0 60.002u {vddd})
 rcode7 code7_s code7 1k
-vcode8 code8_s 0 pwl(0 0 62.0u 0 62.002u {vddd} 66.0u {vddd} 66.002u 0 74.0u 0 74.002u {vddd})
+vcode8 code8_s 0 pwl(0 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 60.0u 0 60.002u {vddd})
 rcode8 code8_s code8 1k
-vcode9 code9_s 0 pwl(0 0 66.0u 0 66.002u {vddd})
+vcode9 code9_s 0 pwl(0 0 56.0u 0 56.002u {vddd})
 rcode9 code9_s code9 1k
 
 * dac_cal through d_cosim
@@ -75,31 +80,32 @@ rload vout 0 10k
 
 .control
 let vddd_half = 0
-tran 10n 82.0u 0 50n
+save vout vddd busy fail trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
+tran 10n 64.0u 0 50n
 let vddd_half = v(vddd)[length(v(vddd)) - 1] / 2
-meas tran probe0 find v(vout) at = 53.8u
-meas tran probe1 find v(vout) at = 57.8u
-meas tran probe2 find v(vout) at = 61.8u
-meas tran probe3 find v(vout) at = 65.8u
-meas tran probe4 find v(vout) at = 69.8u
-meas tran probe5 find v(vout) at = 73.8u
-meas tran probe6 find v(vout) at = 77.8u
-meas tran probe7 find v(vout) at = 81.8u
-meas tran busy_end find v(busy) at = 81.8u
-meas tran fail_end find v(fail) at = 81.8u
-meas tran fail_peak max v(fail) from = 0 to = 82.0u
-meas tran ta0 find v(trim_a0) at = 81.8u
-meas tran ta1 find v(trim_a1) at = 81.8u
-meas tran ta2 find v(trim_a2) at = 81.8u
-meas tran ta3 find v(trim_a3) at = 81.8u
-meas tran ta4 find v(trim_a4) at = 81.8u
-meas tran ta5 find v(trim_a5) at = 81.8u
-meas tran tb0 find v(trim_b0) at = 81.8u
-meas tran tb1 find v(trim_b1) at = 81.8u
-meas tran tb2 find v(trim_b2) at = 81.8u
-meas tran tb3 find v(trim_b3) at = 81.8u
-meas tran tb4 find v(trim_b4) at = 81.8u
-meas tran tb5 find v(trim_b5) at = 81.8u
+meas tran probe0 find v(vout) at = 49.8u
+meas tran probe1 find v(vout) at = 51.8u
+meas tran probe2 find v(vout) at = 53.8u
+meas tran probe3 find v(vout) at = 55.8u
+meas tran probe4 find v(vout) at = 57.8u
+meas tran probe5 find v(vout) at = 59.8u
+meas tran probe6 find v(vout) at = 61.8u
+meas tran probe7 find v(vout) at = 63.8u
+meas tran busy_end find v(busy) at = 63.8u
+meas tran fail_end find v(fail) at = 63.8u
+meas tran fail_peak max v(fail) from = 0 to = 64.0u
+meas tran ta0 find v(trim_a0) at = 63.8u
+meas tran ta1 find v(trim_a1) at = 63.8u
+meas tran ta2 find v(trim_a2) at = 63.8u
+meas tran ta3 find v(trim_a3) at = 63.8u
+meas tran ta4 find v(trim_a4) at = 63.8u
+meas tran ta5 find v(trim_a5) at = 63.8u
+meas tran tb0 find v(trim_b0) at = 63.8u
+meas tran tb1 find v(trim_b1) at = 63.8u
+meas tran tb2 find v(trim_b2) at = 63.8u
+meas tran tb3 find v(trim_b3) at = 63.8u
+meas tran tb4 find v(trim_b4) at = 63.8u
+meas tran tb5 find v(trim_b5) at = 63.8u
 let lsb = (probe7 - probe0) / 1023
 let worst = 0
 let error = abs(probe0 - probe0 - 0 * lsb) / lsb

@@ -1,5 +1,6 @@
 * dobbin-taps supply current at mid-scale, load current excluded
 .include ../spice/dac_core.spice
+.include ../spice/dac_trimmed.spice
 .include ../spice/dobbin_dac.spice
 
 vdda vdda 0 {vdd}

@@ -65,9 +65,19 @@ Falling slew of 2.99 V/us at ss_hot
    3 uA of supply; the cascodes still keep 11.6 uA at full steering. The margin at ff_hot fell from
    63.2 to 62.3 degrees.
 
-Gain below 80 dB at 0.2 V out at ff_hot (open)
-   Avalanche current in the NMOS cascode at 2.56 V drain to source loads the first stage like
-   20 MOhm, leaving 78.5 dB. A longer cascode gained 0.7 dB. A second stacked cascode is the fix.
+Gain of 78.5 to 80.0 dB at 0.2 V out at ff_hot
+   Avalanche current in the NMOS cascode at 2.5 V drain to source loaded the first stage like
+   20 MOhm. A longer cascode gained 0.7 dB. A second cascode is now stacked on each side
+   (MN6U, MN7U), biased by a diode at its own current density on top of a copy of the NCASC
+   diode, so the lower cascode keeps about 0.7 V and the upper one takes the rest. The gain at
+   0.2 V out went from 80.0 to 101.5 dB at ff_hot (``obuf_step`` bench, schematic).
+
+Falling slew of 3.0 V/us at ss_cold
+   Each slew direction gets the smaller of the tail current and what the sink leaves at full
+   steering. With 24 uA sinks and 12.4 uA tails the falling edge had 11.6 uA, 3.0005 V/us at
+   ss_cold. Raising the tails to 13.8 uA dropped it to 2.58 V/us, and lowering them to 11 uA cut
+   the rising slew instead. The sinks now carry 30 uA and the tails 15 uA, which gives 3.59 V/us
+   falling and 4.39 V/us rising at ss_cold for 12 uA more supply (``obuf_step``, schematic).
 
 Offset sigma about 5 mV
    The fold sinks run at a gm/Id five times the degenerated pair's, so their mismatch dominated.

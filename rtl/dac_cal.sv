@@ -2,13 +2,13 @@
 // After reset, or a pulse on cal_start, we hold both buffer inputs on the mid tap and trim buffer A,
 // then buffer B, against that tap through the comparator. For each buffer the two ends of the trim
 // range must decide apart, else both words go to mid-code, fail is raised and the run starts again
-// 1024 clocks later. The word is then found MSB first, each bit judged by four comparator decisions.
+// 128 clocks later. The word is then found MSB first, each bit judged by four comparator decisions.
 
 `timescale 1ns / 1ps
 
 module dac_cal #(
     parameter int unsigned SETTLE_CYCLES = 4,
-    parameter int unsigned RETRY_CYCLES = 1024
+    parameter int unsigned RETRY_CYCLES = 128
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -62,11 +62,11 @@ C {devices/lab_pin.sym} 2020 870 0 1 {name=l30 lab=tail}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l31 lab=pap}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l32 lab=VDDA}
 T {matched to MP1} 1940 950 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 3000 900 0 0 {name=R1 w=0.5u l=250u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 900 0 0 {name=R1 w=0.5u l=270u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3000 870 0 1 {name=l33 lab=pan}
 C {devices/lab_pin.sym} 3000 930 0 1 {name=l34 lab=VSS}
-T {133 kOhm, 1.33 V drop at 10 uA for a gain of 25} 2940 950 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 4000 900 0 0 {name=R2 w=0.5u l=250u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {144 kOhm, 1.44 V drop at 10 uA, a gain of 20 or more also with low-value resistors at ss hot} 2940 950 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 4000 900 0 0 {name=R2 w=0.5u l=270u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4000 870 0 1 {name=l35 lab=pap}
 C {devices/lab_pin.sym} 4000 930 0 1 {name=l36 lab=VSS}
 T {matched to R1} 3940 950 0 0 0.20 0.20 {}

@@ -53,18 +53,18 @@ C {devices/lab_pin.sym} 1420 230 0 1 {name=l26 lab=NCASC}
 C {devices/lab_pin.sym} 1420 290 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1420 260 0 1 {name=l28 lab=VSS}
 T {weak diode, fold nodes at about 0.4 V} 1340 310 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MP3 l=2u w=45u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MP3 l=2u w=55u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l29 lab=PBIAS}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l30 lab=VDDA}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l31 lab=TAIL_P}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l32 lab=VDDA}
-T {tail 12.4 uA, one per side because of the degeneration} 2040 50 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MP4 l=2u w=45u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail 15 uA, half the sink so both slew directions get 15 uA, one per side for the degeneration} 2040 50 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MP4 l=2u w=55u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l33 lab=PBIAS}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l34 lab=VDDA}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l35 lab=TAIL_N}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l36 lab=VDDA}
-T {tail 12.4 uA} 2740 50 0 0 0.20 0.20 {}
+T {tail 15 uA} 2740 50 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 260 0 0 {name=MP5 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2080 260 0 0 {name=l37 lab=INP}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l38 lab=TAIL_P}
@@ -77,13 +77,13 @@ C {devices/lab_pin.sym} 2820 230 0 1 {name=l42 lab=TAIL_N}
 C {devices/lab_pin.sym} 2820 290 0 1 {name=l43 lab=FOLD_N}
 C {devices/lab_pin.sym} 2820 260 0 1 {name=l44 lab=TAIL_N}
 T {same as MP5} 2740 310 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 780 0 0 {name=MN4 l=4u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 780 0 0 {name=MN4 l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2080 780 0 0 {name=l45 lab=IB}
 C {devices/lab_pin.sym} 2120 750 0 1 {name=l46 lab=FOLD_P}
 C {devices/lab_pin.sym} 2120 810 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 2120 780 0 1 {name=l48 lab=VSS}
-T {sink 24 uA, 13 uA left in the cascode at full steering, L=4u for matching} 2040 830 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 780 0 0 {name=MN5 l=4u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink 30 uA, 15 uA left in the cascode at full steering, L=4u for matching} 2040 830 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 780 0 0 {name=MN5 l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 780 0 0 {name=l49 lab=IB}
 C {devices/lab_pin.sym} 2820 750 0 1 {name=l50 lab=FOLD_N}
 C {devices/lab_pin.sym} 2820 810 0 1 {name=l51 lab=VSS}
@@ -91,13 +91,13 @@ C {devices/lab_pin.sym} 2820 780 0 1 {name=l52 lab=VSS}
 T {same as MN4} 2740 830 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 520 0 0 {name=MN6 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2080 520 0 0 {name=l53 lab=NCASC}
-C {devices/lab_pin.sym} 2120 490 0 1 {name=l54 lab=GATE}
+C {devices/lab_pin.sym} 2120 490 0 1 {name=l54 lab=CASC_P}
 C {devices/lab_pin.sym} 2120 550 0 1 {name=l55 lab=FOLD_P}
 C {devices/lab_pin.sym} 2120 520 0 1 {name=l56 lab=VSS}
-T {cascode, L=2u for gain at high drain voltage} 2040 570 0 0 0.20 0.20 {}
+T {lower cascode, holds FOLD_P} 2040 570 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 520 0 0 {name=MN7 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 520 0 0 {name=l57 lab=NCASC}
-C {devices/lab_pin.sym} 2820 490 0 1 {name=l58 lab=MIRROR}
+C {devices/lab_pin.sym} 2820 490 0 1 {name=l58 lab=CASC_N}
 C {devices/lab_pin.sym} 2820 550 0 1 {name=l59 lab=FOLD_N}
 C {devices/lab_pin.sym} 2820 520 0 1 {name=l60 lab=VSS}
 T {same as MN6} 2740 570 0 0 0.20 0.20 {}
@@ -149,3 +149,34 @@ C {sg13g2_pr/cap_cmim.sym} 4200 780 0 0 {name=CC model=cap_cmim w=60.5e-6 l=60.5
 C {devices/lab_pin.sym} 4200 750 0 1 {name=l89 lab=ZERO}
 C {devices/lab_pin.sym} 4200 810 0 1 {name=l90 lab=OUT}
 T {5.5 pF gives 4 V/us from 22 uA of tail, bottom plate on OUT} 4140 830 0 0 0.20 0.20 {}
+T {stacked cascodes} 5440 -150 0 0 0.30 0.30 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5500 0 0 0 {name=MN6U l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5480 0 0 0 {name=l91 lab=NCASC2}
+C {devices/lab_pin.sym} 5520 -30 0 1 {name=l92 lab=GATE}
+C {devices/lab_pin.sym} 5520 30 0 1 {name=l93 lab=CASC_P}
+C {devices/lab_pin.sym} 5520 0 0 1 {name=l94 lab=VSS}
+T {upper cascode, takes most of the drain voltage off MN6 where hot carriers load GATE} 5440 50 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6200 0 0 0 {name=MN7U l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6180 0 0 0 {name=l95 lab=NCASC2}
+C {devices/lab_pin.sym} 6220 -30 0 1 {name=l96 lab=MIRROR}
+C {devices/lab_pin.sym} 6220 30 0 1 {name=l97 lab=CASC_N}
+C {devices/lab_pin.sym} 6220 0 0 1 {name=l98 lab=VSS}
+T {same as MN6U} 6140 50 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 260 0 0 {name=MP12 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5480 260 0 0 {name=l99 lab=PBIAS}
+C {devices/lab_pin.sym} 5520 230 0 1 {name=l100 lab=VDDA}
+C {devices/lab_pin.sym} 5520 290 0 1 {name=l101 lab=NCASC2}
+C {devices/lab_pin.sym} 5520 260 0 1 {name=l102 lab=VDDA}
+T {one finger for the upper cascode bias} 5440 310 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6200 260 0 0 {name=MN9 l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6180 260 0 0 {name=l103 lab=NCASC2}
+C {devices/lab_pin.sym} 6220 230 0 1 {name=l104 lab=NCASC2}
+C {devices/lab_pin.sym} 6220 290 0 1 {name=l105 lab=NCASC_LOW}
+C {devices/lab_pin.sym} 6220 260 0 1 {name=l106 lab=VSS}
+T {MN6U's current density, so CASC_P sits near NCASC} 6140 310 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6900 260 0 0 {name=MN10 l=12u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6880 260 0 0 {name=l107 lab=NCASC_LOW}
+C {devices/lab_pin.sym} 6920 230 0 1 {name=l108 lab=NCASC_LOW}
+C {devices/lab_pin.sym} 6920 290 0 1 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 6920 260 0 1 {name=l110 lab=VSS}
+T {copy of MN3, puts NCASC under MN9} 6840 310 0 0 0.20 0.20 {}
