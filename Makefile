@@ -7,8 +7,8 @@ CONFIG := signoff/dobbin_taps.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim test sweep coarse-mismatch clean
-all: netlists cosim sweep
+.PHONY: all netlists cosim layout extracted rules test sweep coarse-mismatch crossings clean
+all: netlists cosim extracted sweep
 
 netlists: $(NETLISTS)
 
@@ -37,14 +37,44 @@ $(PY): requirements.txt
 	$(PY) -m pip install -q -r requirements.txt
 	@touch $@
 
-test: netlists cosim $(PY)
+# drawn cells; comp.tcl calls python3 with klayout to add the rppd marker, so the venv goes first
+DRAWN := ibuf comp
+GDS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(GDS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl $(PY)
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	PATH=$(abspath $(VENV))/bin:$$PATH magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+
+# Magic's extraction, then its fingers merged back into one device a group for the macro's benches
+EXTRACTED := $(patsubst %,$(BUILD)/extracted/%_merged.spice,$(DRAWN))
+extracted: $(EXTRACTED)
+
+$(BUILD)/extracted/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
+
+# LU.b and the wide-line spacing in the specification's own form, on both drawn cells
+rules: $(GDS) $(PY)
+	@for cell in $(DRAWN); do $(PY) layout/own_rules.py $(BUILD)/layout/$$cell.gds $$cell || exit 1; done
+
+# every configuration runs, and the first failure decides the exit status
+test: netlists cosim extracted $(PY)
 	$(PY) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	$(MAKE) rules
+	@status=0; \
+	for config in signoff/ibuf.toml signoff/comp.toml $(CONFIG); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 # main job: the tt sweep and settling, with plots under doc/plots
-sweep: netlists cosim $(PY)
+sweep: netlists cosim extracted $(PY)
 	signoff sim $(CONFIG) linearity --corner tt
 	signoff sim $(CONFIG) settling --corner ss_hot
 	$(PY) doc/plots/plot_linearity.py $(BUILD)/signoff/dobbin_taps.sim.linearity/spec/linearity/tt doc/plots/linearity_tt.png
@@ -52,6 +82,15 @@ sweep: netlists cosim $(PY)
 # unit mismatch of the coarse string alone over 16 seeds, recorded in doc/design_notes.rst
 coarse-mismatch: netlists
 	signoff sim $(CONFIG) coarse_units --corner tt --samples 16
+
+# each block's shortest bench at the crossings the locked corners do not make, recorded in doc/crossings.rst
+CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_cold_bcs ss_hot_bcs ff_hot_wcs
+CROSSING_BENCHES := ibuf_range obuf_step comparator level_shift coarse_units stability
+crossings: netlists cosim extracted
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --out $(BUILD)/crossings/$$bench.$$corner \
+	    | grep -E '^row|^$$bench' ; \
+	done; done
 
 clean:
 	rm -rf $(BUILD)

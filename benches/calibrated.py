@@ -27,9 +27,10 @@ from dobbin import linearity  # noqa: E402
 
 LSB_MV = 1500.0 / 1024
 
-# reset released at 1 us; range checks and six bits for each buffer take 208 clocks of 200 ns
+# reset released at 1 us; range checks and six bits for each buffer take 208 clocks of 200 ns, so
+# CAL_BUSY falls at 42.5 us
 RESET_US = 1.0
-CAL_STOP_US = 45.0
+CAL_STOP_US = 43.0
 
 # FSM outputs in the order of dac_cal_cosim's output vector
 OUTPUTS = ["cal", "sel_b", "strobe"] + [f"trim_a{bit}" for bit in range(5, -1, -1)] \
@@ -131,12 +132,14 @@ def apply_words(vddd, word_a, word_b, cal):
     return lines
 
 
-def read_back(tag, vddd):
-    """Prints the words on the trim pins at the last point of the analysis just run."""
+def read_back(tag, vddd, scalar=True):
+    """Prints the words on the trim pins at the last point of the analysis just run (an operating
+    point holds scalars, which ngspice refuses to index)."""
     lines = ["let pin_a = 0", "let pin_b = 0"]
     for side in "ab":
         for bit in range(6):
-            lines.append(f"let pin_{side} = pin_{side} + {2 ** bit} * (v(trim_{side}{bit})[length(v(trim_{side}{bit})) - 1] gt {vddd / 2})")
+            level = f"v(trim_{side}{bit})" if scalar else f"v(trim_{side}{bit})[length(v(trim_{side}{bit})) - 1]"
+            lines.append(f"let pin_{side} = pin_{side} + {2 ** bit} * ({level} gt {vddd / 2})")
     lines.append(f"echo READBACK {tag} $&pin_a $&pin_b")
     return lines
 
@@ -150,8 +153,11 @@ def calibrate(vddd):
     for side in "ab":
         weights = " + ".join(f"{2 ** bit} * final_trim_{side}{bit}" for bit in range(6))
         lines.append(f"let word_{side} = {weights}")
-    lines += ["echo WORDS $&word_a $&word_b", "echo END $&final_busy $&final_fail $&final_cal"]
-    lines += read_back("calibration", vddd)
+    lines += [f"meas tran busy_fall when v(busy_o) = {vddd / 2} fall = last",
+              "let cal_us = busy_fall * 1e6",
+              "echo WORDS $&word_a $&word_b", "echo END $&final_busy $&final_fail $&final_cal",
+              "echo CALIBRATED $&cal_us"]
+    lines += read_back("calibration", vddd, scalar=False)
     lines += ["destroy"]
     return lines
 
@@ -173,7 +179,7 @@ def sweep(tag, codes, vddd):
             f"echo SWEEP {tag} from $&start",
             f"dc {source} $&start {last} 1",
             "let done = length(v(vout))",
-            f"wrdata sweep_{tag}.part v(vout)"] + read_back(f"sweep_{tag}", vddd) + [
+            f"wrdata sweep_{tag}.part v(vout)"] + read_back(f"sweep_{tag}", vddd, scalar=False) + [
             "destroy",
             "if done lt 1",
             "let done = 1",
@@ -184,7 +190,7 @@ def sweep(tag, codes, vddd):
 
 def control_script(vddd, codes, mode):
     lines = [".control", "set noaskquit", "set appendwrite"]
-    names = ["start", "done", "level", "offset", "pin_a", "pin_b", "word_a", "word_b"]
+    names = ["start", "done", "level", "offset", "pin_a", "pin_b", "word_a", "word_b", "busy_fall", "cal_us"]
     names += [f"final_{name}" for name in OUTPUTS]
     lines += [f"let {name} = 0" for name in names]
 
@@ -267,6 +273,8 @@ def main():
     print(f"trim_b = {word_b}")
     print(f"cal_busy = {busy}")
     print(f"cal_fail = {fail}")
+    fell_us = float(one_match(log, r"^CALIBRATED (\S+)$"))
+    print(f"# CAL_BUSY fell at {fell_us:.2f} us")
     checked = check_read_back(log, {"calibration": (word_a, word_b), "trimmed": (word_a, word_b),
                                     "untrimmed": (32, 32)})
     print(f"# trim pins read back after {checked} analyses, all equal to the words applied")

@@ -32,6 +32,16 @@ btemp die_temp 0 v=temper
 * next stage
 xload out load_y load_yb logic_vddd aux_vdda 0 lsdn
 
+* Replicas of the latch input pair for their gm. Device currents of the extracted cell
+* cannot be probed, so each replica sees the cell's own gate, drain and source voltages.
+bxn rep_xn 0 v=v(x1.xn)
+bxp rep_xp 0 v=v(x1.xp)
+bpap rep_pap 0 v=v(x1.pap)
+bpan rep_pan 0 v=v(x1.pan)
+btail rep_tail 0 v=v(x1.latch_tail)
+xrep1 rep_xn rep_pap rep_tail 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xrep2 rep_xp rep_pan rep_tail 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+
 .control
 
 * supply current and noise at the balanced point
@@ -66,7 +76,7 @@ set preamp_noise = $&preamp_noise
 set source_noise = $&source_noise
 
 * decisions
-save inp inn strobe en out cmp_vdda i(vdda) x1.outn x1.outp @n.x1.xml1.nsg13_hv_nmos[gm] @n.x1.xml2.nsg13_hv_nmos[gm]
+save inp inn strobe en out cmp_vdda i(vdda) x1.outn x1.outp @n.xrep1.nsg13_hv_nmos[gm] @n.xrep2.nsg13_hv_nmos[gm]
 tran 0.1n 5.6u
 let half = v(cmp_vdda)[0]/2
 meas tran t_rise trig v(strobe) val=$&half td=1.5u rise=1 targ v(out) val=$&half td=1.5u rise=1
@@ -79,6 +89,11 @@ meas tran out_4 find v(out) at=4.5u
 meas tran out_5 find v(out) at=5.5u
 let decision_ok = (out_1 lt 0.1*half) & (out_2 gt 1.8*half) & (out_3 gt 1.8*half) & (out_4 lt 0.1*half) & (out_5 lt 0.1*half)
 
+* A wrong decision in either polarity fails the row through a time far beyond its limit.
+if decision_ok = 0
+  let decision = 1e4
+end
+
 * disabled, strobe high and strobe low
 meas tran i_off_high find i(vdda) at=5.05u
 meas tran i_off_low find i(vdda) at=5.5u
@@ -86,7 +101,7 @@ let idd_off = max(abs(i_off_high), abs(i_off_low))*1e6
 
 * latch noise, 4kT/(integral of gm) of the input pair from the strobe edge until outn or outp
 * has fallen by about a PMOS threshold (20% of VDDA), referred through the preamp gain
-let latch_gm = (@n.x1.xml1.nsg13_hv_nmos[gm] + @n.x1.xml2.nsg13_hv_nmos[gm])/2
+let latch_gm = (@n.xrep1.nsg13_hv_nmos[gm] + @n.xrep2.nsg13_hv_nmos[gm])/2
 let gm_time = integ(latch_gm)
 let lower_out = (v(x1.outn) + v(x1.outp) - abs(v(x1.outn) - v(x1.outp)))/2
 meas tran t_start when v(strobe)=$&half td=1.5u rise=1

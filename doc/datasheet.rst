@@ -94,11 +94,13 @@ Calibration
 At start-up, or on a CAL_START pulse, dac_cal raises CAL_BUSY. Both buffer inputs then sit on T16 and
 the comparator is enabled. For each buffer, trim words 000000 and 111111 must decide apart, each by the
 majority of four strobed decisions. The word is then found MSB first. Each bit is set, held for two
-strobe periods, and judged by four decisions, a 2:2 tie clearing the bit. A bit takes 12 clocks and the
-whole calibration about 210 clocks (42 us at 5 MHz).
+strobe periods, and judged by four decisions, a 2:2 tie clearing the bit. A step (range end or bit)
+takes 13 clocks and the whole calibration 208 clocks (41.6 us at 5 MHz).
 
 If a range check fails, both words go to mid-code (100000), CAL_FAIL rises, CAL_BUSY falls and the run
-starts again 1024 clocks later. CAL_FAIL falls when a run completes.
+starts again 128 clocks (26 us) later. CAL_FAIL falls when a run completes. A failed range check means
+that an input had not settled, which a longer wait would not change, so the retry interval is short.
+With VDDA coming up 20 us after reset the calibration ends after one retry (``startup_late`` bench).
 
 The trim step follows VREFH - VREFL, so the calibration is only valid with settled references. RST_N
 and CAL_START must stay inactive until VDDA, VREFH, VREFL and IBIAS have settled. CAL_FAIL catches a

@@ -47,6 +47,23 @@ Trim step 7% high
    at a higher Vds. The difference mirror in ``bias`` is now 15:7, and the step is 0.373 to 0.383 mV
    over the corners.
 
+Phase margin of 55 degrees with low-value passives at ss cold
+   The crossing run with slow devices and bcs resistors and capacitors (``make crossings``,
+   schematic) gave 55.0 degrees in ``ibuf_range``, because the Miller capacitor is lower there
+   while gm is high, which moves the crossover up towards the input pole. The zero resistor went
+   from 16u to 24u (about 1.5 kOhm), which gives 61.4 degrees there and 69.2 at ff_hot on the
+   schematic.
+
+Drawn buffer at 39.7 degrees
+   The first complete layout of ``ibuf`` met DRC and LVS with 39.7 degrees of margin. The trim
+   drain wires and the X1 and X2 wires loaded the fold nodes, and their coupling to each other cost
+   the most. Each trim row now carries only the bits it holds, with the MSB apart, the trunks are
+   spaced wider, the device strips carry Metal1 only, and VSS or TAIL runs between X1 and X2.
+
+Miller capacitor over the MIM area limit
+   One 80u x 80u MIM breaks the kit's largest-device rule (5625 um2). The capacitor is now two
+   40u x 80u halves in the schematic and the layout.
+
 Output buffer
 -------------
 
@@ -103,8 +120,31 @@ Preamp offset of 1.3 mV with a 160u/0.6u pair
    The kit models a fixed length mismatch that is large at short L. A 240u/1u pair gives 0.63 mV
    over 30 seeds at tt.
 
+Preamp gain of 19.6 with low-value resistors at ss hot
+   The crossing run with slow devices, 105 C and bcs resistors gave a preamp gain of 19.6. The
+   loads went from 250u to 270u, 21.1 at that crossing and 28.3 at tt (schematic).
+
+Drawn latch deciding +0.1 mV wrongly
+   In the first layout of ``comp`` the EN and clock tracks ran beside only one latch output, which
+   put 0.22 fF (1.3%) more on outn, and the +0.1 mV case decided low at tt. The outputs now cross
+   over at the axis so each spends half its length beside either track, and the clock track is
+   symmetric.
+
+Comparator bench on the extracted cell
+   The bench read the gm of the latch input pair from the devices inside ``comp``, which an
+   extracted netlist does not name. Two replicas of that pair outside the cell now see the cell's
+   own gate, drain and source voltages, and their gm gives the latch noise.
+
 Macro
 -----
+
+INL after calibration of 1.43 LSB at one seed in six
+   The boundaries runs of release 0.1 put the endpoint INL at the boundary codes between 0.64 and
+   1.43 LSB at tt over six seeds, worst at tap T9 of seed 6. The coarse units were 2u x 7.5u of
+   rppd, about 0.44% sigma against the 0.2% of the plan. They are now 4u x 15.25u (61 um2, the same
+   1 kOhm). The coarse string alone over 16 seeds at tt (``make coarse-mismatch``, schematic) gives
+   a unit sigma of 0.15 to 0.27% a sample, a worst tap INL of 0.19 to 0.65 LSB and a T16 INL sigma
+   of 0.21 LSB.
 
 Level shifter outputs shorted to their inputs
    ``dobbin_dac`` named the level-shifted copy of CAL ``cal`` and that of STROBE ``strobe``. SPICE
@@ -148,3 +188,25 @@ Vectors lost between analyses
    A vector made with ``let`` after an analysis belongs to that analysis's plot. Vectors the trim
    search carries from one transient to the next are made before the first analysis, and figures of
    the block benches are echoed right after their own analysis.
+
+Calibration transient of 25 minutes at ss_cold
+   The first calibration by ``dac_cal`` through d_cosim in the whole core ran at about 0.4 s a
+   time point at ss_cold. ngspice's rusage showed the Sparse solver's factorisation taking 42 s of
+   80 s (5839 equations). KLU factors the same matrix in 2 s, but it stopped at the operating point
+   on the internal nodes of PSP devices that are off. The calibrated benches and the start-up
+   decks now use KLU with 1 TOhm from every node to ground (``rshunt``) and keep trtol at 7 where
+   XSPICE parts would force 1. A boundaries sample at ss_cold now takes 7.6 minutes with the
+   calibration and both sweeps, the start-up run 8.6 minutes and the late-VDDA run 10.5 minutes.
+
+Code level shifters in the calibrated sweeps
+   A DC sweep of the whole ``dobbin_dac`` needed a gmin-stepping solve at every code that flips a
+   code level shifter, and nine codes took about two minutes with the first operating point. The
+   calibrated benches therefore use ``dac_trimmed``: every block and level shifter that acts in
+   calibration, with the code lines driven at VDDA. The ten code level shifters are held by the ``level_shift`` rows at every
+   corner, and in the whole macro by ``settling`` at both slow corners and ``startup`` at tt.
+
+Hold sources of the wrong sign
+   The first hold sources were written from the bridge output to the hold node, so every
+   analysis after the calibration saw minus VDDD on CAL and the trim pins. The read-back caught
+   it: the words read 0 and 0 where the calibration had found 28 and 30, and the residual offset
+   read -45.9 mV, the difference of taps T0 and T1.

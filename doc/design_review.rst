@@ -43,7 +43,8 @@ First round
      - A dead comparator during calibration ends silently at a trim rail.
      - Serious
      - ``dac_cal`` checks that both ends of the trim range decide apart, otherwise it sets both words
-       to mid-code, raises CAL_FAIL, drops CAL_BUSY and retries after 1024 clocks.
+       to mid-code, raises CAL_FAIL, drops CAL_BUSY and retries after 128 clocks (1024 in release
+       0.1, see D4).
      - ``startup_late`` bench (VDDA 20 us after reset): ``fail_seen`` and ``code_error_lsb``.
    * - R5
      - Level shifters never run at VDDD 1.08 V with VDDA 3.6 V, nor 1.32 V with 3.0 V.
@@ -65,9 +66,9 @@ First round
    * - R8
      - Trim words found in one deck applied to another mismatch draw.
      - Serious
-     - The trim search and the sweep run in one ngspice process on one netlist; the search follows
-       ``dac_cal`` step for step.
-     - ``linearity`` and ``boundaries`` benches (``benches/trimmed.py``).
+     - The calibration and the sweep run in one ngspice process on one netlist. From release 0.2
+       the calibration is ``dac_cal`` itself through d_cosim (see D2).
+     - ``linearity`` and ``boundaries`` benches (``benches/calibrated.py``).
    * - R9
      - CI time about twice the estimate.
      - Serious
@@ -112,3 +113,105 @@ Second round
        give 77 dB at 0.2 V and 89 dB at 0.25 V at ss_hot, so both gain rows stay. The suggested row on
        the change of input-to-output error between 0.95 V and 0.2 V (0.44 mV) was added as well.
      - ``ibuf_range`` bench at every corner.
+
+Review of release 0.1
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - INL after calibration reached 1.43 LSB at tt and 1.60 LSB at ss_cold at one seed in six,
+       because the coarse units (2u x 7.5u) had twice the planned mismatch. The locked INL row runs
+       without mismatch, so CI stayed green.
+     - Serious
+     - Coarse units of 4u x 15.25u (61 um2, same resistance). The unit sigma of the string alone is
+       0.15 to 0.27% a sample over 16 seeds, with a T16 INL sigma of 0.21 LSB (``make
+       coarse-mismatch``, schematic, tt). A project row holds the endpoint INL at the boundary codes
+       after calibration at 1 LSB at every corner and seed, with the untrimmed value beside it.
+     - ``boundaries`` bench, row ``inl_boundary`` (6 seeds, every corner).
+   * - D2
+     - The benches calibrated with a copy of the FSM in control language, which a change of the RTL
+       would leave behind.
+     - Serious
+     - ``dac_cal`` calibrates in both benches through d_cosim, one transient from reset until
+       CAL_BUSY falls. The copy is gone.
+     - ``linearity`` and ``boundaries`` benches; each prints its words.
+   * - D3
+     - The whole circuit with its logic ran at tt only.
+     - Serious
+     - The linearity bench's calibration transient holds ``dac_trimmed`` (every block and level
+       shifter that acts in calibration, the output buffer and its load) at every corner, with
+       CAL_BUSY and CAL_FAIL as rows. The ten code level shifters are static during calibration and
+       the sweep drives the code at VDDA (a DC sweep through them costs a gmin-stepping solve a
+       code), so the whole ``dobbin_dac`` with every level shifter runs in ``settling`` at ss_cold,
+       ss_hot and, as a project row, ff_hot, and in ``startup`` at tt.
+     - ``linearity`` (rows ``cal_done``, ``cal_no_fail``), ``settling`` (row ``settling_ff_hot``),
+       ``startup``.
+   * - D4
+     - CI took 47 to 91 minutes against a 30-minute aim.
+     - Serious
+     - ``dac_cal`` retries after 128 clocks, the benches are listed longest first, the probe dwell is
+       2 us, the start-up decks save only what they measure, and the calibrated and start-up decks
+       solve with KLU. The CI time that remains is stated in the README.
+     - The wall time and core count printed by ``.ci/run``.
+   * - D5
+     - Output buffer gain of 78.5 dB at 0.2 V out at ff_hot, unmeasured by its bench.
+     - Serious
+     - Stacked NMOS cascodes in the first stage, and the bench measures the gain at 0.2, 0.95 and
+       1.7 V out, each a row of 80 dB at every corner.
+     - ``obuf_step`` bench (rows ``obuf_gain_0v2``, ``obuf_gain``, ``obuf_gain_1v7``).
+   * - D6
+     - Irregular leaf cells were typed out through a generic schematic writer.
+     - Minor
+     - ``ibuf``, ``comp``, ``obuf``, ``bias``, ``lsup`` and ``lsdn`` are now the xschem sources, and
+       the scripts are gone. The strings stay scripted. The planted bias fault patches
+       ``xschem/bias.sch``.
+     - ``make netlists``; fault ``bias_full_width_reference``.
+   * - D7
+     - Bench time limits within 20% of the run time, so two ss_cold boundaries runs timed out.
+     - Serious
+     - Every bench's ``minutes`` is at least twice its longest run measured with all cores busy.
+     - The whole sign-off run of ``.ci/run``.
+
+Review of the plan for releases 0.2 and 0.3
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R10
+     - The trim words vanish at the hand-over from the calibration transient to the sweep, because
+       every new analysis resets d_cosim and its outputs sit at 0 V.
+     - Serious
+     - A hold source in series after each bridge is set to the FSM's final level after the
+       transient (cal forced high for the residual offset, mid-code for the untrimmed figures), and
+       the trim pins are read back after every analysis. The read-back caught a hold source of the
+       wrong sign in the first version of the bench.
+     - ``linearity`` and ``boundaries`` benches (a difference fails the run).
+   * - R11
+     - The CI budget could not reach 30 minutes with the measures first planned.
+     - Serious
+     - As D4. One boundaries run with the d_cosim calibration was timed at ss_cold first: 25
+       minutes of transient with the Sparse solver, 7.6 minutes a sample with KLU.
+     - The wall time printed by ``.ci/run``.
+   * - R12
+     - 40 um NMOS fingers in a tie ring leave N+ more than 20 um from a tie, which the kit's LU.b
+       deck does not see.
+     - Serious
+     - NMOS fingers of at most 20 um in ``ibuf`` (the fold sinks on 44 fingers each side in two
+       rows with a tie strip between them), and the project's own rule script checks the strict
+       form on both drawn cells. The planted layout fault drops that tie strip.
+     - ``make rules`` (``layout/own_rules.py``), fault ``sink_tie_strip_dropped``.
