@@ -32,7 +32,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # python for the tests and plots, kept inside the build folder
 VENV := $(BUILD)/venv
 PY := $(VENV)/bin/python
-$(PY): requirements.txt
+VENV_DONE := $(VENV)/installed
+$(VENV_DONE): requirements.txt
 	python3 -m venv $(VENV)
 	$(PY) -m pip install -q -r requirements.txt
 	@touch $@
@@ -44,7 +45,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(GDS)
 
-$(BUILD)/layout/%.gds: layout/%.tcl $(PY)
+$(BUILD)/layout/%.gds: layout/%.tcl $(VENV_DONE)
 	@mkdir -p $(BUILD)/layout
 	rm -f $@
 	PATH=$(abspath $(VENV))/bin:$$PATH magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1
@@ -59,11 +60,11 @@ $(BUILD)/extracted/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
 	python3 layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
 # LU.b and the wide-line spacing in the specification's own form, on both drawn cells
-rules: $(GDS) $(PY)
+rules: $(GDS) $(VENV_DONE)
 	@for cell in $(DRAWN); do $(PY) layout/own_rules.py $(BUILD)/layout/$$cell.gds $$cell || exit 1; done
 
 # every configuration runs, and the first failure decides the exit status
-test: netlists cosim extracted $(PY)
+test: netlists cosim extracted $(VENV_DONE)
 	$(PY) -m pytest -q tests
 	$(MAKE) rules
 	@status=0; \
@@ -74,7 +75,7 @@ test: netlists cosim extracted $(PY)
 	exit $$status
 
 # main job: the tt sweep and settling, with plots under doc/plots
-sweep: netlists cosim extracted $(PY)
+sweep: netlists cosim extracted $(VENV_DONE)
 	signoff sim $(CONFIG) linearity --corner tt
 	signoff sim $(CONFIG) settling --corner ss_hot
 	$(PY) doc/plots/plot_linearity.py $(BUILD)/signoff/dobbin_taps.sim.linearity/spec/linearity/tt doc/plots/linearity_tt.png

@@ -4,8 +4,9 @@ dobbin-taps datasheet
 dobbin-taps is a 10-bit voltage-output DAC macro for IHP SG13G2, built from 3.3 V sg13_hv devices. It
 converts CODE[9:0] to VOUT = VREFL + (CODE + 0.5) x LSB, with VREFL = 0.2 V, VREFH = 1.7 V and an LSB of
 1.465 mV, and drives 50 pF in parallel with 10 kOhm. A start-up calibration trims the offsets of its
-two interpolation buffers. Release 0.1 is the schematic design at the typical corner. Every figure here
-names the bench that made it and comes from the schematic netlists, since no layout is drawn yet.
+two interpolation buffers. Every figure here names the bench that made it. The strings, bias, output
+buffer and level shifters are simulated as schematics, and both interpolation buffers and the
+comparator as their extracted layouts.
 
 Pins
 ----
@@ -81,7 +82,8 @@ Trim current from a replica
 Two-stage Miller output buffer
    A folded-cascode first stage drives a PMOS common-source output with an NMOS sink, so the output
    reaches from 0.2 V to 1.7 V into 10 kOhm. The input pair is degenerated so that slew and GBW both
-   fit the current budget.
+   fit the current budget. The first stage's NMOS cascodes are stacked two high, because at 0.2 V out
+   a single cascode carries about 2.5 V and its hot-carrier current loaded the stage.
 
 Comparator
    A resistively loaded PMOS preamplifier with a gain above 20 feeds a StrongARM latch and an SR latch.
@@ -110,8 +112,9 @@ CAL_BUSY is high.
 Performance
 -----------
 
-Figures are from the schematic at the typical corner (tt, 3.3 V, 27 C) unless stated, each from the
-bench named in the whole ``signoff run`` of release 0.1.
+Figures are from the whole ``signoff run`` of ``signoff/dobbin_taps.toml`` that the README names, with
+``ibuf`` and ``comp`` extracted and the rest schematic. The typical corner is tt, 3.3 V, 27 C, and the
+worst of the four corners is given where it differs.
 
 .. list-table::
    :header-rows: 1
@@ -120,44 +123,73 @@ bench named in the whole ``signoff run`` of release 0.1.
      - Figure
      - Bench
    * - INL after calibration
-     - 0.100 LSB (0.148 LSB worst corner, ss_hot)
+     - 0.099 LSB (0.133 LSB worst corner, ff_hot)
      - ``linearity``
    * - DNL after calibration
      - 0.102 LSB (0.135 LSB worst corner, ff_hot)
      - ``linearity``
-   * - DNL at coarse boundaries, 6 mismatch seeds at every corner
-     - 0.203 LSB worst of all corners and seeds (ss_hot)
+   * - DNL at coarse boundaries, 6 mismatch seeds at every corner, trimmed and at mid-code
+     - 0.201 and 0.204 LSB worst of all corners and seeds
+     - ``boundaries``
+   * - Endpoint INL at the boundary codes, 6 seeds at every corner, trimmed and at mid-code
+     - 0.436 and 2.42 LSB worst of all corners and seeds
      - ``boundaries``
    * - Residual buffer offset after calibration, 6 seeds at every corner
-     - 0.358 mV worst of all corners and seeds (ss_cold)
+     - 0.266 mV worst of all corners and seeds (ff_hot)
      - ``boundaries``
    * - Full-scale settling to 0.5 LSB
-     - 0.968 us at ss_hot, 0.956 us at ss_cold
-     - ``settling``
-   * - Mid fine-tap settling (code 0 to 528)
-     - 0.694 us at ss_hot, 0.684 us at ss_cold
+     - 0.928 us at ss_hot, 0.842 us at ss_cold, 0.818 us at ff_hot
      - ``settling``
    * - Phase margin, output buffer (codes 0, 16, 528)
-     - 73.6 degrees (67.3 at ff_hot)
+     - 66.3 degrees worst (ff_hot)
      - ``stability``
-   * - Phase margin, interpolation buffers
-     - 71.5 and 72.5 degrees (68.9 and 70.2 at ff_hot)
+   * - Phase margin, interpolation buffers A and B
+     - 67.1 and 68.1 degrees worst (ss_cold)
      - ``stability``
+   * - Output buffer open-loop gain at 0.2, 0.95 and 1.7 V out
+     - 95.7, 105.7 and 110.1 dB worst (ff_hot)
+     - ``obuf_step``
    * - Supply current at code 512, load current excluded
-     - 505 uA
+     - 519 uA
      - ``supply``
    * - Trim step, input-referred
-     - 0.378 mV (0.373 to 0.383 mV over the corners)
+     - 0.372 to 0.383 mV over the corners
      - ``ibuf_range``
    * - Comparator input noise, estimate from .noise
-     - 0.041 mV rms
+     - 0.047 mV rms worst (ff_hot)
+     - ``comparator``
+   * - Comparator decision for 0.1 mV
+     - 2.02 ns worst (ss_hot)
      - ``comparator``
    * - Level shifter delay, lsup and lsdn
-     - 1.23 ns and 0.83 ns
+     - 1.85 ns and 1.29 ns worst
      - ``level_shift``
    * - Calibration at power-up, probe codes off the endpoint line
      - 0.099 LSB
      - ``startup``
 
-The limits at every corner, and the figures not met yet, are in ``signoff/pending`` and in the table
-that ``signoff run`` writes.
+Untrimmed, the buffers' offset difference shows as a sawtooth of half that difference between even
+and odd taps, up to 2.42 LSB of endpoint INL over these seeds, while the boundary DNL hardly moves
+(0.204 LSB at mid-code against 0.201 LSB trimmed). A static offset cancels at a leapfrog boundary, so
+the calibration buys INL, not boundary DNL.
+
+Layout
+------
+
+Both interpolation buffers use one drawn cell, ``ibuf`` (234 x 376 um), and the comparator is
+``comp`` (82 x 74 um). Each is drawn by a Magic Tcl script in ``layout/`` that places the kit's
+device generators. The input pair of ``ibuf`` is a common-centroid ABBA pair over two rows in one
+n-well on TAIL with end dummies, the fold sinks are two ABBA rows of 20 um fingers with a substrate
+tie strip between them, and the trim units share one array with the diode's units, each bit
+symmetric about its centre inside a ring of dummies. The comparator's preamplifier pair is a
+cross-coupled quad, its loads are interleaved with dummies at both ends, and the StrongARM latch is
+mirrored about the clock's axis. Every N+ area outside a well lies within 20 um of a substrate tie.
+
+.. image:: plots/ibuf_layout.png
+   :width: 45%
+
+.. image:: plots/comp_layout.png
+   :width: 45%
+
+The limits at every corner, and the items not built yet, are in ``signoff/pending`` and in the
+table that ``signoff run`` writes.

@@ -60,6 +60,13 @@ Drawn buffer at 39.7 degrees
    the most. Each trim row now carries only the bits it holds, with the MSB apart, the trunks are
    spaced wider, the device strips carry Metal1 only, and VSS or TAIL runs between X1 and X2.
 
+Drawn buffer at 50.6 degrees with low-value passives at ss cold (open)
+   With the zero resistor at 24u, the extracted ``ibuf`` alone behind 20 kOhm keeps 60.3 degrees at
+   ss_cold but 50.6 degrees at the ss_cold_bcs crossing (``make crossings``), where the schematic
+   gives 61.4. In place in the macro it keeps 58.5 degrees there. The cause is the same crossover
+   against the input pole as above, with the layout's parasitics added. A larger Miller capacitor
+   is the first fix to try, and the case stands in ``signoff/pending``.
+
 Miller capacitor over the MIM area limit
    One 80u x 80u MIM breaks the kit's largest-device rule (5625 um2). The capacitor is now two
    40u x 80u halves in the schematic and the layout.

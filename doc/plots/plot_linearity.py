@@ -24,7 +24,7 @@ inl_axis.set_ylabel("INL (LSB)")
 dnl_axis.set_ylabel("DNL (LSB)")
 dnl_axis.set_xlabel("code")
 inl_axis.legend(loc="upper right", fontsize=8)
-inl_axis.set_title(f"dobbin-taps schematic, {run.name} corner, linearity bench", fontsize=9)
+inl_axis.set_title(f"dobbin-taps, drawn ibuf and comp extracted, {run.name} corner, linearity bench", fontsize=9)
 for axis in (inl_axis, dnl_axis):
     axis.grid(alpha=0.3)
 figure.tight_layout()

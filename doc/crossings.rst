@@ -1,0 +1,128 @@
+Crossings
+=========
+
+The locked corners pair slow devices with the low supply and fast devices with the high one, and
+always move the resistors and capacitors with the devices. The specification's ranges also allow
+the other pairings, so each block's shortest bench was run once, outside CI, at five more corners
+(``make crossings``, configuration ``crossings/crossings.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply, temperature
+     - Resistors and capacitors
+   * - ss_cold_3v6
+     - ss
+     - 3.6 V, -40 C, VDDD 1.32 V
+     - wcs
+   * - ff_hot_3v0
+     - ff
+     - 3.0 V, 105 C, VDDD 1.08 V
+     - bcs
+   * - ss_cold_bcs
+     - ss
+     - 3.0 V, -40 C
+     - bcs
+   * - ss_hot_bcs
+     - ss
+     - 3.0 V, 105 C
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 3.6 V, 105 C
+     - wcs
+
+The benches are ``ibuf_range`` (``ibuf`` and ``bias``), ``obuf_step``, ``comparator`` (with ``lsdn``
+as its load), ``level_shift``, ``coarse_units`` and ``stability`` (the strings, trees and
+``cal_mux`` around every loop). ``ibuf`` and ``comp`` are their extracted layouts, the rest
+schematics. The project's own rows of these benches are judged at each crossing as at a locked
+corner.
+
+First run
+---------
+
+The first run, on the schematics before the drawn cells existed, found two misses, and both blocks
+were mended:
+
+- ``comp`` preamplifier gain 19.6 at ss_hot_bcs against 20. The loads went from 250u to 270u.
+- ``ibuf`` phase margin 55.0 degrees at ss_cold_bcs against 60 (``ibuf_range``). The zero resistor
+  went from 16u to 24u.
+
+Result
+------
+
+The run on the present design, with the extracted cells, meets every row at every crossing but one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - ss_cold_bcs
+     - ss_hot_bcs
+     - ff_hot_wcs
+   * - ibuf phase margin behind 20 kOhm (deg, at least 60)
+     - 60.0
+     - 64.6
+     - **50.6**
+     - 65.3
+     - 75.3
+   * - ibuf gain at 0.2 V in (dB, at least 60)
+     - 94.7
+     - 77.4
+     - 99.5
+     - 77.0
+     - 76.9
+   * - trim step (mV, 0.35 to 0.40)
+     - 0.379
+     - 0.377
+     - 0.372
+     - 0.375
+     - 0.383
+   * - obuf gain at 0.2 V out (dB, at least 80)
+     - 121.4
+     - 95.9
+     - 121.4
+     - 104.5
+     - 94.7
+   * - obuf slew, rising and falling (V/us, at least 3)
+     - 4.53, 3.50
+     - 5.28, 3.90
+     - 5.36, 4.05
+     - 5.21, 3.82
+     - 4.42, 3.64
+   * - comparator preamplifier gain (at least 20)
+     - 36.3
+     - 21.9
+     - 29.8
+     - 21.1
+     - 26.6
+   * - comparator decision for 0.1 mV (ns, at most 100)
+     - 1.33
+     - 1.91
+     - 1.74
+     - 2.58
+     - 1.50
+   * - lsup delay, worst supply pairing (ns, at most 10)
+     - 1.21
+     - 1.42
+     - 1.47
+     - 1.85
+     - 1.27
+   * - phase margin in place, obuf and buffers A, B (deg, at least 55)
+     - 79.1, 65.7, 68.3
+     - 66.2, 70.2, 70.5
+     - 69.9, 58.5, 58.3
+     - 65.7, 68.6, 68.9
+     - 75.3, 81.4, 82.7
+
+The miss is the drawn ``ibuf`` alone behind 20 kOhm with slow devices and low-value passives at
+-40 C: 50.6 degrees against the project's 60, where the schematic gives 61.4. The same buffer in
+place in the macro keeps 58.5 degrees there (``stability``), above the specification's 55. The
+Miller capacitor is at its lowest and gm at its highest in that corner, so the crossover moves up
+towards the input pole, and the extracted layout costs about ten degrees against the schematic
+there. The case stands in ``signoff/pending`` with its figure. A larger Miller capacitor is the
+first fix to try, and it needs the drawn capacitor halves regrown.
