@@ -217,6 +217,26 @@ proc stack {x y1 y2} {
     shape via2 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
 }
 
+# Metal3 tracks under a row, 0.6 um apart from base down. The supply runs the whole width with
+# via stacks at its ring, a net in spans takes the span given, and any other net spans its strips.
+proc tracks {base nets supply ring {spans {}}} {
+    set half [expr {$supply eq "VSS" ? $::vssx + 3.0 : 117.0}]
+    set t 0
+    foreach net $nets {
+        set y2 [expr {$base - 0.5 - 0.6 * $t}]
+        set y1 [expr {$y2 - 0.3}]
+        if {$net eq $supply} {
+            rail $net [expr {-$half}] $half $y1 $y2
+            foreach x $ring {stack $x $y1 $y2}
+        } elseif {[dict exists $spans $net]} {
+            rail $net {*}[dict get $spans $net] $y1 $y2
+        } else {
+            rail $net {*}[netspan $net] $y1 $y2
+        }
+        incr t
+    }
+}
+
 # Short a dummy's gate to its left strip in metal1
 proc dummygate {x y w l} {
     set yd [expr {$y - 0.095}]
@@ -276,19 +296,7 @@ grail G2 -1.64 1.64 [expr {$top + 0.45}] [expr {$top + 0.75}]
 grail G1 -12.6 3.92 [expr {$top + 1.2}] [expr {$top + 1.5}]
 grail VCN 10.03 11.03 [expr {$top + 0.45}] [expr {$top + 0.75}]
 grail IB -14.6 -5.75 [expr {$top + 0.45}] [expr {$top + 0.75}]
-set t 0
-foreach net {X1 VSS X2 VBP MG VCP OUT NPX} {
-    set y2 [expr {$bc - 0.5 - 0.6 * $t}]
-    set y1 [expr {$y2 - 0.3}]
-    if {$net eq "VSS"} {
-        rail VSS [expr {-$vssx - 3.0}] [expr {$vssx + 3.0}] $y1 $y2
-        stack $n2x1 $y1 $y2
-        stack $n2x2 $y1 $y2
-    } else {
-        rail $net {*}[netspan $net] $y1 $y2
-    }
-    incr t
-}
+tracks $bc {X1 VSS X2 VBP MG VCP OUT NPX} VSS [list $n2x1 $n2x2]
 set tiec [expr {$top + 1.6}]
 ptie $n2x1 [expr {$tiec - 0.18}] $n2x2 [expr {$tiec + 0.18}]
 
@@ -317,22 +325,7 @@ grail AD1 -10.06 -3.78 [expr {$topm + 0.45}] [expr {$topm + 0.75}]
 grail AD2 3.78 10.06 [expr {$topm + 0.45}] [expr {$topm + 0.75}]
 grail ITRIM 16.84 23.12 [expr {$topm + 0.45}] [expr {$topm + 0.75}]
 grail VCN -13.84 13.84 [expr {$topm + 1.2}] [expr {$topm + 1.5}]
-set t 0
-foreach net {VSS VDDA G1 G2 AD1 AD2 VCN ITRIM VTP} {
-    set y2 [expr {$bm - 0.5 - 0.6 * $t}]
-    set y1 [expr {$y2 - 0.3}]
-    switch $net {
-        VSS {
-            rail VSS [expr {-$vssx - 3.0}] [expr {$vssx + 3.0}] $y1 $y2
-            stack $n2x1 $y1 $y2
-            stack $n2x2 $y1 $y2
-        }
-        VDDA {rail VDDA -117.0 117.0 $y1 $y2}
-        VTP {rail VTP -20.0 56.0 $y1 $y2}
-        default {rail $net {*}[netspan $net] $y1 $y2}
-    }
-    incr t
-}
+tracks $bm {VSS VDDA G1 G2 AD1 AD2 VCN ITRIM VTP} VSS [list $n2x1 $n2x2] {VDDA {-117.0 117.0} VTP {-20.0 56.0}}
 set tiec [expr {$topm + 1.6}]
 ptie $n2x1 [expr {$tiec - 0.18}] $n2x2 [expr {$tiec + 0.18}]
 
@@ -406,20 +399,7 @@ mos pmos 17.52 [expr {$tmr - 0.5 + 0.095}] 1 5 1 VCP {VDDA VCP}
 mos pmos 23.8 [expr {$tmr - 0.5 + 0.095}] 1 5 1 VCP {VDDA VCN}
 grail MG -15.96 -3.5 [expr {$tmr + 0.45}] [expr {$tmr + 0.75}]
 grail VCP 3.62 24.3 [expr {$tmr + 0.45}] [expr {$tmr + 0.75}]
-set t 0
-foreach net {VDDA PA PB MG OUT VCN VCP} {
-    set y2 [expr {$bmr - 0.5 - 0.6 * $t}]
-    set y1 [expr {$y2 - 0.3}]
-    switch $net {
-        VDDA {
-            rail VDDA -117.0 117.0 $y1 $y2
-            stack -$p2x $y1 $y2
-            stack $p2x $y1 $y2
-        }
-        default {rail $net {*}[netspan $net] $y1 $y2}
-    }
-    incr t
-}
+tracks $bmr {VDDA PA PB MG OUT VCN VCP} VDDA [list -$p2x $p2x]
 set tiec [expr {$tmr + 1.6}]
 ntie -$p2x [expr {$tiec - 0.18}] $p2x [expr {$tiec + 0.18}]
 
@@ -441,20 +421,7 @@ grail X1 -2.5 -1.14 [expr {$tk + 0.45}] [expr {$tk + 0.75}]
 grail X2 1.14 2.5 [expr {$tk + 0.45}] [expr {$tk + 0.75}]
 grail NPX 4.42 8.7 [expr {$tk + 0.45}] [expr {$tk + 0.75}]
 grail VBP -8.5 12.98 [expr {$tk + 1.2}] [expr {$tk + 1.5}]
-set t 0
-foreach net {VDDA AT1 AT2 G1 G2 AD1 AD2} {
-    set y2 [expr {$bk - 0.5 - 0.6 * $t}]
-    set y1 [expr {$y2 - 0.3}]
-    switch $net {
-        VDDA {
-            rail VDDA -117.0 117.0 $y1 $y2
-            stack -$p2x $y1 $y2
-            stack $p2x $y1 $y2
-        }
-        default {rail $net {*}[netspan $net] $y1 $y2}
-    }
-    incr t
-}
+tracks $bk {VDDA AT1 AT2 G1 G2 AD1 AD2} VDDA [list -$p2x $p2x]
 set tiec [expr {$tk + 1.6}]
 ntie -$p2x [expr {$tiec - 0.18}] $p2x [expr {$tiec + 0.18}]
 
@@ -464,21 +431,7 @@ set bt [expr {$tk + 3.8}]
 set tt [expr {$bt + 10.0}]
 devrow pmos -67.65 [expr {$bt + 5.0 + 0.095}] 10 4 {{1 DUMMY {VDDA VDDA}} {12 VBP {VDDA TAIL}} {4 VBP {VDDA VBP}} {12 VBP {VDDA TAIL}} {1 DUMMY {VDDA VDDA}}}
 grail VBP -62.0 62.0 [expr {$tt + 0.45}] [expr {$tt + 0.75}]
-set t 0
-foreach net {VDDA TAIL VBP} {
-    set y2 [expr {$bt - 0.5 - 0.6 * $t}]
-    set y1 [expr {$y2 - 0.3}]
-    if {$net eq "VDDA"} {
-        rail VDDA -117.0 117.0 $y1 $y2
-        stack -$p2x $y1 $y2
-        stack $p2x $y1 $y2
-    } elseif {$net eq "TAIL"} {
-        rail TAIL -68.0 68.0 $y1 $y2
-    } else {
-        rail $net {*}[netspan $net] $y1 $y2
-    }
-    incr t
-}
+tracks $bt {VDDA TAIL VBP} VDDA [list -$p2x $p2x] {TAIL {-68.0 68.0}}
 set p2top [expr {$tt + 2.0}]
 shape nwell [expr {-$p2x - 1.0}] [expr {$p2ring - 1.0}] [expr {$p2x + 1.0}] [expr {$p2top + 1.0}]
 ring n -$p2x $p2ring $p2x $p2top
