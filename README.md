@@ -29,10 +29,10 @@ the crossings of the operating ranges (`doc/crossings.rst`).
 ## Results
 
 Release 0.2 is under way: the review's repairs, the corners and mismatch, and the drawn `ibuf` and
-`comp` are in. Every figure below comes from the whole `signoff run signoff/dobbin_taps.toml` of this
-commit, over the four corners and, where stated, six fixed mismatch seeds. The strings, bias, output
-buffer and level shifters are simulated as schematics, and both copies of `ibuf` and the comparator as
-their extracted layouts (Magic, capacitance only, fingers merged). The run writes its full table to
+`comp` are in. Every figure below comes from the whole `signoff run signoff/dobbin_taps.toml` in
+`.ci/run` on a clean clone, over the four corners and, where stated, six fixed mismatch seeds. The
+strings, bias, output buffer and level shifters are simulated as schematics, and both copies of
+`ibuf` and the comparator as their extracted layouts (Magic, capacitance only, fingers merged). The run writes its full table to
 `build/signoff/dobbin_taps/spec/table.md`.
 
 | Row | Limit | Worst figure, where | Bench |
@@ -57,17 +57,19 @@ their extracted layouts (Magic, capacitance only, fingers merged). The run write
 The project's own rows (buffer gain and range, trim step and span, output buffer gain at three output
 levels and slew, comparator gain and speed, level shifters at the supply pairings the corners do not
 make, the whole macro at ff_hot) are met as well. The tightest is the phase margin of `ibuf` alone
-behind 20 kOhm, 60.3 degrees at ss_cold against the project's 60 (the locked row asks 55).
+behind 20 kOhm, 60.3 degrees at ss_cold against the project's 60 (the locked row asks 55). At one
+crossing of the operating ranges outside the locked corners the same figure is 50.6 degrees, which
+stands in `signoff/pending` (see `doc/crossings.rst`).
 
 The drawn cells have configurations of their own, `signoff/ibuf.toml` and `signoff/comp.toml`, which
 check DRC, LVS and extraction and hold the locked row of each cell on the extracted netlist. Both end
-in `SIGNOFF PASS` in this commit: `ibuf` is 234 x 376 um with 60.6 degrees of margin at ss_cold,
+in `SIGNOFF PASS` in that run: `ibuf` is 234 x 376 um with 60.6 degrees of margin at ss_cold,
 `comp` 82 x 74 um with a decision in 2.05 ns at ss_hot. Pictures of both layouts are in `doc/plots/`.
 
-The whole sign-off of `dobbin_taps` took 35 minutes of wall time and about 232 core-minutes on 8 cores,
-over the 30 minutes and 180 core-minutes aimed at. The 24 boundaries runs take about 170 of those
-core-minutes, each a 42.5 us calibration transient of the whole core with dac_cal in the loop followed
-by two 64-code sweeps. On a 2-core machine the same work would take about two hours, over CI's limit
+`.ci/run` on a clean clone took 2,073 s (35 minutes) on 8 cores, and a whole sign-off of `dobbin_taps`
+alone, run the same way, used about 232 core-minutes. Both are over the 30 minutes and 180
+core-minutes aimed at. The 24 boundaries runs take about 170 of those core-minutes, each a 42.5 us
+calibration transient of the whole core with dac_cal in the loop followed by two 64-code sweeps. On a 2-core machine the same work would take about two hours, over CI's limit
 of 120 minutes, and this is not solved yet. Open items, with their reasons, are listed in
 `signoff/pending`, which CI prints.
 
