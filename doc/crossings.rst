@@ -50,10 +50,22 @@ were mended:
 - ``ibuf`` phase margin 55.0 degrees at ss_cold_bcs against 60 (``ibuf_range``). The zero resistor
   went from 16u to 24u.
 
+Second run
+----------
+
+The second run, with the drawn cells extracted, met every row but one: the drawn ``ibuf`` alone
+behind 20 kOhm kept 50.6 degrees at ss_cold_bcs against the project's 60, where the schematic gave
+61.4 (58.5 degrees in place, ``stability``). The Miller capacitor is at its lowest and gm at its
+highest in that corner, so the crossover moves up towards the input pole, and the extracted layout
+cost about ten degrees against the schematic there. The Miller capacitor went from 9.6 to 14.4 pF,
+drawn as two 40u x 120u halves.
+
 Result
 ------
 
-The run on the present design, with the extracted cells, meets every row at every crossing but one.
+The run on the present design, with the extracted cells, meets every row at every crossing. The
+``ibuf_range`` and ``stability`` rows below are from the run after the Miller capacitor change, the
+others from the second run, whose circuits the change does not touch.
 
 .. list-table::
    :header-rows: 1
@@ -65,11 +77,11 @@ The run on the present design, with the extracted cells, meets every row at ever
      - ss_hot_bcs
      - ff_hot_wcs
    * - ibuf phase margin behind 20 kOhm (deg, at least 60)
-     - 60.0
-     - 64.6
-     - **50.6**
-     - 65.3
-     - 75.3
+     - 69.6
+     - 84.3
+     - 65.1
+     - 85.1
+     - 90.7
    * - ibuf gain at 0.2 V in (dB, at least 60)
      - 94.7
      - 77.4
@@ -113,16 +125,8 @@ The run on the present design, with the extracted cells, meets every row at ever
      - 1.85
      - 1.27
    * - phase margin in place, obuf and buffers A, B (deg, at least 55)
-     - 79.1, 65.7, 68.3
-     - 66.2, 70.2, 70.5
-     - 69.9, 58.5, 58.3
-     - 65.7, 68.6, 68.9
-     - 75.3, 81.4, 82.7
-
-The miss is the drawn ``ibuf`` alone behind 20 kOhm with slow devices and low-value passives at
--40 C: 50.6 degrees against the project's 60, where the schematic gives 61.4. The same buffer in
-place in the macro keeps 58.5 degrees there (``stability``), above the specification's 55. The
-Miller capacitor is at its lowest and gm at its highest in that corner, so the crossover moves up
-towards the input pole, and the extracted layout costs about ten degrees against the schematic
-there. The case stands in ``signoff/pending`` with its figure. A larger Miller capacitor is the
-first fix to try, and it needs the drawn capacitor halves regrown.
+     - 79.1, 73.7, 76.2
+     - 66.2, 88.0, 89.4
+     - 69.9, 70.6, 71.4
+     - 65.7, 85.7, 87.1
+     - 75.3, 96.1, 96.8

@@ -60,16 +60,19 @@ Drawn buffer at 39.7 degrees
    the most. Each trim row now carries only the bits it holds, with the MSB apart, the trunks are
    spaced wider, the device strips carry Metal1 only, and VSS or TAIL runs between X1 and X2.
 
-Drawn buffer at 50.6 degrees with low-value passives at ss cold (open)
-   With the zero resistor at 24u, the extracted ``ibuf`` alone behind 20 kOhm keeps 60.3 degrees at
+Drawn buffer at 50.6 degrees with low-value passives at ss cold
+   With the zero resistor at 24u, the extracted ``ibuf`` alone behind 20 kOhm kept 60.3 degrees at
    ss_cold but 50.6 degrees at the ss_cold_bcs crossing (``make crossings``), where the schematic
-   gives 61.4. In place in the macro it keeps 58.5 degrees there. The cause is the same crossover
-   against the input pole as above, with the layout's parasitics added. A larger Miller capacitor
-   is the first fix to try, and the case stands in ``signoff/pending``.
+   gave 61.4. The cause is the same crossover against the input pole as above, with the layout's
+   parasitics added. On the extracted cell, Miller capacitor halves of 40u x 100u gave 59.0
+   degrees there and 40u x 120u gave 65.5. The capacitor is now 14.4 pF (two 40u x 120u halves),
+   which gives 65.1 degrees at that crossing and 70.3 at ss_cold in the drawn cell. It costs the
+   buffers slew: full-scale settling at ss_hot went from 0.928 to 1.128 us, within the 2 us limit
+   but no longer within the 1 us stretch row.
 
 Miller capacitor over the MIM area limit
-   One 80u x 80u MIM breaks the kit's largest-device rule (5625 um2). The capacitor is now two
-   40u x 80u halves in the schematic and the layout.
+   One 80u x 80u MIM breaks the kit's largest-device rule (5625 um2). The capacitor is drawn as two
+   halves in the schematic and the layout, now 40u x 120u each.
 
 Output buffer
 -------------

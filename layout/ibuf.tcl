@@ -600,11 +600,11 @@ proc toptab {xcap x y} {
 }
 
 # The kit allows at most 5625 um2 in one MIM (MIM.g), so XCC is drawn as
-# two 40 um x 80 um halves in parallel, which LVS merges by area.
+# two 40 um x 120 um halves in parallel, which LVS merges by area.
 set ccx -57.0
-set ccy 43.0
-mim 40 80 [expr {$ccx - 22.0}] $ccy
-mim 40 80 [expr {$ccx + 22.0}] $ccy
+set ccy 63.0
+mim 40 120 [expr {$ccx - 22.0}] $ccy
+mim 40 120 [expr {$ccx + 22.0}] $ccy
 shape metal6 [expr {$ccx - 22.0}] [expr {$ccy - 3.0}] [expr {$ccx + 22.0}] [expr {$ccy + 3.0}]
 shape metal5 [expr {$ccx - 22.0}] [expr {$ccy - 3.0}] [expr {$ccx + 22.0}] [expr {$ccy + 3.0}]
 toptab [expr {$ccx + 41.0}] 4.0 $ccy

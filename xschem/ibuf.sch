@@ -140,11 +140,11 @@ C {devices/lab_pin.sym} 4020 1470 0 1 {name=l74 lab=PB}
 C {devices/lab_pin.sym} 4020 1530 0 1 {name=l75 lab=OUT}
 C {devices/lab_pin.sym} 4020 1500 0 1 {name=l76 lab=VDDA}
 T {output cascode} 3940 1550 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 5000 1500 0 0 {name=CC1 model=cap_cmim w=40u l=80u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5000 1500 0 0 {name=CC1 model=cap_cmim w=40u l=120u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5000 1470 0 1 {name=l77 lab=OUT}
 C {devices/lab_pin.sym} 5000 1530 0 1 {name=l78 lab=CZ}
-T {9.6 pF with CC2, dominant pole, crossover 12 MHz at tt} 4940 1550 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 5300 1500 0 0 {name=CC2 model=cap_cmim w=40u l=80u m=1 spiceprefix=X}
+T {14.4 pF with CC2, dominant pole, crossover 13 MHz at tt for the drawn cell, margin also with low-value passives at ss cold} 4940 1550 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 5300 1500 0 0 {name=CC2 model=cap_cmim w=40u l=120u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5300 1470 0 1 {name=l225 lab=OUT}
 C {devices/lab_pin.sym} 5300 1530 0 1 {name=l226 lab=CZ}
 T {two halves, since one MIM may not pass 5625 um2} 5240 1550 0 0 0.20 0.20 {}
