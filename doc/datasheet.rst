@@ -138,13 +138,13 @@ worst of the four corners is given where it differs.
      - 0.266 mV worst of all corners and seeds (ff_hot)
      - ``boundaries``
    * - Full-scale settling to 0.5 LSB
-     - 0.928 us at ss_hot, 0.842 us at ss_cold, 0.818 us at ff_hot
+     - 1.128 us at ss_hot, 1.094 us at ss_cold, 0.874 us at ff_hot
      - ``settling``
    * - Phase margin, output buffer (codes 0, 16, 528)
      - 66.3 degrees worst (ff_hot)
      - ``stability``
    * - Phase margin, interpolation buffers A and B
-     - 67.1 and 68.1 degrees worst (ss_cold)
+     - 75.3 and 76.9 degrees worst (ss_cold)
      - ``stability``
    * - Output buffer open-loop gain at 0.2, 0.95 and 1.7 V out
      - 95.7, 105.7 and 110.1 dB worst (ff_hot)

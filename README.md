@@ -44,9 +44,9 @@ strings, bias, output buffer and level shifters are simulated as schematics, and
 | Endpoint INL at the boundary codes after calibration | at most 1 LSB (project row) | 0.436 LSB, ff_hot seed 3 | `boundaries`, 6 seeds |
 | Endpoint INL at the boundary codes, trims at mid-code | reported | 2.42 LSB | `boundaries`, 6 seeds |
 | Residual offset between buffers after calibration | at most 0.5 mV | 0.266 mV, ff_hot seed 1 | `boundaries`, 6 seeds |
-| Full-scale settling to 0.5 LSB, extracted core | at most 2 us (stretch 1 us) | 0.928 us, ss_hot | `settling` |
+| Full-scale settling to 0.5 LSB, extracted core | at most 2 us (stretch 1 us, missed) | 1.128 us, ss_hot | `settling` |
 | Phase margin, output buffer (codes 0, 16, 528) | at least 55 deg | 66.3 deg, ff_hot | `stability` |
-| Phase margin, interpolation buffers A and B | at least 55 deg | 67.1 and 68.1 deg, ss_cold | `stability` |
+| Phase margin, interpolation buffers A and B | at least 55 deg | 75.3 and 76.9 deg, ss_cold | `stability` |
 | Supply current at mid-scale, load excluded | at most 600 uA | 519 uA, tt | `supply` |
 | Comparator input noise, estimate from .noise | stretch, 0.3 mV | 0.047 mV, ff_hot | `comparator` |
 | Calibration by dac_cal in the macro at every corner | CAL_BUSY and CAL_FAIL low at the end | both low at every corner | `linearity` |
@@ -56,22 +56,22 @@ strings, bias, output buffer and level shifters are simulated as schematics, and
 
 The project's own rows (buffer gain and range, trim step and span, output buffer gain at three output
 levels and slew, comparator gain and speed, level shifters at the supply pairings the corners do not
-make, the whole macro at ff_hot) are met as well. The tightest is the phase margin of `ibuf` alone
-behind 20 kOhm, 60.3 degrees at ss_cold against the project's 60 (the locked row asks 55). At one
-crossing of the operating ranges outside the locked corners the same figure is 50.6 degrees, which
-stands in `signoff/pending` (see `doc/crossings.rst`).
+make, the whole macro at ff_hot) are met as well, and so is every row at the crossings of the
+operating ranges that the locked corners do not make (`doc/crossings.rst`). The Miller capacitor of
+`ibuf` was raised from 9.6 to 14.4 pF for its margin at one of those crossings, which moved the
+full-scale settling at ss_hot from 0.93 to 1.13 us, so the 1 us stretch row is no longer met.
 
 The drawn cells have configurations of their own, `signoff/ibuf.toml` and `signoff/comp.toml`, which
 check DRC, LVS and extraction and hold the locked row of each cell on the extracted netlist. Both end
-in `SIGNOFF PASS` in that run: `ibuf` is 234 x 376 um with 60.6 degrees of margin at ss_cold,
+in `SIGNOFF PASS` in that run: `ibuf` is 234 x 376 um with 70.5 degrees of margin at ss_cold,
 `comp` 82 x 74 um with a decision in 2.05 ns at ss_hot. Pictures of both layouts are in `doc/plots/`.
 
-`.ci/run` on a clean clone took 2,073 s (35 minutes) on 8 cores, and a whole sign-off of `dobbin_taps`
-alone, run the same way, used about 232 core-minutes. Both are over the 30 minutes and 180
-core-minutes aimed at. The 24 boundaries runs take about 170 of those core-minutes, each a 42.5 us
-calibration transient of the whole core with dac_cal in the loop followed by two 64-code sweeps. On a 2-core machine the same work would take about two hours, over CI's limit
-of 120 minutes, and this is not solved yet. Open items, with their reasons, are listed in
-`signoff/pending`, which CI prints.
+`.ci/run` on a clean clone took 1,947 s (32 minutes) on 8 cores and 203 core-minutes of CPU time,
+over the 30 minutes and 180 core-minutes aimed at. The 24 boundaries runs take about 140 of those
+core-minutes, each a 42.5 us calibration transient of the whole core with dac_cal in the loop
+followed by two 64-code sweeps, and the four linearity runs about 23. On a 2-core machine the same
+work would take about 100 minutes, close to CI's limit of 120 minutes, and this is not solved yet.
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Using it
 
