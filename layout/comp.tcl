@@ -33,28 +33,19 @@ proc stack {x y} {
     foreach type {via1 via2 via3} { via $type $x $y 0.4 }
 }
 
+# Four sides of a frame of the given width on one layer
+proc frame {layer x1 y1 x2 y2 w} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $w}]
+    rect $layer $x1 [expr {$y2 - $w}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $w}] $y2
+    rect $layer [expr {$x2 - $w}] $y1 $x2 $y2
+}
+
 # Tie ring: diffusion of the given width, a contact band inset from both edges
 proc ring {diff contact x1 y1 x2 y2 width inset} {
-    set w $width
-    foreach side [list \
-            [list $x1 $y1 $x2 [expr {$y1 + $w}]] \
-            [list $x1 [expr {$y2 - $w}] $x2 $y2] \
-            [list $x1 $y1 [expr {$x1 + $w}] $y2] \
-            [list [expr {$x2 - $w}] $y1 $x2 $y2]] {
-        rect $diff {*}$side
-    }
-    set a [expr {$x1 + $inset}]
-    set b [expr {$y1 + $inset}]
-    set c [expr {$x2 - $inset}]
-    set d [expr {$y2 - $inset}]
-    set band [expr {$w - 2 * $inset}]
-    foreach side [list \
-            [list $a $b $c [expr {$b + $band}]] \
-            [list $a [expr {$d - $band}] $c $d] \
-            [list $a $b [expr {$a + $band}] $d] \
-            [list [expr {$c - $band}] $b $c $d]] {
-        rect $contact {*}$side
-    }
+    frame $diff $x1 $y1 $x2 $y2 $width
+    frame $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}] \
+        [expr {$width - 2 * $inset}]
 }
 
 # Kit device generators, one cell per device size
