@@ -7,7 +7,7 @@ CONFIG := signoff/dobbin_taps.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim layout extracted rules test sweep coarse-mismatch crossings clean
+.PHONY: all netlists cosim layout extracted rules test sweep monte-carlo coarse-mismatch crossings clean
 all: netlists cosim extracted sweep
 
 netlists: $(NETLISTS)
@@ -63,22 +63,34 @@ $(BUILD)/extracted/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
 rules: $(GDS) $(VENV_DONE)
 	@for cell in $(DRAWN); do $(PY) layout/own_rules.py $(BUILD)/layout/$$cell.gds $$cell || exit 1; done
 
-# every configuration runs, and the first failure decides the exit status
+# every configuration runs with the release bars, and any failure decides the exit status
 test: netlists cosim extracted $(VENV_DONE)
 	$(PY) -m pytest -q tests
 	$(MAKE) rules
 	@status=0; \
 	for config in signoff/ibuf.toml signoff/comp.toml $(CONFIG); do \
-	  signoff run $$config || status=1; \
+	  signoff run $$config --release || status=1; \
 	done; \
-	echo "open items (signoff/pending):"; cat signoff/pending; \
+	echo "open items (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
 	exit $$status
 
-# main job: the tt sweep and settling, with plots under doc/plots
+# main job: the datasheet's runs and plots under doc/plots
+SIM := $(BUILD)/signoff/dobbin_taps.sim
 sweep: netlists cosim extracted $(VENV_DONE)
-	signoff sim $(CONFIG) linearity --corner tt
-	signoff sim $(CONFIG) settling --corner ss_hot
-	$(PY) doc/plots/plot_linearity.py $(BUILD)/signoff/dobbin_taps.sim.linearity/spec/linearity/tt doc/plots/linearity_tt.png
+	signoff sim $(CONFIG) linearity --corner tt --out $(SIM).linearity
+	signoff sim $(CONFIG) settling --corner ss_cold --out $(SIM).settling_ss_cold
+	signoff sim $(CONFIG) settling --corner ss_hot --out $(SIM).settling_ss_hot
+	signoff sim $(CONFIG) stability --corner tt --out $(SIM).stability
+	$(PY) doc/plots/plot_linearity.py $(SIM).linearity/spec/linearity/tt doc/plots/linearity_tt.png
+	$(PY) doc/plots/plot_settling.py doc/plots/settling_slow.png \
+	  $(SIM).settling_ss_cold/spec/settling/ss_cold $(SIM).settling_ss_hot/spec/settling/ss_hot
+	$(PY) doc/plots/plot_loop.py $(SIM).stability/spec/stability/tt doc/plots/obuf_loop_tt.png
+
+# the model's long Monte Carlo, recorded in the datasheet with its histograms
+MC_PARTS ?= 1000
+monte-carlo: netlists extracted $(VENV_DONE)
+	MODEL_MC_PARTS=$(MC_PARTS) MODEL_MC_SCALES=2,4,8,16,32,64 signoff sim $(CONFIG) model_mc --corner tt --samples 4 --out $(SIM).model_mc
+	$(PY) doc/plots/plot_monte_carlo.py doc/plots/monte_carlo.png $(SIM).model_mc/spec/model_mc/tt_sample_*
 
 # unit mismatch of the coarse string alone over 16 seeds, recorded in doc/design_notes.rst
 coarse-mismatch: netlists

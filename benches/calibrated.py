@@ -44,8 +44,9 @@ BENCH = """\
 
 * KLU factors this matrix twenty times faster than Sparse, but it finds the matrix singular at the
 * internal nodes of PSP devices that are off, so every node gets 1 TOhm to ground. trtol stays at
-* the analog default of 7 instead of the 1 that XSPICE parts otherwise force.
-.option klu rshunt=1e12 xtrtol=7
+* the analog default of 7 instead of the 1 that XSPICE parts otherwise force. The trapezoidal rule
+* takes a fifth fewer Newton iterations than gear over the calibration.
+.option klu rshunt=1e12 xtrtol=7 method=trap
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

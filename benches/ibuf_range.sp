@@ -14,13 +14,14 @@
 VDD VDDA 0 {vdd}
 VSUP VDDA VBUF 0
 
-* bias block
+* bias block on the coarse string's mid taps, which set the trim step
 IBIAS VDDA IBIAS 10u
 RBIAS VDDA IBIAS 10Meg
-VMID MIDS 0 0.95
-RMID MIDS TAP_MID 8k
-VMIDH MIDHS 0 0.9734375
-RMIDH MIDHS TAP_MIDH 8k
+XCOARSE VREFH VREFL 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA 0 VDDA TAP_A TAP_B TAP_MID TAP_MIDH VDDA 0 coarse_string
+VREFH REFH 0 1.7
+RREFH REFH VREFH 10
+VREFL REFL 0 0.2
+RREFL REFL VREFL 10
 XBIAS IBIAS TAP_MID TAP_MIDH IB_A IB_B IB_O IB_C ITRIM_A ITRIM_B VDDA 0 bias
 
 * bias inputs of buffer B, output buffer and comparator

@@ -102,6 +102,15 @@ foreach code 0 16 528
   end
   destroy
 end
+
+* loop gain at the mid fine tap for the datasheet's plot
+alter vcode dc = 528
+ac dec 20 10 1g
+let loop = -v(vout) / v(fbo)
+let loop_db = db(loop)
+let loop_deg = cph(loop) * 180 / pi
+wrdata loop_obuf.txt loop_db loop_deg
+destroy
 alter vinjo acmag = 0
 
 * interpolation buffers at both ends, at T16 through the tree, and on the calibration switch

@@ -95,83 +95,139 @@ Calibration
 
 At start-up, or on a CAL_START pulse, dac_cal raises CAL_BUSY. Both buffer inputs then sit on T16 and
 the comparator is enabled. For each buffer, trim words 000000 and 111111 must decide apart, each by the
-majority of four strobed decisions. The word is then found MSB first. Each bit is set, held for two
-strobe periods, and judged by four decisions, a 2:2 tie clearing the bit. A step (range end or bit)
-takes 13 clocks and the whole calibration 208 clocks (41.6 us at 5 MHz).
-
-If a range check fails, both words go to mid-code (100000), CAL_FAIL rises, CAL_BUSY falls and the run
-starts again 128 clocks (26 us) later. CAL_FAIL falls when a run completes. A failed range check means
-that an input had not settled, which a longer wait would not change, so the retry interval is short.
-With VDDA coming up 20 us after reset the calibration ends after one retry (``startup_late`` bench).
-
-The trim step follows VREFH - VREFL, so the calibration is only valid with settled references. RST_N
-and CAL_START must stay inactive until VDDA, VREFH, VREFL and IBIAS have settled. CAL_FAIL catches a
-dead comparator or a missing VDDA, not a reference that is still ramping. CODE must be held while
-CAL_BUSY is high.
-
-Performance
------------
-
-Figures are from the whole ``signoff run`` of ``signoff/dobbin_taps.toml`` that the README names, with
-``ibuf`` and ``comp`` extracted and the rest schematic. The typical corner is tt, 3.3 V, 27 C, and the
-worst of the four corners is given where it differs.
+majority of four strobed decisions. The word is then found MSB first. Each bit is set, held for four
+clocks to settle, and judged by four decisions, a 2:2 tie clearing the bit. The comparator is strobed
+every second clock, and dac_cal samples its latched output two clocks after the strobe edge.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - Figure
-     - Bench
-   * - INL after calibration
-     - 0.099 LSB (0.133 LSB worst corner, ff_hot)
-     - ``linearity``
-   * - DNL after calibration
-     - 0.102 LSB (0.135 LSB worst corner, ff_hot)
-     - ``linearity``
-   * - DNL at coarse boundaries, 6 mismatch seeds at every corner, trimmed and at mid-code
-     - 0.201 and 0.204 LSB worst of all corners and seeds
-     - ``boundaries``
-   * - Endpoint INL at the boundary codes, 6 seeds at every corner, trimmed and at mid-code
-     - 0.436 and 2.42 LSB worst of all corners and seeds
-     - ``boundaries``
-   * - Residual buffer offset after calibration, 6 seeds at every corner
-     - 0.266 mV worst of all corners and seeds (ff_hot)
-     - ``boundaries``
-   * - Full-scale settling to 0.5 LSB
-     - 1.128 us at ss_hot, 1.094 us at ss_cold, 0.874 us at ff_hot
-     - ``settling``
-   * - Phase margin, output buffer (codes 0, 16, 528)
-     - 66.3 degrees worst (ff_hot)
-     - ``stability``
-   * - Phase margin, interpolation buffers A and B
-     - 75.3 and 76.9 degrees worst (ss_cold)
-     - ``stability``
-   * - Output buffer open-loop gain at 0.2, 0.95 and 1.7 V out
-     - 95.7, 105.7 and 110.1 dB worst (ff_hot)
-     - ``obuf_step``
-   * - Supply current at code 512, load current excluded
-     - 519 uA
-     - ``supply``
-   * - Trim step, input-referred
-     - 0.372 to 0.383 mV over the corners
-     - ``ibuf_range``
-   * - Comparator input noise, estimate from .noise
-     - 0.047 mV rms worst (ff_hot)
-     - ``comparator``
-   * - Comparator decision for 0.1 mV
-     - 2.02 ns worst (ss_hot)
-     - ``comparator``
-   * - Level shifter delay, lsup and lsdn
-     - 1.85 ns and 1.29 ns worst
-     - ``level_shift``
-   * - Calibration at power-up, probe codes off the endpoint line
-     - 0.099 LSB
-     - ``startup``
+   * - Event
+     - Clocks
+     - At 5 MHz
+   * - CAL_START to CAL_BUSY high (two-flop synchroniser)
+     - 3
+     - 0.6 us
+   * - One step (range end or bit): settle 4, then 4 decisions of 2
+     - 13
+     - 2.6 us
+   * - One buffer: 2 range checks and 6 bits
+     - 104
+     - 20.8 us
+   * - Whole calibration, RST_N release to CAL_BUSY low
+     - 208
+     - 41.6 us
+   * - Range check failed to the next attempt
+     - 128
+     - 25.6 us
 
-Untrimmed, the buffers' offset difference shows as a sawtooth of half that difference between even
-and odd taps, up to 2.42 LSB of endpoint INL over these seeds, while the boundary DNL hardly moves
-(0.204 LSB at mid-code against 0.201 LSB trimmed). A static offset cancels at a leapfrog boundary, so
-the calibration buys INL, not boundary DNL.
+If a range check fails, both words go to mid-code (100000), CAL_FAIL rises, CAL_BUSY falls and the run
+starts again 128 clocks later. CAL_FAIL falls when a run completes. A failed range check means that an
+input had not settled, which a longer wait would not change, so the retry interval is short. With VDDA
+coming up 20 us after reset the calibration ends after one retry (``startup_late`` bench).
+
+Integration
+-----------
+
+- Bring up VDDA, VDDD, VREFH, VREFL and IBIAS, and keep RST_N low until all of them have settled. The
+  trim step follows VREFH - VREFL, so a word found on a ramping reference is scaled to the wrong step.
+  CAL_FAIL catches a dead comparator or a missing VDDA, not a reference that is still ramping.
+- CLK must run from the release of RST_N until CAL_BUSY falls, and can then be stopped.
+- Hold CODE while CAL_BUSY is high. The output is not valid until CAL_BUSY falls.
+- CAL_START is synchronised inside the macro. A pulse must last at least one clock period, and a
+  pulse while CAL_BUSY is high is ignored. A new calibration, for example after a large temperature
+  change, disturbs VOUT for 42 us.
+- CAL_FAIL high with CAL_BUSY low means the last attempt failed. The macro retries on its own every
+  128 clocks, and the words stay at mid-code until an attempt succeeds.
+- VOUT is rated for 50 pF in parallel with 10 kOhm to VSS. VSS also taps the substrate.
+
+Performance
+-----------
+
+Every row of the specification and the project's own rows are listed below with the worst figure of
+the whole ``signoff run --release`` of ``signoff/dobbin_taps.toml`` in ``.ci/run`` (the README gives
+its time). Where says the corner and, for rows with mismatch, the sample. The source is the netlist
+that the row ran on: ``ibuf`` and ``comp`` extracted (Magic, capacitance only, fingers merged), every
+other block as its schematic with estimated wire loads. Stretch rows gate nothing. The corners are tt
+(3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C).
+
+.. include:: performance.rst
+
+Untrimmed, the buffers' offset difference shows as a sawtooth of half that difference between even and
+odd taps, while the boundary DNL hardly moves. A static offset cancels at a leapfrog boundary, so the
+calibration buys INL, not boundary DNL. The model's Monte Carlo below shows the same over many parts.
+
+.. image:: plots/linearity_tt.png
+   :width: 90%
+
+.. image:: plots/settling_slow.png
+   :width: 90%
+
+.. image:: plots/obuf_loop_tt.png
+   :width: 90%
+
+Real-number model
+-----------------
+
+``model/dac_analog.sv`` models the analog core in real numbers and ``model/dac_model.sv`` puts it
+under ``dac_cal``, so a calibration in the model runs the same RTL as the macro. For code 32c + f it
+computes, in this order:
+
+- the taps, T(k) = VREFL + coarse(k) (VREFH - VREFL), with buffer A on T(c + c mod 2) and B on
+  T(2 floor(c/2) + 1), both on T16 in calibration;
+- each buffer's drive, T + offset(k) + the sum of step(bit, k) over the bits set in its word, both
+  functions of the tap k that the buffer sits on;
+- the fine-string current I = (driveA - driveB) / (Rf + RclA + RclB), and FA = driveA - RclA I,
+  FB = driveB + RclB I, which carries the current flip at each boundary;
+- the fine tap, FA + fine(k) (FB - FA) with k = f XOR (c0 ? 31 : 0);
+- VOUT = tap + obuf offset + obuf gain error (tap - 0.95 V);
+- the comparator, high 50 ns after a strobe when FA (or FB) - T16 exceeds its threshold plus a
+  Gaussian draw of its noise.
+
+The ``model`` bench measures every parameter on the transistors at the corner it runs at: the 33 coarse
+taps through both trees, each buffer's offset at every tap level with trim 000000 and with each bit
+alone, its closed-loop output resistance from a 50 nA push and pull, the 32 fine taps and the string's
+resistance, the output buffer's line through 33 levels into the rated load, and the comparator's
+threshold by a bisection of two-strobe transients with its preamp noise from ``.noise``. At tt it then
+calibrates the transistors with ``dac_cal`` through d_cosim, sweeps all 1024 codes with the words found
+and with forced unequal words (A 0 with B 63, the reverse, and 20 with 44), and compares the INL of
+model and transistors code by code.
+
+{model_table}
+
+Monte Carlo
+-----------
+
+The ``model_mc`` bench takes its mismatch from repeated blocks in one netlist under the kit's mismatch
+models: 8 coarse strings, 8 fine strings, 32 buffers each on its own bias block with its own trim
+replica, and 32 comparators behind their muxes, whose thresholds are found by a parallel bisection at
+the FSM's strobe rate. The parts of the model's Monte Carlo draw each coarse and fine unit, each
+buffer's offset at mid-code, each buffer's trim step (the replica) and each bit's weight against it,
+and the comparator's threshold, and every decision draws the comparator's noise. Each part is
+calibrated by ``dac_cal`` and swept with the words found and with both words at mid-code.
+
+{mc_table}
+
+.. image:: plots/monte_carlo.png
+   :width: 90%
+
+Calibration logic
+-----------------
+
+``dac_cal`` is checked three ways. The ``logic`` bench wraps it around the model in Icarus with
+injected comparator decisions (2:2 ties, 3:1 both ways, alternating decisions, a comparator stuck
+high and stuck low with the retry and recovery, CAL_START during and after a run, and reset in a run)
+and checks each against its own reference. The same run counts the outputs that are X or Z after
+reset. The linearity, boundaries, model and start-up benches run it through d_cosim (Verilator)
+against the transistors. ``flow/run_flow.py`` takes it through the kit's stock OpenROAD flow at 5 MHz
+and times the routed netlist with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+libraries on their own, with a 5% derate.
+
+{logic_table}
+
+The comparator's output enters dac_cal without a synchroniser. Its SR latch changes only after a
+strobe, within 120 ns of the clock edge that raised the strobe, and dac_cal samples it two edges
+later. ``flow/constraint.sdc`` states this as a two-cycle path from ``cmp`` with that input delay.
 
 Layout
 ------

@@ -220,3 +220,50 @@ Hold sources of the wrong sign
    analysis after the calibration saw minus VDDD on CAL and the trim pins. The read-back caught
    it: the words read 0 and 0 where the calibration had found 28 and 30, and the residual offset
    read -45.9 mV, the difference of taps T0 and T1.
+
+Comparator threshold by a staircase
+   The model bench first found the comparator's threshold with a staircase of 61 steps under
+   strobes at the FSM's rate, in the same deck as the other blocks and at its reltol of 1e-6. The
+   transient had not finished after six minutes at tt, and with reltol 1e-4 it still took 95 s. The
+   comparator now has a deck of its own, with the mid taps as their 8 kOhm Thevenin sources, and
+   the threshold is found by nine bisection rounds of two strobes each, 9.5 s for the whole deck
+   with the noise analysis (tt: -7.5 uV threshold, 5 uV resolution).
+
+Forcing the model's nets
+   Icarus refused to elaborate ``dac_model`` once a testbench forced ``cal`` and the trim words,
+   because they were declared ``logic`` and driven by ``dac_cal``'s output ports. They are nets
+   (``wire``) now, which both the forced and the normal case accept.
+
+Trim replica fed by ideal sources in ibuf_range
+   ``ibuf_range`` drove the bias block's TAP_MID and TAP_MIDH from two ideal sources, so a mid tap of
+   coarse unit 16 drawn off centre would only have shown in the long calibrated benches. The bench
+   now takes both from a ``coarse_string``, and the planted fault ``coarse_mid_tap_off_centre``
+   (unit 16 split at three quarters) fails ``trim_step_high`` at every corner (0.535 to 0.556 mV
+   against 0.40 mV, ``signoff run --only faults``).
+
+Newton iterations of the calibration transient
+   ``rusage`` of the calibration transient at tt (5897 equations) showed 415 s of 490 s in loading
+   the devices, 26528 time points of which 6297 were rejected, and 4.5 iterations a point. A larger
+   maximum step and a higher itl4 changed nothing. The trapezoidal rule took 20% fewer iterations over
+   the first 12 us, and a reltol of 2e-4 18% fewer. The calibrated benches now integrate with the
+   trapezoidal rule and keep reltol at 1e-4. The six tt samples of ``boundaries`` gave the same words
+   and the same figures to the last printed digit as with gear.
+
+Comparator copies stopped at strobe edges with gear
+   The 32 comparators of the Monte Carlo stopped with 'timestep too small' at strobe edges (node
+   ``gate_mid`` of the latch) under gear with both solvers. Their deck integrates with the
+   trapezoidal rule. Separate two-strobe transients for a parallel bisection took 43 s a round on 32
+   copies, so the bisection runs inside one 4 us transient, where a bench integrator on each copy's
+   input steps by the next binary step after each decision. The bench replays the search from the
+   sampled decisions and checks it against the integrators (within 0.02 uV).
+
+Mismatch draw follows instance order
+   Leaving the level-shifter loads out of the comparator copies moved the comparator offset sigma of
+   seed 1 from 0.58 to 0.85 mV, because ngspice draws mismatch in instance order and every copy then
+   got other numbers. With 32 copies a sigma is uncertain by about 13%, which is the size of that
+   change. Any change to the Monte Carlo decks gives each seed a new sample.
+
+Crossing inputs without an input delay
+   With only ``set_max_delay`` on ``cal_start`` and ``rst_n``, OpenSTA's ``check_setup`` reported
+   both as unconstrained and left ``start_sync[0]/D`` untimed. Each now has an input delay of 0 on
+   ``clk`` as well.

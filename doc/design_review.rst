@@ -30,8 +30,9 @@ First round
      - No room for trim unit mismatch or comparator noise in the 0.5 mV residual.
      - Serious
      - Binary trim units built from repeated unit devices; comparator designed for 0.1 mV rms.
-     - ``comparator`` bench (``noise_mv``); ``boundaries`` bench. The model's Monte Carlo with
-       comparator noise is not built yet (pending).
+     - ``comparator`` bench (``noise_mv``); ``boundaries`` bench; ``model_mc`` bench, whose
+       Monte Carlo draws comparator noise from ``.noise`` and the trim bits' own mismatch from 32
+       buffers.
    * - R3
      - ibuf gain collapses at a 0.2 V output at 105 C.
      - Serious
@@ -98,9 +99,9 @@ Second round
      - The settling row is read from the schematic core while the specification binds it to the
        extracted core.
      - Serious
-     - Not built in this release: the core is not drawn yet. The row stays pending with its
-       schematic figure until the settling deck runs on the extracted ``ibuf`` and ``comp``.
-     - ``settling`` bench (schematic, pending).
+     - From release 0.2 the settling deck, like every bench of ``signoff/dobbin_taps.toml``, runs
+       on the extracted ``ibuf`` and ``comp`` (release 0.1 read it from the schematic).
+     - ``settling`` bench at ss_cold and ss_hot, extracted core.
    * - 3
      - Output buffer margin is lowest at code 16, which no run measured.
      - Serious
@@ -215,3 +216,25 @@ Review of the plan for releases 0.2 and 0.3
        rows with a tie strip between them), and the project's own rule script checks the strict
        form on both drawn cells. The planted layout fault drops that tie strip.
      - ``make rules`` (``layout/own_rules.py``), fault ``sink_tie_strip_dropped``.
+   * - R13
+     - The model row is met by an ideal model: at tt without mismatch both buffers get the same word
+       and the transistor INL is 0.10 LSB, so a model with the trim step doubled, or without the
+       current-flip term, also agrees within 0.15 LSB.
+     - Serious
+     - The model bench also forces unequal words on the transistors and the model (A at 000000 with B
+       at 111111, the reverse, and 20 against 44), one DC sweep of all 1024 codes each, and its figure
+       is the worst over these and the calibrated case. The model's words must equal the
+       transistors' in the calibrated case (project row ``model_words``). The forced cases reach 15.8
+       LSB of transistor INL, which a doubled trim step would miss by about that much.
+     - ``model`` bench at tt (rows ``model_inl``, ``model_words``).
+   * - R14
+     - The model's Monte Carlo would have no mismatch to draw from, because the model bench runs at
+       tt without samples and the kit's nominal sections hold no random terms.
+     - Serious
+     - The Monte Carlo is a bench of its own, ``model_mc``, whose rows have samples, so signoff
+       loads the mismatch sections. It repeats each block in one netlist (8 coarse and 8 fine
+       strings, 32 buffers each on its own bias block and trim replica, 32 comparators behind their
+       muxes), prints every sigma, and fails when one is zero. Run by hand with the nominal tt header, all
+       18 sigmas of ``benches/mc_blocks.py`` came out zero and it exited with an error, as it must.
+     - ``model_mc`` bench (row ``mc_sigmas``, two samples in CI; ``make monte-carlo`` for the long
+       run).
