@@ -69,6 +69,13 @@ Two-level string with leapfrogging buffers
    A single 1024-unit string needs ten times the elements and its mid-scale tap is slow. Two levels
    need 64 units, and the leapfrog keeps buffer offset out of the boundary steps.
 
+Half units at the ends of the fine string
+   The fine string is R/2, 31 R, R/2, so tap k lies at (k + 0.5)/32 of the way from FA to FB and
+   no tap sits on a buffer output. The last code of one segment and the first of the next then use
+   the same tap while only the far end moves, which is what keeps a static buffer offset out of the
+   boundary step. The half-LSB shift is a constant offset of the whole transfer function. The string
+   is about 0.9 MOhm, so the current flip at a boundary (62 Rcl/Rf LSB) stays near 0.1 LSB.
+
 Folded-cascode PMOS-input interpolation buffers
    The inputs reach 0.2 V, which a PMOS pair handles with the tail near VDDA. The NMOS cascodes are
    gain-boosted, because with these models a plain cascode and its sink cannot both saturate in the

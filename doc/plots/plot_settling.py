@@ -31,7 +31,7 @@ step_axis.set_ylabel("VOUT (V)")
 error_axis.set_ylabel("rising step error (LSB)")
 error_axis.set_xlabel("time after the code step (us)")
 step_axis.legend(loc="center right", fontsize=8)
-step_axis.set_title("dobbin-taps code 0 to 1023 and back into 50 pF || 10 kOhm, settling bench", fontsize=9)
+step_axis.set_title("dobbin-taps code 0 to 1023 into 50 pF || 10 kOhm, whole macro, settling bench", fontsize=9)
 for axis in (step_axis, error_axis):
     axis.grid(alpha=0.3)
 figure.tight_layout()
