@@ -200,7 +200,67 @@ calibrates the transistors with ``dac_cal`` through d_cosim, sweeps all 1024 cod
 and with forced unequal words (A 0 with B 63, the reverse, and 20 with 44), and compares the INL of
 model and transistors code by code.
 
-{model_table}
+At tt the model and the transistors (``ibuf`` and ``comp`` extracted) both calibrate to words 31
+and 31. The figures below are from the ``model`` bench in the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case at tt
+     - Transistor INL
+     - Model minus transistor INL, worst code
+   * - Words found by calibration (31 and 31)
+     - 0.099 LSB
+     - +0.016 LSB at code 1007
+   * - A 000000, B 111111
+     - 15.80 LSB
+     - +0.047 LSB at code 159
+   * - A 111111, B 000000
+     - 15.78 LSB
+     - -0.046 LSB at code 992
+   * - A 20, B 44
+     - 6.05 LSB
+     - +0.031 LSB at code 981
+
+The largest difference, 0.047 LSB against the specification's 0.15 LSB, comes from the trim: the six
+bits measured one at a time add up to word 111111 within 67 uV at tt, and the model adds them. At the
+other corners the bench prints the model's INL from that corner's block runs alone. The ``linearity``
+bench's transistor INL is given beside it for comparison, from a separate run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model INL, calibrated
+     - Transistor INL (``linearity``)
+     - Trim step, Rcl and fine string from the block runs
+     - Comparator threshold and noise (estimate)
+   * - tt
+     - 0.098 LSB
+     - 0.099 LSB
+     - 0.379 mV, 1.48 kOhm, 908 kOhm
+     - -0.008 mV, 0.038 mV rms
+   * - ss_cold
+     - 0.074 LSB
+     - 0.095 LSB
+     - 0.374 mV, 1.24 kOhm, 989 kOhm
+     - -0.008 mV, 0.030 mV rms
+   * - ss_hot
+     - 0.109 LSB
+     - 0.110 LSB
+     - 0.375 mV, 1.89 kOhm, 1017 kOhm
+     - -0.023 mV, 0.046 mV rms
+   * - ff_hot
+     - 0.142 LSB
+     - 0.133 LSB
+     - 0.384 mV, 1.80 kOhm, 837 kOhm
+     - -0.003 mV, 0.049 mV rms
+
+The comparator noise in the model is the preamp's and its sources', integrated from 1 kHz and divided
+by the preamp gain. The latch's share, divided by the same gain, is left out there. The
+``comparator`` bench puts it at 17 uV at tt, which adds about 5% in quadrature. The model bench's
+comparison with the transistors runs the model without noise, because the transistors are silent in
+a transient.
 
 Monte Carlo
 -----------
@@ -213,7 +273,68 @@ buffer's offset at mid-code, each buffer's trim step (the replica) and each bit'
 and the comparator's threshold, and every decision draws the comparator's noise. Each part is
 calibrated by ``dac_cal`` and swept with the words found and with both words at mid-code.
 
-{mc_table}
+The figures below are from ``make monte-carlo``: four mismatch samples at tt, 1000 parts on each
+sample's sigmas. Strings, bias and muxes are schematics there, and ``ibuf`` and ``comp`` their
+extracted layouts. The sigmas are given as the range over the four samples. With 32 copies a sigma is
+itself uncertain by about 13%, and with 8 strings by about 25%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity from repeated blocks
+     - Sigma, range over 4 samples
+   * - Coarse unit (4 um x 15.25 um rppd)
+     - 0.195 to 0.209 %
+   * - Coarse tap T16, INL
+     - 0.157 to 0.186 LSB
+   * - Fine unit
+     - 0.359 to 0.376 %
+   * - Buffer offset at trim 100000
+     - 0.98 to 1.56 mV (means -0.06 to +0.58 mV)
+   * - Trim step of a buffer (its replica), mean 0.373 to 0.383 mV
+     - 5.2 to 6.2 %
+   * - Each trim bit against its own buffer's step, bit 5 to bit 0
+     - 0.11 to 0.16 % for bit 5, up to 0.86 to 1.18 % for bit 0
+   * - Comparator threshold
+     - 0.67 to 0.85 mV
+   * - Comparator noise, preamp and its sources from ``.noise`` (an estimate, without the latch's share)
+     - 0.048 mV rms
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over 4000 parts
+     - Trimmed: mean, sigma, worst
+     - Untrimmed: mean, sigma, worst
+     - Yield against the limit, trimmed and untrimmed
+   * - INL (limit 1 LSB)
+     - 0.37, 0.10, 0.89 LSB
+     - 0.97 to 1.37, 0.56 to 0.87, 4.93 LSB
+     - 100 % and 42 to 60 %
+   * - DNL (limit 0.5 LSB)
+     - 0.106, 0.004, 0.123 LSB
+     - 0.107, 0.004 to 0.006, 0.164 LSB
+     - 100 % and 100 %
+   * - DNL at coarse boundaries (limit 0.5 LSB)
+     - 0.106, 0.004, 0.123 LSB
+     - 0.106, 0.004, 0.123 LSB
+     - 100 % and 100 %
+   * - Residual offset between buffers (limit 0.5 mV)
+     - 0.13, 0.09, 0.45 mV
+     - 1.1 to 1.7, 0.85 to 1.32, 7.0 mV
+     - 100 % and 19 to 28 %
+   * - Every limit with CAL_FAIL low
+     - all 4000 parts
+     - 721 to 810 of each 1000 fail
+     - 100 % and 19 to 28 %
+
+Every part calibrated without CAL_FAIL. The worst DNL of every part sits at a coarse boundary, where
+the current flip adds about 0.1 LSB, so DNL hardly depends on mismatch. Calibration buys the INL and
+residual-offset yield. To see where the margins end, the bench reruns the parts with one sigma
+scaled. The residual-offset yield is 97 to 98 % at four times the comparator noise (0.19 mV rms), 85
+to 87 % at eight times (0.39 mV), and falls below half at 32 times (1.55 mV rms). The INL yield is 93
+to 97 % at twice the coarse unit sigma (a unit of a quarter the area) and 33 to 39 % at four times
+(a sixteenth), so the coarse unit area is the first limit on INL.
 
 .. image:: plots/monte_carlo.png
    :width: 90%
@@ -230,7 +351,26 @@ against the transistors. ``flow/run_flow.py`` takes it through the kit's stock O
 and times the routed netlist with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 libraries on their own, with a 5% derate.
 
-{logic_table}
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - ``logic``: checks over eight scenarios (288 in all), failed
+     - 0
+   * - ``logic``: outputs X or Z after reset, Icarus
+     - 0
+   * - ``flow``: DRC, antenna and open-net violations after routing
+     - 0
+   * - ``flow``: worst setup slack, slow and fast libraries with a 5% derate
+     - 8.19 ns (the 10 ns bound on the reset tree at the slow corner; clock paths have over 180 ns)
+   * - ``flow``: worst hold slack
+     - 0.115 ns (an output at the fast corner)
+   * - ``flow``: routed FSM
+     - 338 cells, 5,222 um2 of standard cells on a 125 x 125 um die (15,669 um2)
+
+The figures are from the CI run that the README names. The planted fault ``dac_cal_tie_sets_bit``,
+in which a 2:2 tie keeps the bit, fails 12 of the logic bench's checks.
 
 The comparator's output enters dac_cal without a synchroniser. Its SR latch changes only after a
 strobe, within 120 ns of the clock edge that raised the strobe, and dac_cal samples it two edges
@@ -254,5 +394,21 @@ mirrored about the clock's axis. Every N+ area outside a well lies within 20 um 
 .. image:: plots/comp_layout.png
    :width: 45%
 
-The limits at every corner, and the items not built yet, are in ``signoff/pending`` and in the
-table that ``signoff run`` writes.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Drawn by
+   * - ``ibuf`` (two copies)
+     - 234 x 376 um, 88,000 um2 each
+     - ``layout/ibuf.tcl``, Magic
+   * - ``comp``
+     - 82 x 74 um, 6,068 um2
+     - ``layout/comp.tcl``, Magic
+   * - ``dac_cal``
+     - 125 x 125 um die, 5,222 um2 of standard cells (338 cells)
+     - ``flow/run_flow.py``, OpenROAD flow scripts
+
+The coarse and fine strings, the output buffer, the bias block and the level shifters are not drawn
+in this release, so no area of the whole macro is given.

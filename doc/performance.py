@@ -8,9 +8,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# where a figure comes from, by bench, where the run's netlist column does not say it
-SOURCES = {"model": "model and extracted", "model_mc": "model", "logic": "RTL, Icarus",
-           "flow": "routed netlist, OpenSTA"}
+# what each bench simulates: ibuf and comp are always their extracted layouts, other blocks schematics
+MACRO = "extracted ibuf and comp, rest schematic"
+SOURCES = {"boundaries": MACRO, "linearity": MACRO, "settling": MACRO, "stability": MACRO, "supply": MACRO,
+           "startup": MACRO, "startup_late": MACRO, "ibuf_range": "extracted ibuf, bias and string schematic",
+           "comparator": "extracted comp", "obuf_step": "schematic", "level_shift": "schematic",
+           "model": "model against the macro (extracted ibuf and comp)",
+           "model_mc": "model on repeated blocks (extracted ibuf and comp)",
+           "logic": "RTL in Icarus", "flow": "routed netlist, OpenSTA"}
 
 
 def rows_of(config):
@@ -53,11 +58,11 @@ def main():
     for row in rows_of(ROOT / "signoff" / "dobbin_taps.toml"):
         if row["name"] not in values:
             raise SystemExit(f"row {row['name']} has no value in {run}")
-        where, value, netlist = worst(row, values[row["name"]])
+        where, value, _ = worst(row, values[row["name"]])
         bench = row["figure"].split(".")[0]
         unit = f" {row['unit']}" if row.get("unit") else ""
         lines += [f"   * - {row['about']}", f"     - {limit_text(row)}", f"     - {value:.4g}{unit}",
-                  f"     - {where}", f"     - {SOURCES.get(bench, netlist)}, ``{bench}``"]
+                  f"     - {where}", f"     - {SOURCES[bench]}, ``{bench}``"]
     out.write_text("\n".join(lines) + "\n")
 
 
