@@ -64,8 +64,11 @@ Result
 ------
 
 The run on the present design, with the extracted cells, meets every row at every crossing. The
-``ibuf_range`` and ``stability`` rows below are from the run after the Miller capacitor change, the
-others from the second run, whose circuits the change does not touch.
+``ibuf_range`` rows below are from a rerun of that bench at the five crossings in release 0.3, after
+its mid taps came from the schematic of ``coarse_string`` instead of two sources (the trim step
+moved by at most 0.002 mV, phase margin and gain not at all). The ``stability`` rows are from the run
+after the Miller capacitor change, the others from the second run, whose circuits neither change
+touches.
 
 .. list-table::
    :header-rows: 1
@@ -90,10 +93,10 @@ others from the second run, whose circuits the change does not touch.
      - 76.9
    * - trim step (mV, 0.35 to 0.40)
      - 0.379
-     - 0.377
-     - 0.372
+     - 0.376
+     - 0.373
      - 0.375
-     - 0.383
+     - 0.381
    * - obuf gain at 0.2 V out (dB, at least 80)
      - 121.4
      - 95.9

@@ -267,3 +267,33 @@ Crossing inputs without an input delay
    With only ``set_max_delay`` on ``cal_start`` and ``rst_n``, OpenSTA's ``check_setup`` reported
    both as unconstrained and left ``start_sync[0]/D`` untimed. Each now has an input delay of 0 on
    ``clk`` as well.
+
+CI over its CPU budget
+   The first clean-clone run of release 0.3 took 49.5 minutes on 8 cores. The run folders' file
+   times add up to about 302 minutes of one core for the ``dobbin_taps`` sign-off alone: 183 for the
+   24 boundaries samples (7.0 to 8.4 minutes each with eight at a time), 31 for linearity, 25 for the
+   two start-up runs, 17 for the model bench, 13 for the Monte Carlo, 12 for settling and 11 for
+   stability. A 2-core machine would need about 150 minutes, above CI's limit of 120. About 85% of
+   it is the calibration transient with d_cosim. Its time points cluster in the 10 ns after each
+   rising clock edge, about 50 a clock even while reset holds the FSM still, and device loading
+   takes 85% of the time. The trapezoidal rule saves a fifth of the iterations over the first 12 us
+   but not visibly over whole runs, and a larger maximum step and itl4 changed nothing. A reltol of
+   2e-4 during the calibration saved 18% of the iterations over the first 12 us, but it was not
+   taken, because the comparator decides on 0.1 mV and a tolerance of 0.2 mV on a 1 V node could
+   change a word.
+   The start-up runs and the model bench's tt run, the longest single runs, now start first, which
+   shortens the wall time but not the CPU time.
+   A digital clock straight into d_cosim was tried in place of the analog pulse through a bridge,
+   since CLK feeds ``dac_cal`` alone. Two boundaries runs at tt (seeds 1 and 2) took 7.5 minutes of
+   CPU each with the pulse. Of a 43 us calibration the pulse version needed 71,516 iterations on
+   15,936 accepted points. With a ``d_osc`` clock the start-up run at tt ended in "timestep too small"
+   at 31.7 us and both boundaries runs left CAL_BUSY high at 43 us with other words. With a
+   ``d_source`` clock the calibration ended in "timestep too small" at 18.5 us, a rising edge, after
+   about 5% fewer iterations than the pulse run's average over as much time. The pulse stays. The time points cluster
+   over the 2 ns after each strobe edge at 20 to 30 ps apart, as the comparator regenerates and
+   resets, and 84% of the transient's time goes to loading devices (6 us of the calibration at tt
+   with ``.option acct``). The deck holds 744 MOS transistors and 82 rppd resistors, and the two
+   switch trees and the twelve trim level shifters, 500 of those transistors, sit still during the
+   calibration.
+   They can't leave the deck, because the sweep must run on the same netlist and mismatch draw as
+   the calibration. This stays open: the CPU time of the final CI run is in the README.

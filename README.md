@@ -37,9 +37,56 @@ comparator as their extracted layouts (Magic, capacitance only, fingers merged).
 full table to `build/signoff/dobbin_taps/spec/table.md`, and `doc/performance.rst` holds every row of
 it for the datasheet.
 
-@@RESULTS_TABLE@@
+| Row | Limit | Worst figure, where | Source, bench |
+|---|---|---|---|
+| INL after calibration | at most 1 LSB | 0.133 LSB, ff_hot (0.099 at tt) | macro, `linearity` |
+| DNL after calibration | at most 0.5 LSB | 0.135 LSB, ff_hot (0.102 at tt) | macro, `linearity` |
+| DNL at coarse boundaries after calibration | at most 0.5 LSB | 0.201 LSB, tt seed 6 | macro, `boundaries`, 6 seeds |
+| DNL at coarse boundaries, trims at mid-code | reported | 0.204 LSB | macro, `boundaries`, 6 seeds |
+| Endpoint INL at the boundary codes after calibration | at most 1 LSB (project row) | 0.436 LSB, ff_hot seed 3 | macro, `boundaries`, 6 seeds |
+| Endpoint INL at the boundary codes, trims at mid-code | reported | 2.42 LSB | macro, `boundaries`, 6 seeds |
+| Residual offset between buffers after calibration | at most 0.5 mV | 0.266 mV, ff_hot seed 1 | macro, `boundaries`, 6 seeds |
+| Full-scale settling to 0.5 LSB | at most 2 us | 1.128 us, ss_hot | macro, `settling` |
+| Full-scale settling, stretch | at most 1 us | missed: 1.128 us at ss_hot, 1.094 us at ss_cold | macro, `settling` |
+| Phase margin, output buffer (codes 0, 16, 528) | at least 55 deg | 66.3 deg, ff_hot | macro, `stability` |
+| Phase margin, interpolation buffers A and B | at least 55 deg | 75.3 and 77.0 deg, ss_cold | macro, `stability` |
+| Supply current at mid-scale, load excluded | at most 600 uA | 519 uA, tt | macro, `supply` |
+| Model against transistor INL, worst of the calibrated and three forced-word cases | within 0.15 LSB | 0.047 LSB, tt | model and macro, `model` |
+| Model's words against the transistors' | equal | 31 and 31 in both, tt | model and macro, `model` |
+| Comparator input noise, estimate from .noise | stretch, 0.3 mV | 0.047 mV, ff_hot | `comp` extracted, `comparator` |
+| Calibration by dac_cal in the macro at every corner | CAL_BUSY and CAL_FAIL low at the end | both low at every corner | macro, `linearity` |
+| Start-up with dac_cal in the loop, probe codes | within 1 LSB | 0.099 LSB, tt | macro, `startup` |
+| VDDA 20 us after reset | CAL_FAIL seen, then within 1 LSB | CAL_FAIL seen, 0.099 LSB after the retry, tt | macro, `startup_late` |
+| Self-checking bench of dac_cal around the model | no failure | 0 of 288 checks failed | RTL in Icarus, `logic` |
+| dac_cal outputs unknown after reset | none | 0 | RTL in Icarus, `logic` |
+| Routed dac_cal: violations, setup and hold slack at slow and fast corners, 5% derate | 0, at least 0, at least 0 | 0, 8.19 ns, 0.115 ns | routed netlist, `flow` |
+| Model Monte Carlo, two samples of 100 parts (printed only) | reported | every part within every limit; 24 to 28% untrimmed | model, `model_mc` |
 
-@@RESULTS_TEXT@@
+"Macro" is the whole core with `ibuf` and `comp` extracted and every other block as its schematic.
+`doc/datasheet.rst` lists every row, the project's own rows included.
+
+All three configurations end in `SIGNOFF PASS` with `--release`, so nothing stands open and
+`signoff/pending` is empty. The only figure not met is the stretch row on 1 us settling, which gates
+nothing. The Miller capacitor of `ibuf` was raised from 9.6 to 14.4 pF for its phase margin at the
+ss_cold crossing with low-value passives (`doc/crossings.rst`), which moved the full-scale settling at
+ss_hot from 0.93 to 1.13 us. With 9.6 pF the extracted buffer kept 50.6 degrees at that crossing
+and with 12 pF 59.0 degrees, both below the project's 60-degree row (the settling was not run with
+12 pF), so the margin was kept and the stretch row given up.
+
+The planted faults are all caught in that run: `bias_full_width_reference` (supply current 1059 uA),
+`coarse_mid_tap_off_centre` (unit 16 split at three quarters, trim step 0.536 to 0.556 mV against
+0.40 mV, which also moves the model's trim step), `dac_cal_tie_sets_bit` (12 failed checks in the
+logic bench) and, in `signoff/ibuf.toml`, the layout fault `sink_tie_strip_dropped` (LU.b in `make
+rules`). The model's long Monte Carlo (`make monte-carlo`, 4000 parts on four mismatch samples) and
+its yields are in the datasheet.
+
+The drawn cells have configurations of their own, `signoff/ibuf.toml` and `signoff/comp.toml`, which
+check DRC, LVS and extraction and hold the locked row of each cell on the extracted netlist: `ibuf`
+is 234 x 376 um with 70.5 degrees of margin at ss_cold, `comp` 82 x 74 um with a decision in 2.05 ns
+at ss_hot. Pictures of both layouts are in `doc/plots/`. The routed `dac_cal` is 338 cells on a 125 x
+125 um die.
+
+@@CI_TIME@@
 
 ## Using it
 
@@ -81,4 +128,4 @@ temperature and passive corners that the locked corners do not make, recorded in
 | `tests/` | tests of the product code, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
-| `doc/` | datasheet, design review, design notes, crossings and plots |
+| `doc/` | datasheet (its table of rows, `performance.rst`, is typed out by `performance.py` from a sign-off run), design review, design notes, crossings, and the plots with their scripts |
