@@ -375,15 +375,22 @@ def measure(work: Path, notes=None) -> dict:
     return figures
 
 
-def main():
+def report(work):
+    """Measures the sigmas in work, prints them with the notes, and fails when any is zero or not
+    finite, which is what the kit's nominal sections give."""
     notes = []
-    figures = measure(Path(os.environ["SIGNOFF_DIR"]), notes)
+    figures = measure(work, notes)
     for note in notes:
         print(f"# {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if name != "zero_sigmas" else f"{name} = {value}")
     if figures["zero_sigmas"]:
-        raise SystemExit(f"{figures['zero_sigmas']} sigmas are zero or not finite")
+        raise SystemExit(f"{figures['zero_sigmas']} sigmas are zero or not finite: the mismatch models were not loaded")
+    return figures
+
+
+def main():
+    report(Path(os.environ["SIGNOFF_DIR"]))
 
 
 if __name__ == "__main__":

@@ -143,14 +143,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED", "1"))
 
     # sigmas of this sample from repeated blocks
-    notes = []
-    sigmas = mc_blocks.measure(work, notes)
-    for note in notes:
-        print(f"# {note}")
-    for name, value in sigmas.items():
-        print(f"{name} = {value:.6g}" if name != "zero_sigmas" else f"{name} = {value}")
-    if sigmas["zero_sigmas"]:
-        raise SystemExit(f"{sigmas['zero_sigmas']} sigmas are zero: the mismatch models were not loaded")
+    sigmas = mc_blocks.report(work)
 
     # level shapes of offset, trim step and output resistance from one copy of each block
     blocks = work / "blocks"

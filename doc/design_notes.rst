@@ -273,8 +273,10 @@ CI over its CPU budget
    times add up to about 302 minutes of one core for the ``dobbin_taps`` sign-off alone: 183 for the
    24 boundaries samples (7.0 to 8.4 minutes each with eight at a time), 31 for linearity, 25 for the
    two start-up runs, 17 for the model bench, 13 for the Monte Carlo, 12 for settling and 11 for
-   stability. A 2-core machine would need about 150 minutes, above CI's limit of 120. About 85% of
-   it is the calibration transient with d_cosim. Its time points cluster in the 10 ns after each
+   stability. The last clean-clone run, with the same figures, took 55 minutes on 8 cores and 348
+   minutes of CPU time by ``times`` in ``.ci/run``, 217 of them in the boundaries runs by their file
+   times. A 2-core machine would need about 175 minutes, above CI's limit of 120. About 85% of it is
+   the calibration transient with d_cosim. Its time points cluster in the 10 ns after each
    rising clock edge, about 50 a clock even while reset holds the FSM still, and device loading
    takes 85% of the time. The trapezoidal rule saves a fifth of the iterations over the first 12 us
    but not visibly over whole runs, and a larger maximum step and itl4 changed nothing. A reltol of
