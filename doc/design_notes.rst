@@ -273,9 +273,9 @@ CI over its CPU budget
    times add up to about 302 minutes of one core for the ``dobbin_taps`` sign-off alone: 183 for the
    24 boundaries samples (7.0 to 8.4 minutes each with eight at a time), 31 for linearity, 25 for the
    two start-up runs, 17 for the model bench, 13 for the Monte Carlo, 12 for settling and 11 for
-   stability. The last clean-clone run, with the same figures, took 55 minutes on 8 cores and 348
-   minutes of CPU time by ``times`` in ``.ci/run``, 217 of them in the boundaries runs by their file
-   times. A 2-core machine would need about 175 minutes, above CI's limit of 120. About 85% of it is
+   stability. The last clean-clone run, with the same figures, took 54 minutes on 8 cores and 335
+   minutes of CPU time by ``times`` in ``.ci/run``, 208 of them in the boundaries runs by their file
+   times. A 2-core machine would need about 170 minutes, above CI's limit of 120. About 85% of it is
    the calibration transient with d_cosim. Its time points cluster in the 10 ns after each
    rising clock edge, about 50 a clock even while reset holds the FSM still, and device loading
    takes 85% of the time. The trapezoidal rule saves a fifth of the iterations over the first 12 us

@@ -86,17 +86,17 @@ is 234 x 376 um with 70.5 degrees of margin at ss_cold, `comp` 82 x 74 um with a
 at ss_hot. Pictures of both layouts are in `doc/plots/`. The routed `dac_cal` is 338 cells on a 125 x
 125 um die.
 
-The clean-clone run of `.ci/run` that made these figures took 3,279 s (55 minutes) on 8 cores and
-348 minutes of CPU time (346 user, 1.5 system, as `.ci/run` prints it). `signoff run --release` ended
+The clean-clone run of `.ci/run` that made these figures took 3,216 s (54 minutes) on 8 cores and
+335 minutes of CPU time (333.6 user, 1.5 system, as `.ci/run` prints it). `signoff run --release` ended
 in `SIGNOFF PASS` on `signoff/ibuf.toml`, `signoff/comp.toml` and `signoff/dobbin_taps.toml`, and
 `signoff/pending` is empty.
 
 That is about twice the CI budget of 180 core-minutes in the architecture. On a 2-core machine the
-same run would take about 175 minutes, over the 120 minutes within which a CI run must end, so CI
-would not land there. The boundaries bench takes 217 of the 348 minutes: 24 runs (six seeds at four
-corners), each a 43 us calibration transient with `dac_cal` through d_cosim before its sweeps, 7 to
-11 minutes each with eight at a time. Linearity takes 38 minutes. What was tried against it, and why
-the transient costs what it does, is in `doc/design_notes.rst` under "CI over its CPU budget". This
+same run would take about 170 minutes, over the 120 minutes within which a CI run must end, so CI
+would not land there. The boundaries bench takes 208 of the 335 minutes: 24 runs (six seeds at four
+corners), each a 43 us calibration transient with `dac_cal` through d_cosim before its sweeps, 8 to
+9 minutes each with eight at a time. Linearity takes 36 minutes. What was tried against it, and why
+the transient costs what it does, is in the design notes under "CI over its CPU budget". This
 stays open.
 
 ## Using it
