@@ -79,6 +79,7 @@ def deck(name, title, vdda_us, ref_us, reset_us, probe_us):
     saved = " ".join(f"trim_{side}{bit}" for side in "ab" for bit in range(6))
     return f"""\
 * dobbin-taps {title}
+.include $ROOT/spice/cal_core.spice
 .include $ROOT/spice/dac_core.spice
 .include $ROOT/spice/dac_trimmed.spice
 .include $ROOT/spice/dobbin_dac.spice

@@ -107,6 +107,11 @@ def bit_source(name, node, bit, vdd, control):
            f"- 2 * floor((v({control}) + 0.5) / {2 ** (bit + 1)}))"
 
 
+def taps(copy, with_mid):
+    """Inner taps of one coarse string copy, T16 being its mid tap."""
+    return " ".join(f"mid{copy}" if k == 16 else f"t{k}_{copy}" for k in range(1, 32) if with_mid or k != 16)
+
+
 def strings_deck(vdd):
     lines = [f"vdda vdda 0 {vdd}"]
 
@@ -124,8 +129,10 @@ def strings_deck(vdd):
     for copy in range(STRING_COPIES):
         lines += [f"vrefh{copy} refh{copy} 0 1.7", f"rrefh{copy} refh{copy} vrefh{copy} 10",
                   f"vrefl{copy} refl{copy} 0 0.2", f"rrefl{copy} refl{copy} vrefl{copy} 10",
-                  f"xcoarse{copy} vrefh{copy} vrefl{copy} c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 cal calb "
-                  f"tap_a{copy} tap_b{copy} mid{copy} midh{copy} vdda 0 coarse_string",
+                  f"xcoarse{copy} vrefh{copy} vrefl{copy} {taps(copy, with_mid=False)} root_a{copy} root_b{copy} "
+                  f"cal calb tap_a{copy} tap_b{copy} mid{copy} midh{copy} vdda 0 coarse_string",
+                  f"xtrees{copy} vrefl{copy} {taps(copy, with_mid=True)} vrefh{copy} c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 "
+                  f"root_a{copy} root_b{copy} vdda 0 coarse_trees",
                   f"cw_a{copy} tap_a{copy} 0 60f", f"cw_b{copy} tap_b{copy} 0 60f"]
 
     # fine strings, each between its own sources one segment apart
@@ -179,7 +186,7 @@ def buffers_deck(vdd):
     # the half unit's own spread (about 0.3 %) is small beside that of the trim replica pair.
     lines += ["vrefh refh 0 1.7", "rrefh refh vrefh 10", "vrefl refl 0 0.2", "rrefl refl vrefl 10",
               "rlo lo 0 1k", "rhi vdda hi 1k",
-              "xcoarse vrefh vrefl lo lo lo lo lo hi hi hi hi hi lo hi tap_a tap_b tap_mid tap_midh vdda 0 "
+              f"xcoarse vrefh vrefl {taps('', with_mid=False)} vrefl t1_ lo hi tap_a tap_b tap_mid tap_midh vdda 0 "
               "coarse_string"]
 
     # trim word from the index into WORDS, shared by every buffer

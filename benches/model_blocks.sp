@@ -37,8 +37,15 @@ vcal cal_s 0 0
 bcalb calb_s 0 v = {vdd} - v(cal_s)
 rcal cal_s cal 1k
 rcalb calb_s calb 1k
-xcoarse vrefh vrefl c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 cal calb tap_a tap_b tap_mid tap_midh vdda 0
-+ coarse_string
+xcoarse vrefh vrefl
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ root_a root_b cal calb tap_a tap_b tap_mid tap_midh vdda 0 coarse_string
+xtrees vrefl
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ tap_mid
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ vrefh c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 root_a root_b vdda 0 coarse_trees
 cw_tap_a tap_a 0 60f
 cw_tap_b tap_b 0 60f
 cw_mid tap_mid 0 80f

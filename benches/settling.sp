@@ -1,4 +1,5 @@
 * dobbin-taps full-scale and mid-tap settling into 50 pF || 10 kOhm
+.include $ROOT/spice/cal_core.spice
 .include $ROOT/spice/dac_core.spice
 .include $ROOT/spice/dac_trimmed.spice
 .include $ROOT/spice/dobbin_dac.spice

@@ -1,4 +1,5 @@
 * dobbin-taps loop gain of each buffer in place, by series voltage injection at its inverting input
+.include $ROOT/spice/cal_core.spice
 .include $ROOT/spice/dac_core.spice
 
 vdda vdda 0 {vdd}

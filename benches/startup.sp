@@ -1,4 +1,5 @@
 * dobbin-taps whole macro from power-up, calibration by dac_cal through d_cosim
+.include $ROOT/spice/cal_core.spice
 .include $ROOT/spice/dac_core.spice
 .include $ROOT/spice/dac_trimmed.spice
 .include $ROOT/spice/dobbin_dac.spice

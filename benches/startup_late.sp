@@ -1,4 +1,5 @@
 * dobbin-taps VDDA rising 20 us after reset, calibration retried by dac_cal
+.include $ROOT/spice/cal_core.spice
 .include $ROOT/spice/dac_core.spice
 .include $ROOT/spice/dac_trimmed.spice
 .include $ROOT/spice/dobbin_dac.spice

@@ -1,4 +1,5 @@
 * dobbin-taps supply current at mid-scale, load current excluded
+.include ../spice/cal_core.spice
 .include ../spice/dac_core.spice
 .include ../spice/dac_trimmed.spice
 .include ../spice/dobbin_dac.spice

@@ -4,6 +4,12 @@
 + CAL SEL_B STROBE TRIM_A5 TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0
 + TRIM_B5 TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 CMP VDDA VDDD VSS
 
+xtrimmed VREFH VREFL IBIAS VOUT
++ c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4
++ f0 f1 f2 f3 f4 fn0 fn1 fn2 fn3 fn4
++ CAL SEL_B STROBE TRIM_A5 TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0
++ TRIM_B5 TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 CMP VDDA VDDD VSS dac_trimmed
+
 * code: coarse c = CODE[9:5], fine f = CODE[4:0]
 xls_c0 CODE5 c0 cb0 VDDD VDDA VSS lsup
 xls_c1 CODE6 c1 cb1 VDDD VDDA VSS lsup
@@ -15,10 +21,4 @@ xls_f1 CODE1 f1 fn1 VDDD VDDA VSS lsup
 xls_f2 CODE2 f2 fn2 VDDD VDDA VSS lsup
 xls_f3 CODE3 f3 fn3 VDDD VDDA VSS lsup
 xls_f4 CODE4 f4 fn4 VDDD VDDA VSS lsup
-
-xtrimmed VREFH VREFL IBIAS VOUT
-+ c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4
-+ f0 f1 f2 f3 f4 fn0 fn1 fn2 fn3 fn4
-+ CAL SEL_B STROBE TRIM_A5 TRIM_A4 TRIM_A3 TRIM_A2 TRIM_A1 TRIM_A0
-+ TRIM_B5 TRIM_B4 TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 CMP VDDA VDDD VSS dac_trimmed
 .ends dobbin_dac

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the regular leaves: coarse_string, fine_string and cal_mux (generated .sch beside it)."""
+"""Types out the regular leaves: coarse_string, coarse_trees, fine_string and cal_mux (generated .sch beside it)."""
 
 from pathlib import Path
 
@@ -131,17 +131,17 @@ def tree(sheet, x0, y0, leaves, bits, prefix, out):
 
 def coarse_string():
     sheet = Schematic("coarse_string", __file__)
-    ports = ["VREFH", "VREFL"] + [f"C{i}" for i in range(5)] + [f"CB{i}" for i in range(5)]
-    ports += ["CAL", "CALB", "TAP_A", "TAP_B", "TAP_MID", "TAP_MIDH", "VDDA", "VSS"]
+    taps = ["VREFL"] + [f"T{k}" for k in range(1, 32)] + ["VREFH"]
+    taps[16] = "TAP_MID"
+    ports = ["VREFH", "VREFL"] + [tap for tap in taps[1:32] if tap != "TAP_MID"]
+    ports += ["ROOT_A", "ROOT_B", "CAL", "CALB", "TAP_A", "TAP_B", "TAP_MID", "TAP_MIDH", "VDDA", "VSS"]
     for net in ports:
-        kind = "out" if net.startswith("TAP") else "io" if net in ("VDDA", "VSS", "VREFH", "VREFL") else "in"
+        kind = "out" if net.startswith("TAP") else "in" if net.startswith("CAL") else "io"
         sheet.port(kind, net)
 
     coarse_l = length_for(COARSE_OHM, COARSE_W)
     unit = rppd_ohm(COARSE_W, coarse_l)
     half = length_for(unit / 2, COARSE_W)
-    taps = ["VREFL"] + [f"T{k}" for k in range(1, 32)] + ["VREFH"]
-    taps[16] = "TAP_MID"
     for k in range(32):
         x = 200 + k * 120
         if k == 16:
@@ -154,6 +154,23 @@ def coarse_string():
     resistor(sheet, 80, -400, "VREFL", "VREFL", COARSE_W, coarse_l, "end dummy")
     resistor(sheet, 200 + 32 * 120, -400, "VREFH", "VREFH", COARSE_W, coarse_l, "end dummy")
 
+    tgate(sheet, 200, 0, "ROOT_A", "TAP_A", "CALB", "CAL")
+    tgate(sheet, 500, 0, "TAP_MID", "TAP_A", "CAL", "CALB")
+    tgate(sheet, 800, 0, "ROOT_B", "TAP_B", "CALB", "CAL")
+    tgate(sheet, 1100, 0, "TAP_MID", "TAP_B", "CAL", "CALB")
+    sheet.text("cal: roots open, both buffers on T16", 200, -60)
+    sheet.write()
+
+
+def coarse_trees():
+    sheet = Schematic("coarse_trees", __file__)
+    taps = [f"T{k}" for k in range(33)]
+    ports = taps + [f"C{i}" for i in range(5)] + [f"CB{i}" for i in range(5)]
+    ports += ["ROOT_A", "ROOT_B", "VDDA", "VSS"]
+    for net in ports:
+        kind = "out" if net.startswith("ROOT") else "io" if net.startswith(("T", "V")) else "in"
+        sheet.port(kind, net)
+
     bits = [(f"C{i}", f"CB{i}") for i in range(5)]
     leaves_a = [taps[c + c % 2] for c in range(32)]
     y = tree(sheet, 200, 0, leaves_a, bits, "A", "ROOT_A")
@@ -161,13 +178,6 @@ def coarse_string():
     leaves_b = [taps[2 * m + 1] for m in range(16)]
     y = tree(sheet, 200, y + 200, leaves_b, bits[1:], "B", "ROOT_B")
     sheet.text("tree B: C4..C1 pick odd tap 2m+1", 200, y - 60)
-
-    y += 300
-    tgate(sheet, 200, y, "ROOT_A", "TAP_A", "CALB", "CAL")
-    tgate(sheet, 500, y, "TAP_MID", "TAP_A", "CAL", "CALB")
-    tgate(sheet, 800, y, "ROOT_B", "TAP_B", "CALB", "CAL")
-    tgate(sheet, 1100, y, "TAP_MID", "TAP_B", "CAL", "CALB")
-    sheet.text("cal: roots open, both buffers on T16", 200, y - 60)
     sheet.write()
 
 
@@ -213,5 +223,6 @@ def cal_mux():
 
 
 coarse_string()
+coarse_trees()
 fine_string()
 cal_mux()
