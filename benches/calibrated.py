@@ -1,16 +1,23 @@
 #!/usr/bin/env python3
-"""Calibration by dac_cal through d_cosim, then the code sweep, in one ngspice process (signoff command bench).
+"""Calibration by dac_cal through d_cosim, then the code sweep (signoff command bench).
 
-Mismatch is drawn once for the process, so the words that dac_cal finds in the transient are applied
-to the same sample that the sweep sees. Every new analysis resets the XSPICE parts and d_cosim's
-outputs then sit at 0 V, so each FSM output reaches the macro through a hold source in series after
-its bridge. The hold sources stay at 0 V during the transient and are then set to the FSM's final
-levels, which carries the words into every later analysis. The trim pins are read back after each
-analysis and the run fails on any difference.
+Mismatch is drawn once for each ngspice process, so the words that dac_cal finds in the transient must
+be applied to the same draw that the sweep sees. Every new analysis resets the XSPICE parts and
+d_cosim's outputs then sit at 0 V, so each FSM output reaches the macro through a hold source in
+series after its bridge. The hold sources stay at 0 V during the transient and are then set to the
+FSM's final levels, which carries the words into every later analysis. The trim pins are read back
+after each analysis and the run fails on any difference.
 
-The macro is dac_trimmed: every block and level shifter that acts in calibration. The ten code level
-shifters of dobbin_dac are left out and the code lines are driven at VDDA level, because in a DC
-sweep every flip of one of those latches costs a gmin-stepping solve, several seconds a code.
+linearity: one process on dac_trimmed, every block and level shifter that acts in calibration. The
+ten code level shifters of dobbin_dac are left out and the code lines are driven at VDDA level,
+because in a DC sweep every flip of one of those latches costs a gmin-stepping solve.
+
+boundaries: two processes, for time. The calibration transient runs on cal_core alone, the blocks
+that act in calibration, with the fine string's resistors as the buffers' load and the FSM's lines at
+VDDA level. ngspice draws mismatch in the order in which it expands instances, and cal_core comes
+first in dac_trimmed too, so the residual point and the sweeps then run on the whole dac_trimmed in
+a second process with the same draws. Both processes print FA - T16 and FB - T16 at words 000000 and
+111111, and their difference shows that the draws agree.
 """
 
 import argparse
@@ -37,17 +44,7 @@ OUTPUTS = ["cal", "sel_b", "strobe"] + [f"trim_a{bit}" for bit in range(5, -1, -
     + [f"trim_b{bit}" for bit in range(5, -1, -1)] + ["busy", "fail"]
 TRIMS = [f"trim_{side}{bit}" for side in "ab" for bit in range(6)]
 
-BENCH = """\
-.include {root}/spice/dac_core.spice
-.include {root}/spice/dac_trimmed.spice
-.option method=gear reltol=1e-4 interp
-
-* KLU factors this matrix twenty times faster than Sparse, but it finds the matrix singular at the
-* internal nodes of PSP devices that are off, so every node gets 1 TOhm to ground. trtol stays at
-* the analog default of 7 instead of the 1 that XSPICE parts otherwise force. The trapezoidal rule
-* takes a fifth fewer Newton iterations than gear over the calibration.
-.option klu rshunt=1e12 xtrtol=7 method=trap
-
+SUPPLIES = """\
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vrefh refh 0 1.7
@@ -56,14 +53,32 @@ vrefl refl 0 0.2
 rrefl refl vrefl 10
 ibias vdda ibias 10u
 rbias vdda ibias 10meg
+"""
 
+# KLU factors this matrix twenty times faster than Sparse, but it finds the matrix singular at the
+# internal nodes of PSP devices that are off, so every node gets 1 TOhm to ground. trtol stays at
+# the analog default of 7 instead of the 1 that XSPICE parts otherwise force. The trapezoidal rule
+# takes a fifth fewer Newton iterations than gear over the calibration.
+SOLVER = ".option klu rshunt=1e12 xtrtol=7 method=trap"
+
+CLOCK = """\
 * 5 MHz clock and reset from the microcontroller, through 1 kOhm
 vclk clk_s 0 pulse(0 {vddd} 100n 2n 2n 98n 200n)
 rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 {reset_us}u 0 {reset_end_us}u {vddd})
 rrst rst_s rst_n 1k
 rstart cal_start 0 1k
+"""
 
+BENCH = """\
+.include {root}/spice/cal_core.spice
+.include {root}/spice/dac_core.spice
+.include {root}/spice/dac_trimmed.spice
+.option method=gear reltol=1e-4 interp
+{solver}
+
+{supplies}
+{clock}
 * code lines at VDDA level, each through 1 kOhm
 {code_bits}
 
@@ -82,6 +97,78 @@ xdut vrefh vrefl ibias vout c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 f0 f1 f2 f3 f4 fn
 cload vout 0 50p
 rload vout 0 10k
 """
+
+# Calibration deck of the boundaries bench: cal_core and the loads that it sees in the macro. The
+# FSM's lines reach it at VDDA level, each with its complement from a bridge of inverted levels,
+# where the level shifters of dac_trimmed would stand. The trees would hold both roots on a tap, so
+# the roots sit where they are at code 512 (A on T16, B on T17).
+CAL_BENCH = """\
+.include {root}/spice/cal_core.spice
+.option method=gear reltol=1e-4 interp
+{solver}
+* On this smaller matrix KLU warned of singular pivots and took about 30 Newton iterations a time
+* point, Sparse 4 (tt, first microsecond), so this deck goes back to Sparse.
+.option sparse
+
+{supplies}
+{clock}
+* dac_cal through d_cosim; each line passes a hold source after its bridge
+.model to_logic adc_bridge(in_low = {in_low} in_high = {in_high})
+.model cmp_to_logic adc_bridge(in_low = {cmp_low} in_high = {cmp_high})
+.model to_vdda dac_bridge(out_low = 0 out_high = {vdd} t_rise = 1n t_fall = 1n)
+.model to_vdda_inverted dac_bridge(out_low = {vdd} out_high = 0 t_rise = 1n t_fall = 1n)
+.model fsm d_cosim simulation = "{root}/build/cosim/dac_cal_cosim.so"
+ain [clk rst_n cal_start] [d_clk d_rst_n d_start] to_logic
+acmp [cmp] [d_cmp] cmp_to_logic
+afsm [d_clk d_rst_n d_start d_cmp] [{digital}] fsm
+aout [{digital}] [{bridged}] to_vdda
+aoutb [{digital_inverted}] [{bridged_inverted}] to_vdda_inverted
+{holds}
+
+xcal vrefh vrefl ibias {taps} tap_mid t17 tap_mid
++ ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0
++ tb5 tb4 tb3 tb2 tb1 tb0 tbb5 tbb4 tbb3 tbb2 tbb1 tbb0
++ cal calb sel selb strobe cmp fa fa fb fb ib_o vdda 0 cal_core
+
+* fine string resistors, obuf's bias input and lsdn's input, after cal_core
+xfine fa fb 0 fine_load
+xload_o ib_o ib_o 0 0 sg13_hv_nmos w=40u l=2u ng=8 m=1
+ccmp cmp 0 5f
+{fine_load}
+"""
+
+# Sweep deck of the boundaries bench: the whole dac_trimmed, the FSM's lines from sources at VDDD
+SWEEP_BENCH = """\
+.include {root}/spice/cal_core.spice
+.include {root}/spice/dac_core.spice
+.include {root}/spice/dac_trimmed.spice
+.option method=gear reltol=1e-4 interp
+.option klu rshunt=1e12
+
+{supplies}
+* code lines at VDDA level, each through 1 kOhm
+{code_bits}
+
+* FSM lines, set by alter
+{holds}
+rstart cal_start 0 1k
+ccmp cmp 0 5f
+
+xdut vrefh vrefl ibias vout c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 f0 f1 f2 f3 f4 fn0 fn1 fn2 fn3 fn4
++ cal sel_b strobe trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
++ trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 cmp vdda vddd 0 dac_trimmed
+cload vout 0 50p
+rload vout 0 10k
+"""
+
+# VDDA-level lines of the calibration deck: FSM output, its line, its complement
+LINES = [("cal", "cal", "calb"), ("sel_b", "sel", "selb"), ("strobe", "strobe", None)] \
+    + [(f"trim_a{bit}", f"ta{bit}", f"tab{bit}") for bit in range(5, -1, -1)] \
+    + [(f"trim_b{bit}", f"tb{bit}", f"tbb{bit}") for bit in range(5, -1, -1)] \
+    + [("busy", None, None), ("fail", None, None)]
+
+# the code at which both decks compare the buffers: its trees hold the roots where CAL_BENCH puts them
+ALIGN_CODE = 512
 
 
 def code_bits(vdd, codes):
@@ -104,71 +191,139 @@ def code_bits(vdd, codes):
     return "\n".join(lines)
 
 
-def holds():
+def holds(names, source=True):
+    """Hold sources after each bridge output NAME_o (or, with source False, from ground), each through 1 kOhm."""
     lines = []
-    for name in OUTPUTS:
-        lines.append(f"vh_{name} {name}_h {name}_o 0")
+    for name in names:
+        lines.append(f"vh_{name} {name}_h {name + '_o' if source else '0'} 0")
         lines.append(f"r_{name} {name}_h {name} 1k")
     return "\n".join(lines)
 
 
 def deck_body(vdd, vddd, codes):
     return BENCH.format(
-        root=ROOT, vdd=vdd, vddd=vddd, reset_us=RESET_US, reset_end_us=RESET_US + 0.002,
-        in_low=0.3 * vddd, in_high=0.7 * vddd, code_bits=code_bits(vdd, codes),
+        root=ROOT, solver=SOLVER, supplies=SUPPLIES.format(vdd=vdd, vddd=vddd),
+        clock=CLOCK.format(vddd=vddd, reset_us=RESET_US, reset_end_us=RESET_US + 0.002),
+        vddd=vddd, in_low=0.3 * vddd, in_high=0.7 * vddd, code_bits=code_bits(vdd, codes),
         digital=" ".join(f"d_{name}" for name in OUTPUTS),
-        bridged=" ".join(f"{name}_o" for name in OUTPUTS), holds=holds())
+        bridged=" ".join(f"{name}_o" for name in OUTPUTS), holds=holds(OUTPUTS))
+
+
+def fine_load(netlist):
+    """The fine string's rppd units from the cells' netlist, as a subcircuit between FA and FB."""
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt fine_string (FA FB .*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise SystemExit(f"no fine_string subcircuit in {netlist}")
+    units = [line for line in found.group(2).splitlines() if re.search(r"\srppd\s", line, re.I)]
+    if len(units) != 33:
+        raise SystemExit(f"expected 33 rppd units in fine_string, found {len(units)}")
+    return "\n".join([".subckt fine_load FA FB VSS"] + units + [".ends fine_load"])
+
+
+def cal_deck_body(vdd, vddd, netlist):
+    bridged = [line for _, line, _ in LINES if line] + [name for name, line, _ in LINES if not line]
+    inverted = [(name, bar) for name, _, bar in LINES if bar]
+    return CAL_BENCH.format(
+        root=ROOT, solver=SOLVER, supplies=SUPPLIES.format(vdd=vdd, vddd=vddd),
+        clock=CLOCK.format(vddd=vddd, reset_us=RESET_US, reset_end_us=RESET_US + 0.002),
+        vdd=vdd, in_low=0.3 * vddd, in_high=0.7 * vddd, cmp_low=f"{0.3 * vdd:.4g}", cmp_high=f"{0.7 * vdd:.4g}",
+        digital=" ".join(f"d_{name}" for name, _, _ in LINES),
+        bridged=" ".join(f"{line or name}_o" for name, line, _ in LINES),
+        digital_inverted=" ".join(f"d_{name}" for name, _ in inverted),
+        bridged_inverted=" ".join(f"{bar}_o" for _, bar in inverted),
+        holds=holds(bridged + [bar for _, bar in inverted]),
+        taps=" ".join(f"t{k}" for k in range(1, 32) if k != 16), fine_load=fine_load(netlist))
+
+
+def sweep_deck_body(vdd, vddd, codes):
+    return SWEEP_BENCH.format(
+        root=ROOT, supplies=SUPPLIES.format(vdd=vdd, vddd=vddd), code_bits=code_bits(vdd, codes),
+        holds=holds(OUTPUTS[:-2], source=False))
 
 
 def hold(name, level):
     return [f"let level = {level}", f"alter vh_{name} dc = $&level"]
 
 
+def bit_of(word, bit):
+    return f"(floor({word} / {2 ** bit}) - 2 * floor({word} / {2 ** (bit + 1)}))"
+
+
 def apply_words(vddd, word_a, word_b, cal):
-    """Hold sources for a static analysis: cal as given, strobe and sel_b low, trims at the words."""
+    """Hold sources for a static analysis at VDDD level: cal as given, strobe and sel_b low, trims at the words."""
     lines = hold("cal", f"{vddd} * {cal}") + hold("sel_b", "0") + hold("strobe", "0")
     for side, word in (("a", word_a), ("b", word_b)):
         for bit in range(6):
-            lines += hold(f"trim_{side}{bit}", f"{vddd} * (floor({word} / {2 ** bit}) - 2 * floor({word} / {2 ** (bit + 1)}))")
+            lines += hold(f"trim_{side}{bit}", f"{vddd} * {bit_of(word, bit)}")
     return lines
 
 
-def read_back(tag, vddd, scalar=True):
-    """Prints the words on the trim pins at the last point of the analysis just run (an operating
-    point holds scalars, which ngspice refuses to index)."""
+def apply_words_vdda(vdd, word_a, word_b, cal):
+    """The same on the calibration deck's VDDA lines. With its input at 0 an inverted bridge sits at
+    VDDA, so the hold of a complement is minus VDDA where its line must be low."""
+    lines = hold("cal", f"{vdd} * {cal}") + hold("calb", f"-{vdd} * {cal}")
+    lines += hold("sel", "0") + hold("selb", "0") + hold("strobe", "0")
+    for side, word in (("a", word_a), ("b", word_b)):
+        for bit in range(6):
+            lines += hold(f"t{side}{bit}", f"{vdd} * {bit_of(word, bit)}")
+            lines += hold(f"t{side}b{bit}", f"-{vdd} * {bit_of(word, bit)}")
+    return lines
+
+
+def read_back(tag, threshold, pins, scalar=True, inverted=False):
+    """Prints the words on the trim lines at the last point of the analysis just run (an operating
+    point holds scalars, which ngspice refuses to index). pins(side, bit) names a line."""
     lines = ["let pin_a = 0", "let pin_b = 0"]
+    compare = "lt" if inverted else "gt"
     for side in "ab":
         for bit in range(6):
-            level = f"v(trim_{side}{bit})" if scalar else f"v(trim_{side}{bit})[length(v(trim_{side}{bit})) - 1]"
-            lines.append(f"let pin_{side} = pin_{side} + {2 ** bit} * ({level} gt {vddd / 2})")
+            net = pins(side, bit)
+            level = f"v({net})" if scalar else f"v({net})[length(v({net})) - 1]"
+            lines.append(f"let pin_{side} = pin_{side} + {2 ** bit} * ({level} {compare} {threshold})")
     lines.append(f"echo READBACK {tag} $&pin_a $&pin_b")
     return lines
 
 
-def calibrate(vddd):
-    """The calibration transient, then the FSM's final levels from its bridge outputs."""
-    saved = " ".join([f"{name}_o" for name in OUTPUTS] + TRIMS + ["vout", "xdut.fa", "xdut.fb"])
+def trim_pins(side, bit):
+    return f"trim_{side}{bit}"
+
+
+def calibrate(vddd, threshold, bridged, pins, later):
+    """The calibration transient, then the FSM's final levels from its bridge outputs. The save list
+    holds for every later analysis too, so it names the nodes that those read."""
+    saved = " ".join([bridged(name) for name in OUTPUTS] + [pins(side, bit) for side in "ab" for bit in range(6)]
+                     + later)
     lines = [f"save {saved}", f"tran 10n {CAL_STOP_US}u 0 50n"]
     for name in OUTPUTS:
-        lines.append(f"let final_{name} = v({name}_o)[length(v({name}_o)) - 1] gt {vddd / 2}")
+        lines.append(f"let final_{name} = v({bridged(name)})[length(v({bridged(name)})) - 1] gt {threshold}")
     for side in "ab":
         weights = " + ".join(f"{2 ** bit} * final_trim_{side}{bit}" for bit in range(6))
         lines.append(f"let word_{side} = {weights}")
-    lines += [f"meas tran busy_fall when v(busy_o) = {vddd / 2} fall = last",
+    lines += [f"meas tran busy_fall when v({bridged('busy')}) = {threshold} fall = last",
               "let cal_us = busy_fall * 1e6",
               "echo WORDS $&word_a $&word_b", "echo END $&final_busy $&final_fail $&final_cal",
               "echo CALIBRATED $&cal_us"]
-    lines += read_back("calibration", vddd, scalar=False)
+    lines += read_back("calibration", threshold, pins, scalar=False)
     lines += ["destroy"]
     return lines
 
 
-def residual(tag, vddd):
-    return ["op", "let offset = (v(xdut.fa) - v(xdut.fb)) * 1000", f"echo RESIDUAL {tag} $&offset"] \
-        + read_back(tag, vddd) + ["destroy"]
+def residual(tag, fa, fb, pins, threshold):
+    return ["op", f"let offset = (v({fa}) - v({fb})) * 1000", f"echo RESIDUAL {tag} $&offset"] \
+        + read_back(tag, threshold, pins) + ["destroy"]
 
 
-def sweep(tag, codes, vddd):
+def align(tag, fa, fb, mid, pins, threshold, inverted_pins=None):
+    """FA - T16 and FB - T16 in uV, the trims at the words that the caller applied."""
+    lines = ["op", f"let offset_a = (v({fa}) - v({mid})) * 1e6", f"let offset_b = (v({fb}) - v({mid})) * 1e6",
+             f"echo ALIGN {tag} $&offset_a $&offset_b"] + read_back(tag, threshold, pins)
+    if inverted_pins:
+        lines += read_back(f"{tag}_inverted", threshold, inverted_pins, inverted=True)
+    return lines + ["destroy"]
+
+
+def sweep(tag, codes, threshold, pins):
     """DC sweep of the code, restarted from a fresh operating point wherever a step fails to converge.
 
     A point that even a fresh operating point misses is left out, so the sweep then fails its
@@ -180,7 +335,7 @@ def sweep(tag, codes, vddd):
             f"echo SWEEP {tag} from $&start",
             f"dc {source} $&start {last} 1",
             "let done = length(v(vout))",
-            f"wrdata sweep_{tag}.part v(vout)"] + read_back(f"sweep_{tag}", vddd, scalar=False) + [
+            f"wrdata sweep_{tag}.part v(vout)"] + read_back(f"sweep_{tag}", threshold, pins, scalar=False) + [
             "destroy",
             "if done lt 1",
             "let done = 1",
@@ -189,23 +344,66 @@ def sweep(tag, codes, vddd):
             "end"]
 
 
-def control_script(vddd, codes, mode):
-    lines = [".control", "set noaskquit", "set appendwrite"]
-    names = ["start", "done", "level", "offset", "pin_a", "pin_b", "word_a", "word_b", "busy_fall", "cal_us"]
-    names += [f"final_{name}" for name in OUTPUTS]
-    lines += [f"let {name} = 0" for name in names]
+VARIABLES = ["start", "done", "level", "offset", "offset_a", "offset_b", "pin_a", "pin_b", "word_a", "word_b",
+             "busy_fall", "cal_us"] + [f"final_{name}" for name in OUTPUTS]
 
-    lines += calibrate(vddd)
-    if mode == "boundaries":
-        lines += apply_words(vddd, "word_a", "word_b", 1) + residual("trimmed", vddd)
-    lines += apply_words(vddd, "word_a", "word_b", 0) + sweep("trimmed", codes, vddd)
+
+def control(lines):
+    return "\n".join([".control", "set noaskquit", "set appendwrite"] + [f"let {name} = 0" for name in VARIABLES]
+                     + lines + [".endc", ".end"])
+
+
+def linearity_control(vddd):
+    threshold = vddd / 2
+    lines = calibrate(vddd, threshold, lambda name: f"{name}_o", trim_pins, ["vout", "xdut.fa", "xdut.fb"])
+    lines += apply_words(vddd, "word_a", "word_b", 0) + sweep("trimmed", None, threshold, trim_pins)
 
     # untrimmed: both words at mid-code
-    if mode == "boundaries":
-        lines += apply_words(vddd, 32, 32, 1) + residual("untrimmed", vddd)
-    lines += apply_words(vddd, 32, 32, 0) + sweep("untrimmed", codes, vddd)
-    lines += [".endc", ".end"]
-    return "\n".join(lines)
+    lines += apply_words(vddd, 32, 32, 0) + sweep("untrimmed", None, threshold, trim_pins)
+    return control(lines)
+
+
+def cal_line(side, bit):
+    return f"t{side}{bit}"
+
+
+def cal_line_inverted(side, bit):
+    return f"t{side}b{bit}"
+
+
+def cal_bridged(name):
+    line = {output: line for output, line, _ in LINES}[name]
+    return f"{line or name}_o"
+
+
+def boundaries_cal_control(vdd, vddd):
+    """Calibration on cal_core, then the buffers against T16 at both ends of the trim range."""
+    threshold = vdd / 2
+    inverted = [cal_line_inverted(side, bit) for side in "ab" for bit in range(6)]
+    lines = calibrate(vddd, threshold, cal_bridged, cal_line, ["fa", "fb", "tap_mid"] + inverted)
+    for word in (0, 63):
+        lines += apply_words_vdda(vdd, word, word, 1)
+        lines += align(f"word{word}", "fa", "fb", "tap_mid", cal_line, threshold, cal_line_inverted)
+    return control(lines)
+
+
+def boundaries_sweep_control(vdd, vddd, codes, word_a, word_b):
+    """The same comparison on the whole dac_trimmed, the residual point and the boundary sweeps, with
+    the trim lines read back after the level shifters."""
+    threshold = vdd / 2
+
+    def shifted(side, bit):
+        return f"xdut.t{side}{bit}"
+
+    lines = [f"alter vindex dc = {codes.index(ALIGN_CODE)}"]
+    for word in (0, 63):
+        lines += apply_words(vddd, word, word, 1)
+        lines += align(f"word{word}", "xdut.fa", "xdut.fb", "xdut.xcore.tap_mid", shifted, threshold)
+    lines += ["alter vindex dc = 0"]
+    for tag, words in (("trimmed", (word_a, word_b)), ("untrimmed", (32, 32))):
+        lines += apply_words(vddd, *words, 1) + residual(tag, "xdut.fa", "xdut.fb", shifted, threshold)
+        lines += apply_words(vddd, *words, 0) + sweep(tag, codes, threshold, shifted)
+    return control(lines)
 
 
 def read_sweep(tag, codes, path):
@@ -233,58 +431,43 @@ def check_read_back(log, expected):
     if not lines:
         raise SystemExit("no trim read-back in the log")
     for tag, pin_a, pin_b in lines:
-        want = expected[tag.replace("sweep_", "")]
+        want = expected[tag.replace("sweep_", "").replace("_inverted", "")]
         got = (round(float(pin_a)), round(float(pin_b)))
         if got != want:
             raise SystemExit(f"trim pins read {got} after {tag}, expected {want}")
     return len(lines)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["linearity", "boundaries"])
-    args = parser.parse_args()
-
-    work = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ["SIGNOFF_VDDD"])
-    codes = None if args.mode == "linearity" else linearity.boundary_codes()
-
-    deck = "\n".join([
-        f"* dobbin-taps {args.mode}: calibration by dac_cal, then the code sweep",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        deck_body(vdd, vddd, codes),
-        control_script(vddd, codes, args.mode),
-    ])
-    (work / "calibrated.sp").write_text(deck + "\n")
-    with open(work / "calibrated.log", "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", "calibrated.sp"], cwd=work, stdout=log_file,
+def run_deck(work, name, title, body, control_text):
+    """Writes and runs one deck in the run folder; any ngspice error fails the bench."""
+    deck = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                      body, control_text])
+    (work / f"{name}.sp").write_text(deck + "\n")
+    with open(work / f"{name}.log", "w") as log_file:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log_file,
                                 stderr=subprocess.STDOUT, text=True)
-    log = (work / "calibrated.log").read_text()
+    log = (work / f"{name}.log").read_text()
     if result.returncode != 0 or re.search(r"^Error|error:|doAnalyses: TRAN|Timestep too small", log, re.M | re.I):
         sys.stdout.write(log[-3000:])
-        raise SystemExit("ngspice failed, see calibrated.log")
+        raise SystemExit(f"ngspice failed, see {name}.log")
+    return log
 
-    restarts = len(re.findall(r"^SWEEP \S+ from [1-9]", log, re.M))
-    print(f"# {restarts} sweep restarts from a fresh operating point")
+
+def report_calibration(log):
     word_a, word_b = (round(float(value)) for value in one_match(log, r"^WORDS (\S+) (\S+)$"))
-    busy, fail, cal = (round(float(value)) for value in one_match(log, r"^END (\S+) (\S+) (\S+)$"))
+    busy, fail, _ = (round(float(value)) for value in one_match(log, r"^END (\S+) (\S+) (\S+)$"))
     print(f"trim_a = {word_a}")
     print(f"trim_b = {word_b}")
     print(f"cal_busy = {busy}")
     print(f"cal_fail = {fail}")
     fell_us = float(one_match(log, r"^CALIBRATED (\S+)$"))
     print(f"# CAL_BUSY fell at {fell_us:.2f} us")
-    checked = check_read_back(log, {"calibration": (word_a, word_b), "trimmed": (word_a, word_b),
-                                    "untrimmed": (32, 32)})
-    print(f"# trim pins read back after {checked} analyses, all equal to the words applied")
+    return word_a, word_b
 
-    if args.mode == "boundaries":
-        residuals = {tag: float(one_match(log, rf"^RESIDUAL {tag} (\S+)$")) for tag in ("untrimmed", "trimmed")}
-        print(f"residual_offset_mv = {abs(residuals['trimmed']):.5f}")
-        print(f"residual_offset_untrimmed_mv = {abs(residuals['untrimmed']):.5f}")
 
+def report_sweeps(log, codes, work):
+    restarts = len(re.findall(r"^SWEEP \S+ from [1-9]", log, re.M))
+    print(f"# {restarts} sweep restarts from a fresh operating point")
     for tag, suffix in (("trimmed", ""), ("untrimmed", "_untrimmed")):
         sweep_data = read_sweep(tag, codes, work)
         inl_code, inl_value = linearity.worst(linearity.inl(sweep_data))
@@ -300,6 +483,61 @@ def main():
             print(f"dnl_boundary{suffix}_lsb = {abs(value):.5f}")
             print(f"inl_boundary{suffix}_lsb = {abs(inl_value):.5f}")
             print(f"# worst {tag} boundary DNL {value:+.4f} LSB into code {code}, INL {inl_value:+.4f} at {inl_code}")
+
+
+def alignment(cal_log, sweep_log):
+    """Largest difference in uV between the two decks' FA - T16 and FB - T16."""
+    offsets = {}
+    for deck, log in (("calibration", cal_log), ("sweep", sweep_log)):
+        for word in (0, 63):
+            offsets[deck, word] = [float(value) for value in one_match(log, rf"^ALIGN word{word} (\S+) (\S+)$")]
+    worst = 0.0
+    for word in (0, 63):
+        for index, side in enumerate("ab"):
+            calibration, whole = offsets["calibration", word][index], offsets["sweep", word][index]
+            print(f"# F{side.upper()} - T16 at word {word}: {calibration:+.3f} uV calibration deck, "
+                  f"{whole:+.3f} uV whole deck")
+            worst = max(worst, abs(calibration - whole))
+    return worst
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["linearity", "boundaries"])
+    args = parser.parse_args()
+
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+
+    if args.mode == "linearity":
+        log = run_deck(work, "calibrated", "* dobbin-taps linearity: calibration by dac_cal, then the code sweep",
+                       deck_body(vdd, vddd, None), linearity_control(vddd))
+        word_a, word_b = report_calibration(log)
+        checked = check_read_back(log, {"calibration": (word_a, word_b), "trimmed": (word_a, word_b),
+                                        "untrimmed": (32, 32)})
+        print(f"# trim pins read back after {checked} analyses, all equal to the words applied")
+        report_sweeps(log, None, work)
+        return
+
+    codes = linearity.boundary_codes()
+    cal_log = run_deck(work, "calibration", "* dobbin-taps boundaries: calibration by dac_cal on cal_core",
+                       cal_deck_body(vdd, vddd, os.environ["SIGNOFF_NETLIST"]), boundaries_cal_control(vdd, vddd))
+    word_a, word_b = report_calibration(cal_log)
+    checked = check_read_back(cal_log, {"calibration": (word_a, word_b), "word0": (0, 0), "word63": (63, 63)})
+    print(f"# calibration deck: trim lines read back after {checked} analyses, all equal to the words applied")
+
+    sweep_log = run_deck(work, "sweep", "* dobbin-taps boundaries: residual and boundary sweeps on dac_trimmed",
+                         sweep_deck_body(vdd, vddd, codes), boundaries_sweep_control(vdd, vddd, codes, word_a, word_b))
+    checked = check_read_back(sweep_log, {"word0": (0, 0), "word63": (63, 63), "trimmed": (word_a, word_b),
+                                          "untrimmed": (32, 32)})
+    print(f"# whole deck: trim lines read back after {checked} analyses, all equal to the words applied")
+    print(f"align_uv = {alignment(cal_log, sweep_log):.4f}")
+
+    residuals = {tag: float(one_match(sweep_log, rf"^RESIDUAL {tag} (\S+)$")) for tag in ("untrimmed", "trimmed")}
+    print(f"residual_offset_mv = {abs(residuals['trimmed']):.5f}")
+    print(f"residual_offset_untrimmed_mv = {abs(residuals['untrimmed']):.5f}")
+    report_sweeps(sweep_log, codes, work)
 
 
 if __name__ == "__main__":
