@@ -8,6 +8,14 @@ class WaveformError(ValueError):
     """A waveform that is missing, garbled or too short for the window asked."""
 
 
+class StepError(ValueError):
+    """A step that did not happen, or ended at the wrong level."""
+
+
+VREFL = 0.2
+LSB = 1.5 / 1024
+
+
 def read_waveform(path):
     """(times, values) from 'time value' lines (ngspice wrdata)."""
     times, values = [], []
@@ -54,3 +62,24 @@ def settle_time(times, values, edge, end, band, final_span=0.1e-6):
     if last_outside >= end - final_span:
         return end - edge, final
     return last_outside - edge, final
+
+
+def check_swing(high_final, low_final, high_code, low_code, tolerance=0.01):
+    """The finals of a step up and a step down lie (high_code - low_code) LSB apart within tolerance, a share
+    of that distance. A step that never happened settles at once and would pass settle_time."""
+    want = (high_code - low_code) * LSB
+    swing = high_final - low_final
+    if abs(swing - want) > tolerance * want:
+        raise StepError(f"finals {high_final:.5f} V and {low_final:.5f} V are {swing * 1e3:.2f} mV apart, "
+                        f"expected {want * 1e3:.2f} mV within {tolerance:.0%}")
+    return swing
+
+
+def check_level(final, code, tolerance_lsb=2.0):
+    """A final within tolerance_lsb of the ideal level of code, VREFL + (code + 0.5) LSB."""
+    want = VREFL + (code + 0.5) * LSB
+    error = (final - want) / LSB
+    if abs(error) > tolerance_lsb:
+        raise StepError(f"final {final:.5f} V is {error:+.2f} LSB from code {code}'s {want:.5f} V, "
+                        f"allowed {tolerance_lsb} LSB")
+    return error
