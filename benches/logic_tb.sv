@@ -10,6 +10,7 @@ module logic_tb;
   localparam int RETRY_CLOCKS = 128;
   localparam int START_CLOCKS = 3;
   localparam int RUN_STROBES = 64;
+  localparam int BUFFER_STROBES = 32;
   localparam int RANGE_FAIL_STROBES = 8;
   localparam int IDLE_CLOCKS = 16;
   localparam int MID_TAP = 16;
@@ -35,6 +36,7 @@ module logic_tb;
   always #100 clk = ~clk;
 
   // tallies
+  int checks = 0;
   int failures = 0;
   int reset_unknowns = 0;
   string scenario;
@@ -62,6 +64,7 @@ module logic_tb;
   end
 
   function automatic void check(input string what, input logic signed [31:0] got, input logic signed [31:0] want);
+    checks++;
     scenario_checks++;
     if (got !== want) begin
       failures++;
@@ -178,12 +181,14 @@ module logic_tb;
   endtask
 
   // Every run is entered at the falling clock edge after the edge that starts it (or after the
-  // release of reset), and edges are counted from there.
-  task automatic start_run();
+  // release of reset), and edges are counted from there. With hold set, cal_start is raised and
+  // left high.
+  task automatic start_run(input logic hold = 1'b0);
     int clocks = 0;
     int rise = -1;
     fork
-      pulse_start();
+      if (hold) #37 cal_start = 1'b1;
+      else pulse_start();
       while (rise < 0 && clocks < 8) begin
         @(negedge clk);
         clocks++;
@@ -217,39 +222,56 @@ module logic_tb;
     check("fail", dut.fsm.fail, 0);
     check("strobes", strobes - first_strobe, RUN_STROBES);
     check("clocks with cal unlike busy", cal_differs, 0);
+    check_idle(IDLE_CLOCKS, word_a, word_b);
+  endtask
 
-    first_strobe = strobes;
-    repeat (IDLE_CLOCKS) begin
+  task automatic check_idle(input int length, input logic [5:0] word_a, input logic [5:0] word_b);
+    int first_strobe = strobes;
+    int changes = 0;
+    int busy_rises = 0;
+    logic busy_last = dut.fsm.busy;
+    repeat (length) begin
       @(negedge clk);
       if ({dut.fsm.busy, dut.fsm.fail, dut.fsm.trim_a, dut.fsm.trim_b} !== {2'b00, word_a, word_b}) changes++;
+      if (dut.fsm.busy === 1'b1 && busy_last !== 1'b1) busy_rises++;
+      busy_last = dut.fsm.busy;
     end
     check("idle clocks with a change", changes, 0);
+    check("busy rises in idle", busy_rises, 0);
     check("strobes in idle", strobes - first_strobe, 0);
   endtask
 
-  // A range failure of buffer A: busy falls after its two range steps, both words go to
-  // mid-code, and the next run starts 128 clocks later.
-  task automatic check_range_failure(input logic fail_before);
+  // A range failure: busy falls after the two range steps of the failing buffer, both words go
+  // to mid-code, and the next run starts 128 clocks later. When buffer B fails, buffer A has
+  // already searched its whole range and held word_a on trim_a.
+  task automatic check_range_failure(input logic fail_before, input logic side_b = 1'b0,
+                                     input logic [5:0] word_a = MID_CODE);
     int clocks = 0;
     int fall = -1;
     int rise = -1;
+    int sel_b_rise = -1;
     int first_strobe = strobes;
     int fail_drops = 0;
     int changes = 0;
     logic fail_last = 'x;
+    logic [5:0] trim_a_after_a = 'x;
     while (fall < 0 && clocks < RUN_CLOCKS) begin
       @(negedge clk);
       clocks++;
+      if (sel_b_rise < 0 && dut.fsm.sel_b === 1'b1) sel_b_rise = clocks;
+      if (clocks == BUFFER_CLOCKS) trim_a_after_a = dut.fsm.trim_a;
       if (dut.fsm.busy !== 1'b1) fall = clocks;
       else fail_last = dut.fsm.fail;
     end
-    check("busy fall, clocks", fall, RANGE_FAIL_CLOCKS);
+    check("busy fall, clocks", fall, side_b ? BUFFER_CLOCKS + RANGE_FAIL_CLOCKS : RANGE_FAIL_CLOCKS);
+    check("sel_b rise, clocks", sel_b_rise, side_b ? BUFFER_CLOCKS : -1);
+    if (side_b) check("trim_a after buffer A", trim_a_after_a, word_a);
     check("fail before the range failure", fail_last, fail_before);
     check("fail", dut.fsm.fail, 1);
     check("cal", dut.fsm.cal, 0);
     check("trim_a", dut.fsm.trim_a, MID_CODE);
     check("trim_b", dut.fsm.trim_b, MID_CODE);
-    check("strobes", strobes - first_strobe, RANGE_FAIL_STROBES);
+    check("strobes", strobes - first_strobe, side_b ? BUFFER_STROBES + RANGE_FAIL_STROBES : RANGE_FAIL_STROBES);
 
     clocks = 0;
     first_strobe = strobes;
@@ -380,6 +402,61 @@ module logic_tb;
     check_run(ideal_word(1'b0), ideal_word(1'b1));
     end_scenario();
 
+    // buffer A passes and buffer B fails its range: low end high, high end low, then a tie at
+    // each end, which counts as high
+    begin_scenario("range of B");
+    force dut.cmp = injected;
+    set_votes("0000 1111 0011 1000 0101 0001 1100 0000", "1101 1111 0000 0000 0000 0000 0000 0000");
+    start_run();
+    check("reference A", voted_word(votes[31:0]), 6'b010101);
+    check("reference B", voted_word(votes[63:32]), MID_CODE);
+    check_range_failure(1'b0, 1'b1, voted_word(votes[31:0]));
+    set_votes("0000 1111 1100 0001 1110 0000 0100 1011", "0000 1111 0011 0111 0001 1000 0010 1101");
+    check_run(voted_word(votes[31:0]), voted_word(votes[63:32]));
+
+    set_votes("0001 1110 1101 0000 0010 1111 0001 0111", "0000 0100 1111 1111 1111 1111 1111 1111");
+    start_run();
+    check("reference A", voted_word(votes[31:0]), 6'b011010);
+    check("reference B", voted_word(votes[63:32]), MID_CODE);
+    check_range_failure(1'b0, 1'b1, voted_word(votes[31:0]));
+    set_votes("0000 1111 0011 1000 0101 0001 1100 0000", "0000 1111 1001 0000 0110 0100 0000 1010");
+    check_run(voted_word(votes[31:0]), voted_word(votes[63:32]));
+
+    set_votes("0010 0111 0000 1111 0000 1111 0000 1111", "1001 1111 0000 0000 0000 0000 0000 0000");
+    start_run();
+    check_range_failure(1'b0, 1'b1, voted_word(votes[31:0]));
+    set_votes("0000 1111 1111 0000 1111 0000 1111 0000", "0000 1010 0000 1111 0000 1111 0000 1111");
+    check("reference B", voted_word(votes[63:32]), 6'b101010);
+    check_run(voted_word(votes[31:0]), voted_word(votes[63:32]));
+    release dut.cmp;
+    end_scenario();
+
+    // cal_start held high through a run and past it, across a drop and a new rise, and across a
+    // reset
+    begin_scenario("cal_start held");
+    set_offsets(-5.1e-3, -17.3e-3, 0.4e-3);
+    start_run(1'b1);
+    check_run(ideal_word(1'b0), ideal_word(1'b1));
+    check_idle(2 * RUN_CLOCKS, ideal_word(1'b0), ideal_word(1'b1));
+    cal_start = 1'b0;
+    check_idle(IDLE_CLOCKS, ideal_word(1'b0), ideal_word(1'b1));
+    set_offsets(-9.9e-3, -2.7e-3, 0.4e-3);
+    start_run(1'b1);
+    check_run(ideal_word(1'b0), ideal_word(1'b1));
+    check_idle(2 * RUN_CLOCKS, ideal_word(1'b0), ideal_word(1'b1));
+
+    set_offsets(-5.1e-3, -17.3e-3, 0.4e-3);
+    @(negedge clk);
+    rst_n = 1'b0;
+    #1 check_reset("at reset with cal_start high");
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    check_run(ideal_word(1'b0), ideal_word(1'b1));
+    check_idle(2 * RUN_CLOCKS, ideal_word(1'b0), ideal_word(1'b1));
+    cal_start = 1'b0;
+    check_idle(IDLE_CLOCKS, ideal_word(1'b0), ideal_word(1'b1));
+    end_scenario();
+
     // reset while strobe is high in the search of buffer B, then in the wait after a failure
     begin_scenario("reset in a run");
     set_offsets(-5.1e-3, -17.3e-3, 0.4e-3);
@@ -415,6 +492,7 @@ module logic_tb;
     check_run(ideal_word(1'b0), ideal_word(1'b1));
     end_scenario();
 
+    $display("# all scenarios: %0d checks, %0d failed", checks, failures);
     $display("logic_tb: end of scenarios at %0d ns", $time);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);

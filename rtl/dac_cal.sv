@@ -1,8 +1,9 @@
 // Start-up calibration of the two interpolation buffers.
-// After reset, or a pulse on cal_start, we hold both buffer inputs on the mid tap and trim buffer A,
-// then buffer B, against that tap through the comparator. For each buffer the two ends of the trim
-// range must decide apart, else both words go to mid-code, fail is raised and the run starts again
-// 128 clocks later. The word is then found MSB first, each bit judged by four comparator decisions.
+// After reset, or a rising edge on cal_start, we hold both buffer inputs on the mid tap and trim
+// buffer A, then buffer B, against that tap through the comparator. For each buffer the two ends of
+// the trim range must decide apart, else both words go to mid-code, fail is raised and the run
+// starts again 128 clocks later. The word is then found MSB first, each bit judged by four
+// comparator decisions.
 
 `timescale 1ns / 1ps
 
@@ -50,12 +51,22 @@ module dac_cal #(
   logic [2:0] highs;
   logic low_end_high;
   logic [1:0] start_sync;
+  logic start_last;
 
   // cal_start comes from the MCU clock domain
+  // We reset the synchroniser and its edge flop high, so a cal_start already high at reset
+  // release is not an edge. Only a later rise starts a run.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) start_sync <= 2'b00;
-    else start_sync <= {start_sync[0], cal_start};
+    if (!rst_n) begin
+      start_sync <= 2'b11;
+      start_last <= 1'b1;
+    end else begin
+      start_sync <= {start_sync[0], cal_start};
+      start_last <= start_sync[1];
+    end
   end
+
+  wire start_rise = start_sync[1] && !start_last;
 
   always_comb begin
     unique case (step)
@@ -87,7 +98,7 @@ module dac_cal #(
       strobe <= 1'b0;
       unique case (state)
         IDLE: begin
-          if (start_sync[1]) begin
+          if (start_rise) begin
             state <= SETTLE;
             step <= RANGE_LOW;
             buffer_b <= 1'b0;
