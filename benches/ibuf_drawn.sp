@@ -29,9 +29,10 @@ XMNDO VTR RA 0 0 sg13_hv_nmos w=28u l=10u ng=7 m=1
 XMPTR VTR VTR VDDA VDDA sg13_hv_pmos w=4u l=10u ng=1 m=1
 XMPTA ITRIM_A VTR VDDA VDDA sg13_hv_pmos w=4u l=10u ng=1 m=1
 
-* buffer behind the tap tree, trim word at mid-scale
+* buffer behind the tap tree, trim word at mid-scale; 28 kOhm: the tree presents 8 to 28 kOhm
+* (28.4 kOhm at code 16, ss_cold)
 VIN INS 0 {vin}
-RIN INS INP 20k
+RIN INS INP 28k
 VHIGH HIGH 0 {vdd}
 XBUF INP FB OUT HIGH 0 0 0 0 0 0 HIGH HIGH HIGH HIGH HIGH IB_A ITRIM_A VDDA 0 ibuf
 

@@ -2,6 +2,8 @@
 .option method=gear reltol=1e-4
 
 .param vin=0.95
+* far end of the fine string: one segment above vin, except at the top of the range
+.param dfar=0.046875
 .param code=32
 .param b5={floor(code/32)}
 .param b4={floor(code/16)-2*floor(code/32)}
@@ -17,7 +19,11 @@ VSUP VDDA VBUF 0
 * bias block on the coarse string's mid taps, which set the trim step
 IBIAS VDDA IBIAS 10u
 RBIAS VDDA IBIAS 10Meg
-XCOARSE VREFH VREFL 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA 0 VDDA TAP_A TAP_B TAP_MID TAP_MIDH VDDA 0 coarse_string
+* the string's taps are CT1 to CT31 here, apart from the trim word's T0 to T5 below
+XCOARSE VREFH VREFL
++ CT1 CT2 CT3 CT4 CT5 CT6 CT7 CT8 CT9 CT10 CT11 CT12 CT13 CT14 CT15
++ CT17 CT18 CT19 CT20 CT21 CT22 CT23 CT24 CT25 CT26 CT27 CT28 CT29 CT30 CT31
++ VREFL CT1 0 VDDA TAP_A TAP_B TAP_MID TAP_MIDH VDDA 0 coarse_string
 VREFH REFH 0 1.7
 RREFH REFH VREFH 10
 VREFL REFL 0 0.2
@@ -30,20 +36,20 @@ XLO IB_O IB_O 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1
 XLC IB_C IB_C 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1
 XLT ITRIM_B ITRIM_B 0 0 sg13_hv_nmos w=8u l=4u ng=1 m=1
 
-* buffer A behind the tap tree
+* buffer A behind the tap tree, 28 kOhm: the tree presents 8 to 28 kOhm (28.4 kOhm at code 16, ss_cold)
 VIN INS 0 {vin}
-RIN INS INP 20k
+RIN INS INP 28k
 XBUF INP FB OUT T5 T4 T3 T2 T1 T0 TB5 TB4 TB3 TB2 TB1 TB0 IB_A ITRIM_A VBUF 0 ibuf
 
 * FB is tied to OUT through the injection source of the loop gain
 VINJ FB OUT dc 0 ac 0
 IOUT 0 OUT dc 0 ac 0
 
-* fine string to buffer B one coarse unit higher, comparator and wire
+* fine string to buffer B one coarse unit higher (lower at 1.7 V, where dfar is negative), comparator and wire
 RSTR OUT FAR 900k
 LFAR FARS FAR 1e12
 CBOOT OUT FAR 1
-VFAR FARS 0 {vin+0.046875}
+VFAR FARS 0 {vin+dfar}
 CL OUT 0 250f
 
 * trim word
@@ -90,6 +96,16 @@ let err_low = (v(out)-v(inp))*1e3
 let delta = err_low-$err_mid
 echo "error_delta_mv = $&delta"
 
+* error at the top tap; the top buffer's neighbour on the fine string sits one segment below it
+alterparam vin=1.7
+alterparam dfar=-0.046875
+reset
+op
+let err_top = (v(out)-v(inp))*1e3
+let delta_top = err_top-$err_mid
+echo "error_delta_1v7_mv = $&delta_top"
+alterparam dfar=0.046875
+
 * trim end points at mid-scale
 alterparam vin=0.95
 alterparam code=0
@@ -106,6 +122,18 @@ let span = (out_high-$out_low)/2*1e3
 echo "trim_step_mv = $&step"
 echo "trim_span_mv = $&span"
 
+* the carry from 31 (011111) to 32 (100000), which the search crosses first: positive if monotonic there
+alterparam code=31
+reset
+op
+let out_31 = v(out)
+set out_31 = $&out_31
+alterparam code=32
+reset
+op
+let step_31_32 = (v(out)-$out_31)*1e3
+echo "trim_step_31_32_mv = $&step_31_32"
+
 * open-loop gain at the bottom of the range
 * The far end of the string follows OUT at AC here, so the figure is the gain of the buffer alone.
 alterparam code=32
@@ -121,6 +149,16 @@ alter vinj acmag=1
 ac lin 1 1 1
 let gain_up = db(-v(out)/v(fb))
 echo "gain_0v25_db = $&gain_up"
+
+* open-loop gain at the top of the range, far end of the string one segment below
+alterparam vin=1.7
+alterparam dfar=-0.046875
+reset
+alter vinj acmag=1
+ac lin 1 1 1
+let gain_top = db(-v(out)/v(fb))
+echo "gain_1v7_db = $&gain_top"
+alterparam dfar=0.046875
 
 * closed-loop output resistance
 alterparam vin=0.95

@@ -65,7 +65,7 @@ T {matched to MP1} 1940 950 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 3000 900 0 0 {name=R1 w=0.5u l=270u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3000 870 0 1 {name=l33 lab=pan}
 C {devices/lab_pin.sym} 3000 930 0 1 {name=l34 lab=VSS}
-T {144 kOhm, 1.44 V drop at 10 uA, a gain of 20 or more also with low-value resistors at ss hot} 2940 950 0 0 0.20 0.20 {}
+T {137 kOhm at tt (125 to 153 kOhm over the corners), 1.37 V drop at 10 uA, a gain of 20 or more also with low-value resistors at ss hot} 2940 950 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 4000 900 0 0 {name=R2 w=0.5u l=270u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4000 870 0 1 {name=l35 lab=pap}
 C {devices/lab_pin.sym} 4000 930 0 1 {name=l36 lab=VSS}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 980 2100 0 0 {name=l67 lab=pap}
 C {devices/lab_pin.sym} 1020 2070 0 1 {name=l68 lab=xn}
 C {devices/lab_pin.sym} 1020 2130 0 1 {name=l69 lab=latch_tail}
 C {devices/lab_pin.sym} 1020 2100 0 1 {name=l70 lab=VSS}
-T {input pair, kept small because its kickback into the 133 kOhm preamp outputs can flip a 2 mV signal} 940 2150 0 0 0.20 0.20 {}
+T {input pair, kept small because its kickback into the 137 kOhm preamp outputs can flip a 2 mV signal} 940 2150 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2100 0 0 {name=ML2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 2100 0 0 {name=l71 lab=pan}
 C {devices/lab_pin.sym} 2020 2070 0 1 {name=l72 lab=xp}

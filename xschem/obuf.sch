@@ -148,7 +148,7 @@ T {3.95 kOhm puts the zero near the output pole at the lowest output current} 34
 C {sg13g2_pr/cap_cmim.sym} 4200 780 0 0 {name=CC model=cap_cmim w=60.5e-6 l=60.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4200 750 0 1 {name=l89 lab=ZERO}
 C {devices/lab_pin.sym} 4200 810 0 1 {name=l90 lab=OUT}
-T {5.5 pF gives 4 V/us from 22 uA of tail, bottom plate on OUT} 4140 830 0 0 0.20 0.20 {}
+T {5.5 pF gives 5.5 V/us from the 30 uA of both 15 uA tails steered to one side, bottom plate on OUT} 4140 830 0 0 0.20 0.20 {}
 T {stacked cascodes} 5440 -150 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5500 0 0 0 {name=MN6U l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5480 0 0 0 {name=l91 lab=NCASC2}
