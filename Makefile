@@ -99,11 +99,17 @@ coarse-mismatch: netlists
 # each block's shortest bench at the crossings the locked corners do not make, recorded in doc/crossings.rst
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_cold_bcs ss_hot_bcs ff_hot_wcs
 CROSSING_BENCHES := ibuf_range obuf_step comparator level_shift coarse_units stability
+# each run's whole output goes to its log beside its folder, so that signoff's exit status is kept;
+# any run that fails (a missed row, a failed simulation, a bench that does not exist) fails the target
 crossings: netlists cosim extracted
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/crossings.toml $$bench --corner $$corner --out $(BUILD)/crossings/$$bench.$$corner \
-	    | grep -E '^row|^$$bench' ; \
-	done; done
+	@mkdir -p $(BUILD)/crossings; status=0; \
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  run=$(BUILD)/crossings/$$bench.$$corner; \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --out $$run > $$run.log 2>&1 \
+	    || { status=1; echo "FAILED: $$bench at $$corner, see $$run.log"; tail -n 5 $$run.log; }; \
+	  grep -E "^row |^$$bench " $$run.log; \
+	done; done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
