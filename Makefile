@@ -7,7 +7,7 @@ CONFIG := signoff/dobbin_taps.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim layout extracted rules test sweep monte-carlo coarse-mismatch crossings clean
+.PHONY: all netlists cosim layout extracted rules test sweep plots monte-carlo coarse-mismatch crossings clean
 all: netlists cosim extracted sweep
 
 netlists: $(NETLISTS)
@@ -74,23 +74,51 @@ test: netlists cosim extracted $(VENV_DONE)
 	echo "open items (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
 	exit $$status
 
-# main job: the datasheet's runs and plots under doc/plots
+# the datasheet's plots, each naming its run:
+# $(call datasheet_plots,LINEARITY_TT,SETTLING_SS_COLD,SETTLING_SS_HOT,STABILITY_TT,OUT_FOLDER,RUN_NAME)
+LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+define datasheet_plots
+	@mkdir -p $(5)
+	$(PY) doc/plots/plot_linearity.py --run "$(strip $(6))" $(1) $(5)/linearity_tt.png
+	$(PY) doc/plots/plot_settling.py --run "$(strip $(6))" $(5)/settling_slow.png $(2) $(3)
+	$(PY) doc/plots/plot_loop.py --run "$(strip $(6))" $(4) $(5)/obuf_loop_tt.png
+	for cell in $(DRAWN); do \
+	  $(PY) doc/plots/plot_layout.py --run "$(strip $(6))" --layer-properties $(LAYER_PROPERTIES) \
+	    $(BUILD)/layout/$$cell.gds $$cell $(5)/$${cell}_layout.png || exit 1; \
+	done
+endef
+
+# main job: the datasheet's runs, plotted under build/plots (make plots refreshes the committed ones)
 SIM := $(BUILD)/signoff/dobbin_taps.sim
+SWEEP_PLOTS := $(BUILD)/plots
+HEAD_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 sweep: netlists cosim extracted $(VENV_DONE)
 	signoff sim $(CONFIG) linearity --corner tt --out $(SIM).linearity
 	signoff sim $(CONFIG) settling --corner ss_cold --out $(SIM).settling_ss_cold
 	signoff sim $(CONFIG) settling --corner ss_hot --out $(SIM).settling_ss_hot
 	signoff sim $(CONFIG) stability --corner tt --out $(SIM).stability
-	$(PY) doc/plots/plot_linearity.py $(SIM).linearity/spec/linearity/tt doc/plots/linearity_tt.png
-	$(PY) doc/plots/plot_settling.py doc/plots/settling_slow.png \
-	  $(SIM).settling_ss_cold/spec/settling/ss_cold $(SIM).settling_ss_hot/spec/settling/ss_hot
-	$(PY) doc/plots/plot_loop.py $(SIM).stability/spec/stability/tt doc/plots/obuf_loop_tt.png
+	$(call datasheet_plots,$(SIM).linearity/spec/linearity/tt,$(SIM).settling_ss_cold/spec/settling/ss_cold,\
+	  $(SIM).settling_ss_hot/spec/settling/ss_hot,$(SIM).stability/spec/stability/tt,$(SWEEP_PLOTS),\
+	  signoff sim by make at commit $(HEAD_COMMIT))
+
+# committed plots of doc/plots from a whole sign-off run and the drawn cells beside it, for example
+# make plots RUN=build/signoff/dobbin_taps COMMIT=1a2b3c4 (OUT=folder writes elsewhere)
+plots: RUN := $(BUILD)/signoff/dobbin_taps
+plots: COMMIT :=
+plots: RUN_NAME = signoff run --release at commit $(COMMIT)
+plots: OUT := doc/plots
+plots: $(GDS) $(VENV_DONE)
+	@test -n "$(COMMIT)" || { echo "plots: COMMIT must name the commit of the sign-off run in $(RUN)"; exit 1; }
+	@test -d $(RUN)/spec || { echo "plots: no sign-off run in $(RUN)"; exit 1; }
+	$(call datasheet_plots,$(RUN)/spec/linearity/tt,$(RUN)/spec/settling/ss_cold,$(RUN)/spec/settling/ss_hot,\
+	  $(RUN)/spec/stability/tt,$(OUT),$(RUN_NAME))
 
 # the model's long Monte Carlo, recorded in the datasheet with its histograms
 MC_PARTS ?= 1000
 monte-carlo: netlists extracted $(VENV_DONE)
 	MODEL_MC_PARTS=$(MC_PARTS) MODEL_MC_SCALES=2,4,8,16,32,64 signoff sim $(CONFIG) model_mc --corner tt --samples 4 --out $(SIM).model_mc
-	$(PY) doc/plots/plot_monte_carlo.py doc/plots/monte_carlo.png $(SIM).model_mc/spec/model_mc/tt_sample_*
+	$(PY) doc/plots/plot_monte_carlo.py --run "make monte-carlo, $(MC_PARTS) parts a sample, at commit $(HEAD_COMMIT)" \
+	  doc/plots/monte_carlo.png $(SIM).model_mc/spec/model_mc/tt_sample_*
 
 # unit mismatch of the coarse string alone over 16 seeds, recorded in doc/design_notes.rst
 coarse-mismatch: netlists

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""INL and DNL plot of a linearity run: plot_linearity.py RUN_FOLDER OUT.png"""
+"""INL and DNL plot of a linearity run: plot_linearity.py --run NAME RUN_FOLDER OUT.png"""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,20 +13,54 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from dobbin import linearity  # noqa: E402
 
-run, out = Path(sys.argv[1]), Path(sys.argv[2])
-figure, (inl_axis, dnl_axis) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-for tag, style in (("untrimmed", dict(color="0.6", lw=0.7)), ("trimmed", dict(color="C0", lw=0.9))):
-    sweep = linearity.read_sweep(run / f"sweep_{tag}.txt")
-    inl = linearity.inl(sweep)
-    dnl = linearity.dnl(sweep)
-    inl_axis.plot(list(inl), list(inl.values()), label=tag, **style)
-    dnl_axis.plot(list(dnl), list(dnl.values()), label=tag, **style)
-inl_axis.set_ylabel("INL (LSB)")
-dnl_axis.set_ylabel("DNL (LSB)")
-dnl_axis.set_xlabel("code")
-inl_axis.legend(loc="upper right", fontsize=8)
-inl_axis.set_title(f"dobbin-taps, drawn ibuf and comp extracted, {run.name} corner, linearity bench", fontsize=9)
-for axis in (inl_axis, dnl_axis):
-    axis.grid(alpha=0.3)
-figure.tight_layout()
-figure.savefig(out, dpi=90)
+
+def netlist_source(folder):
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise SystemExit(f"{cells}: no such file, so the plot cannot name its netlists")
+    extracted = [line[1:].split(",")[0].strip() for line in cells.read_text().splitlines()
+                 if line.startswith("*") and line.rstrip().endswith(", extracted by the project")]
+    if not extracted:
+        return "every block from its schematic"
+    return (f"{' and '.join(extracted)} extracted (Magic, capacitance only, no well capacitance), "
+            "other blocks schematic")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="INL and DNL of a linearity run")
+    parser.add_argument("--run", required=True, help="name of the run shown on the plot")
+    parser.add_argument("folder", type=Path, help="linearity run folder of one corner")
+    parser.add_argument("out", type=Path)
+    args = parser.parse_args()
+
+    sweeps = {}
+    for tag in ("untrimmed", "trimmed"):
+        path = args.folder / f"sweep_{tag}.txt"
+        if not path.is_file():
+            raise SystemExit(f"{path}: no such file")
+        sweeps[tag] = linearity.read_sweep(path)
+    source = netlist_source(args.folder)
+
+    figure, (inl_axis, dnl_axis) = plt.subplots(2, 1, figsize=(7, 4.8), sharex=True)
+    for tag, style in (("untrimmed", dict(color="0.6", lw=0.7)), ("trimmed", dict(color="C0", lw=0.9))):
+        inl = linearity.inl(sweeps[tag])
+        dnl = linearity.dnl(sweeps[tag])
+        inl_axis.plot(list(inl), list(inl.values()), label=tag, **style)
+        dnl_axis.plot(list(dnl), list(dnl.values()), label=tag, **style)
+    inl_axis.set_ylabel("INL (LSB)", fontsize=9)
+    dnl_axis.set_ylabel("DNL (LSB)", fontsize=9)
+    dnl_axis.set_xlabel("code", fontsize=9)
+    dnl_axis.set_xlim(0, 1023)
+    inl_axis.legend(loc="upper right", fontsize=8)
+    for axis in (inl_axis, dnl_axis):
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=8)
+
+    inl_axis.set_title(f"dobbin-taps linearity bench at {args.folder.name}", fontsize=9)
+    figure.text(0.01, 0.01, f"Run: {args.run}\nNetlists: {source}", fontsize=7, color="0.3")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.savefig(args.out, dpi=100)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Output buffer loop gain from the stability bench: plot_loop.py RUN_FOLDER OUT.png"""
+"""Output buffer loop gain from the stability bench: plot_loop.py --run NAME RUN_FOLDER OUT.png"""
 
-import sys
+import argparse
 from pathlib import Path
 
 import matplotlib
@@ -9,24 +9,66 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-run, out = Path(sys.argv[1]), Path(sys.argv[2])
-rows = []
-for line in (run / "loop_obuf.txt").read_text().splitlines():
-    fields = line.split()
-    if len(fields) != 4:
-        raise SystemExit(f"loop_obuf.txt: unexpected line {line!r}")
-    rows.append((float(fields[0]), float(fields[1]), float(fields[3])))
-frequency = [row[0] for row in rows]
-figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-gain_axis.semilogx(frequency, [row[1] for row in rows], color="C0")
-phase_axis.semilogx(frequency, [row[2] for row in rows], color="C1")
-gain_axis.axhline(0, color="0.5", lw=0.7)
-phase_axis.axhline(-180, color="0.5", lw=0.7)
-gain_axis.set_ylabel("loop gain (dB)")
-phase_axis.set_ylabel("phase (deg)")
-phase_axis.set_xlabel("frequency (Hz)")
-gain_axis.set_title(f"obuf loop gain in place at code 528, 50 pF || 10 kOhm, {run.name}, stability bench", fontsize=9)
-for axis in (gain_axis, phase_axis):
-    axis.grid(alpha=0.3, which="both")
-figure.tight_layout()
-figure.savefig(out, dpi=110)
+
+def netlist_source(folder):
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise SystemExit(f"{cells}: no such file, so the plot cannot name its netlists")
+    extracted = [line[1:].split(",")[0].strip() for line in cells.read_text().splitlines()
+                 if line.startswith("*") and line.rstrip().endswith(", extracted by the project")]
+    if not extracted:
+        return "every block from its schematic"
+    return (f"{' and '.join(extracted)} extracted (Magic, capacitance only, no well capacitance), "
+            "other blocks schematic")
+
+
+def read_loop(path):
+    """(frequency, gain in dB, phase in degrees) rows of the wrdata file of loop_db and loop_deg."""
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 4:
+            raise SystemExit(f"{path}:{number}: unexpected line {line!r}")
+        rows.append((float(fields[0]), float(fields[1]), float(fields[3])))
+    if len(rows) < 2:
+        raise SystemExit(f"{path}: no loop gain")
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Output buffer loop gain of a stability run")
+    parser.add_argument("--run", required=True, help="name of the run shown on the plot")
+    parser.add_argument("folder", type=Path, help="stability run folder of one corner")
+    parser.add_argument("out", type=Path)
+    args = parser.parse_args()
+
+    path = args.folder / "loop_obuf.txt"
+    if not path.is_file():
+        raise SystemExit(f"{path}: no such file")
+    rows = read_loop(path)
+    source = netlist_source(args.folder)
+
+    frequency = [row[0] for row in rows]
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(7, 4.8), sharex=True)
+    gain_axis.semilogx(frequency, [row[1] for row in rows], color="C0")
+    phase_axis.semilogx(frequency, [row[2] for row in rows], color="C1")
+    gain_axis.axhline(0, color="0.5", lw=0.7)
+    phase_axis.axhline(-180, color="0.5", lw=0.7)
+    gain_axis.set_ylabel("loop gain (dB)", fontsize=9)
+    phase_axis.set_ylabel("phase (deg)", fontsize=9)
+    phase_axis.set_xlabel("frequency (Hz)", fontsize=9)
+    for axis in (gain_axis, phase_axis):
+        axis.grid(alpha=0.3, which="both")
+        axis.tick_params(labelsize=8)
+
+    gain_axis.set_title(f"dobbin-taps obuf loop gain in place at code 528, 50 pF || 10 kOhm, "
+                        f"stability bench at {args.folder.name}", fontsize=9)
+    figure.text(0.01, 0.01, f"Run: {args.run}\nNetlists: {source}", fontsize=7, color="0.3")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.savefig(args.out, dpi=110)
+
+
+if __name__ == "__main__":
+    main()

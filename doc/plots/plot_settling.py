@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Full-scale steps of the settling bench at the slow corners: plot_settling.py OUT.png RUN_FOLDER..."""
+"""Full-scale steps of the settling bench at the slow corners: plot_settling.py --run NAME OUT.png RUN_FOLDER..."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -10,29 +11,85 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from dobbin.settling import read_waveform  # noqa: E402
+from dobbin.settling import LSB, WaveformError, read_waveform, settle_time  # noqa: E402
 
-out, runs = Path(sys.argv[1]), [Path(arg) for arg in sys.argv[2:]]
-figure, (step_axis, error_axis) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-lsb = 1.5 / 1024
-for index, run in enumerate(runs):
-    times, values = read_waveform(run / "settle.txt")
-    micro = [(time - 2e-6) * 1e6 for time in times]
-    step_axis.plot(micro, values, color=f"C{index}", lw=0.9, label=run.name)
+STEPS = (("code 0 to 1023", 2e-6, 6e-6), ("code 1023 to 0", 6e-6, 10e-6))
+BAND_LSB = 0.5
 
-    # error against the final value of the rising step, in LSB
-    final = values[max(i for i, time in enumerate(times) if time <= 6e-6)]
-    window = [(m, (value - final) / lsb) for m, time, value in zip(micro, times, values) if 2e-6 <= time <= 6e-6]
-    error_axis.plot([m for m, _ in window], [e for _, e in window], color=f"C{index}", lw=0.9, label=run.name)
-error_axis.axhspan(-0.5, 0.5, color="0.85")
-error_axis.set_ylim(-4, 4)
-error_axis.set_xlim(-0.2, 4)
-step_axis.set_ylabel("VOUT (V)")
-error_axis.set_ylabel("rising step error (LSB)")
-error_axis.set_xlabel("time after the code step (us)")
-step_axis.legend(loc="center right", fontsize=8)
-step_axis.set_title("dobbin-taps code 0 to 1023 into 50 pF || 10 kOhm, whole macro, settling bench", fontsize=9)
-for axis in (step_axis, error_axis):
-    axis.grid(alpha=0.3)
-figure.tight_layout()
-figure.savefig(out, dpi=110)
+
+def netlist_source(folder):
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise SystemExit(f"{cells}: no such file, so the plot cannot name its netlists")
+    extracted = [line[1:].split(",")[0].strip() for line in cells.read_text().splitlines()
+                 if line.startswith("*") and line.rstrip().endswith(", extracted by the project")]
+    if not extracted:
+        return "every block from its schematic"
+    return (f"{' and '.join(extracted)} extracted (Magic, capacitance only, no well capacitance), "
+            "other blocks schematic")
+
+
+def step_error(times, values, edge, end):
+    """Times after the edge (us) and the error against the step's own final value (LSB), with the
+    settling time (us) to within the band."""
+    seconds, final = settle_time(times, values, edge, end, BAND_LSB * LSB)
+    window = [(time, value) for time, value in zip(times, values) if edge <= time <= end]
+    return ([(time - edge) * 1e6 for time, _ in window], [(value - final) / LSB for _, value in window],
+            seconds * 1e6)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Full-scale steps of the settling bench")
+    parser.add_argument("--run", required=True, help="name of the run shown on the plot")
+    parser.add_argument("out", type=Path)
+    parser.add_argument("folders", type=Path, nargs="+", help="settling run folder of each corner")
+    args = parser.parse_args()
+
+    sources = set()
+    waveforms = []
+    for folder in args.folders:
+        waveform = folder / "settle.txt"
+        if not waveform.is_file():
+            raise SystemExit(f"{waveform}: no such file")
+        try:
+            waveforms.append((folder.name, read_waveform(waveform)))
+        except WaveformError as error:
+            raise SystemExit(f"settling plot: {error}") from None
+        sources.add(netlist_source(folder))
+    if len(sources) != 1:
+        raise SystemExit(f"the runs differ in their netlists: {sorted(sources)}")
+
+    figure, axes = plt.subplots(2, 2, figsize=(7.7, 5.4), sharex=True)
+    for column, (title, edge, end) in enumerate(STEPS):
+        step_axis, error_axis = axes[0, column], axes[1, column]
+        for index, (corner, (times, values)) in enumerate(waveforms):
+            try:
+                micro, error, settle = step_error(times, values, edge, end)
+            except WaveformError as failure:
+                raise SystemExit(f"settling plot, {corner}: {failure}") from None
+            before = [((time - edge) * 1e6, value) for time, value in zip(times, values)
+                      if edge - 0.2e-6 <= time <= end]
+            step_axis.plot([m for m, _ in before], [v for _, v in before], color=f"C{index}", lw=0.9,
+                           label=f"{corner}, {settle:.2f} us")
+            error_axis.plot(micro, error, color=f"C{index}", lw=0.9)
+        error_axis.axhspan(-BAND_LSB, BAND_LSB, color="0.85", label=f"+-{BAND_LSB} LSB")
+        error_axis.set_ylim(-4, 4)
+        error_axis.set_xlim(-0.2, (end - edge) * 1e6)
+        step_axis.set_title(title, fontsize=9)
+        step_axis.legend(title="settles within 0.5 LSB in", title_fontsize=7, fontsize=7, loc="center right")
+        error_axis.set_xlabel("time after the code step (us)", fontsize=9)
+    axes[0, 0].set_ylabel("VOUT (V)", fontsize=9)
+    axes[1, 0].set_ylabel("error to final value (LSB)", fontsize=9)
+    axes[1, 0].legend(fontsize=7, loc="lower right")
+    for axis in axes.flat:
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=8)
+
+    figure.suptitle("dobbin-taps full-scale steps into 50 pF || 10 kOhm, settling bench", fontsize=9)
+    figure.text(0.01, 0.01, f"Run: {args.run}\nNetlists: {sources.pop()}", fontsize=7, color="0.3")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.savefig(args.out, dpi=100)
+
+
+if __name__ == "__main__":
+    main()
