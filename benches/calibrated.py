@@ -289,11 +289,11 @@ def trim_pins(side, bit):
     return f"trim_{side}{bit}"
 
 
-def calibrate(vddd, threshold, bridged, pins, later):
+def calibrate(vddd, threshold, bridged, pins, later=()):
     """The calibration transient, then the FSM's final levels from its bridge outputs. The save list
     holds for every later analysis too, so it names the nodes that those read."""
     saved = " ".join([bridged(name) for name in OUTPUTS] + [pins(side, bit) for side in "ab" for bit in range(6)]
-                     + later)
+                     + list(later))
     lines = [f"save {saved}", f"tran 10n {CAL_STOP_US}u 0 50n"]
     for name in OUTPUTS:
         lines.append(f"let final_{name} = v({bridged(name)})[length(v({bridged(name)})) - 1] gt {threshold}")

@@ -1,8 +1,14 @@
 #!/usr/bin/env python3
 """Model bench: block runs give the real-number model its parameters at this corner, the model
 calibrates with dac_cal and sweeps every code, and at tt the transistors do the same in one ngspice
-process, with the words they find and with forced unequal words."""
+process, with the words they find and with forced unequal words.
 
+Figures: trim_step_mv (the model's mean trim step at T16, both buffers), cal_fail (the model's
+CAL_FAIL, which also fails the bench at any corner), inl_lsb and dnl_lsb of the calibrated model, and
+at tt word_mismatch, inl_error_lsb and dnl_error_lsb (largest |model - transistor| INL and DNL over
+all codes, worst over the calibrated and forced words)."""
+
+import math
 import os
 import re
 import subprocess
@@ -17,6 +23,7 @@ import calibrated  # noqa: E402
 from dobbin import linearity  # noqa: E402
 
 TAPS = 33
+MID_TAP = 16
 FINE_TAPS = 32
 SEGMENT_V = 1.5 / 32
 WORDS = [0, 1, 2, 4, 8, 16, 32, 63]
@@ -184,9 +191,8 @@ def block_parameters(work, log):
         notes.append(f"buffer {side.upper()}: bit steps add up to trim 111111 within {error * 1e6:.1f} uV")
         params[f"rcl_{side}"] = {k: (sweeps["push"][k][column] - sweeps["pull"][k][column]) / (2 * PROBE_CURRENT)
                                  for k in range(TAPS)}
-        span = sum(steps[bit * TAPS + 16] for bit in range(6))
-        notes.append(f"buffer {side.upper()} at T16: offset {params[f'offset_{side}'][16] * 1e3:+.4f} mV at 000000, "
-                     f"trim step {span / 63 * 1e3:.4f} mV, Rcl {params[f'rcl_{side}'][16] / 1e3:.3f} kOhm")
+        notes.append(f"buffer {side.upper()} at T16: offset {params[f'offset_{side}'][MID_TAP] * 1e3:+.4f} mV at 000000, "
+                     f"trim step {trim_step(steps) * 1e3:.4f} mV, Rcl {params[f'rcl_{side}'][MID_TAP] / 1e3:.3f} kOhm")
 
     # fine string between 1.0 V and 0.953125 V
     rows = read_table(work / "fine.txt", 3)
@@ -225,6 +231,20 @@ def block_parameters(work, log):
     return params, notes
 
 
+def trim_step(steps, tap=MID_TAP):
+    """Mean trim step in volts at one tap level, the span of the word from 000000 to 111111 over its 63
+    steps, as the model adds it: the six bit steps it took from the block runs, summed, over 63. The
+    model adds the steps to its tap voltage ahead of the buffer, so the step is input-referred as the
+    model uses it. Every bit's step must be there and finite."""
+    values = []
+    for bit in range(6):
+        value = steps.get(bit * TAPS + tap)
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"trim bit {bit} at tap {tap}: step {value}")
+        values.append(value)
+    return sum(values) / 63
+
+
 def write_parameters(path, params):
     with open(path, "w") as file:
         for name, values in params.items():
@@ -261,19 +281,17 @@ def run_model(work, parameter_file, cases):
 
 
 def transistor_control(vddd):
-    lines = [".control", "set noaskquit", "set appendwrite"]
-    names = ["start", "done", "level", "pin_a", "pin_b", "word_a", "word_b", "busy_fall", "cal_us"]
-    names += [f"final_{name}" for name in calibrated.OUTPUTS]
-    lines += [f"let {name} = 0" for name in names]
-    lines += calibrated.calibrate(vddd)
+    """The linearity bench's calibration on dac_trimmed, then sweeps with the words found and forced."""
+    threshold = vddd / 2
+    pins = calibrated.trim_pins
+    lines = calibrated.calibrate(vddd, threshold, lambda name: f"{name}_o", pins, ["vout"])
 
     # sweeps as exact as the block runs
     lines += ["option reltol=1e-6 vntol=1e-9"]
-    lines += calibrated.apply_words(vddd, "word_a", "word_b", 0) + calibrated.sweep("calibrated", None, vddd)
+    lines += calibrated.apply_words(vddd, "word_a", "word_b", 0) + calibrated.sweep("calibrated", None, threshold, pins)
     for tag, word_a, word_b in FORCED:
-        lines += calibrated.apply_words(vddd, word_a, word_b, 0) + calibrated.sweep(tag, None, vddd)
-    lines += [".endc", ".end"]
-    return "\n".join(lines)
+        lines += calibrated.apply_words(vddd, word_a, word_b, 0) + calibrated.sweep(tag, None, threshold, pins)
+    return calibrated.control(lines)
 
 
 def transistors(work, vdd, vddd):
@@ -293,14 +311,45 @@ def transistors(work, vdd, vddd):
     return (word_a, word_b), sweeps
 
 
-def inl_difference(model_sweep, transistor_sweep):
-    """(code, model minus transistor INL in LSB) where the two differ most; both sweeps must be whole."""
-    for sweep in (model_sweep, transistor_sweep):
+def check_whole(*sweeps):
+    for sweep in sweeps:
         if sorted(sweep) != list(range(linearity.CODES)):
             raise linearity.SweepError(f"a sweep holds {len(sweep)} of {linearity.CODES} codes")
+
+
+def inl_difference(model_sweep, transistor_sweep):
+    """(code, model minus transistor INL in LSB) where the two differ most; both sweeps must be whole."""
+    check_whole(model_sweep, transistor_sweep)
     model_inl = linearity.inl(model_sweep)
     transistor_inl = linearity.inl(transistor_sweep)
     return linearity.worst({code: model_inl[code] - transistor_inl[code] for code in model_inl})
+
+
+def dnl_difference(model_sweep, transistor_sweep):
+    """(code, model minus transistor DNL in LSB) where the two differ most, over the steps code-1 to
+    code of codes 1 to 1023, each sweep on its own endpoint LSB; both sweeps must be whole."""
+    check_whole(model_sweep, transistor_sweep)
+    model_dnl = linearity.dnl(model_sweep)
+    transistor_dnl = linearity.dnl(transistor_sweep)
+    return linearity.worst({code: model_dnl[code] - transistor_dnl[code] for code in model_dnl})
+
+
+def worst_differences(model, transistor, tags):
+    """Largest |model - transistor| INL and DNL over the cases tags, each with its case and code:
+    {"inl": (value, tag, code), "dnl": (value, tag, code)}; a case missing on either side fails."""
+    if not tags:
+        raise linearity.SweepError("no cases to compare")
+    result = {}
+    for name, difference in (("inl", inl_difference), ("dnl", dnl_difference)):
+        best = None
+        for tag in tags:
+            if tag not in model or tag not in transistor:
+                raise linearity.SweepError(f"case {tag} is missing from the model or the transistors")
+            code, value = difference(model[tag], transistor[tag])
+            if best is None or abs(value) > abs(best[0]):
+                best = (value, tag, code)
+        result[name] = best
+    return result
 
 
 def block_runs(work, vdd, vddd):
@@ -327,29 +376,46 @@ def main():
     for note in notes:
         print(f"# {note}")
 
+    # the trim step the model took, mean of both buffers at the mid tap where they calibrate
+    steps = {side: trim_step(params[f"step_{side}"]) for side in "ab"}
+    print(f"# model trim step at T16: A {steps['a'] * 1e3:.4f} mV, B {steps['b'] * 1e3:.4f} mV "
+          "(six bit steps summed, over 63)")
+    print(f"trim_step_mv = {(steps['a'] + steps['b']) / 2 * 1e3:.5f}")
+
     cases = FORCED if corner == "tt" else []
     (model_a, model_b, model_fail), model = run_model(work, "parameters.txt", cases)
     print(f"# model calibration: words {model_a} and {model_b}, fail {model_fail}")
+    print(f"cal_fail = {model_fail}")
     inl_code, inl_value = linearity.worst(linearity.inl(model["calibrated"]))
     dnl_code, dnl_value = linearity.worst(linearity.dnl(model["calibrated"]))
     print(f"inl_lsb = {abs(inl_value):.5f}")
     print(f"dnl_lsb = {abs(dnl_value):.5f}")
     print(f"# model INL {inl_value:+.4f} LSB at code {inl_code}, DNL {dnl_value:+.4f} LSB at code {dnl_code}")
-    if corner != "tt":
+    if corner == "tt":
+        compare(work, vdd, vddd, model, (model_a, model_b))
+    else:
         print("# no transistor sweep at this corner: the model's figures come from its block runs alone")
-        return
+    if model_fail:
+        raise SystemExit(f"the model's calibration ended with CAL_FAIL high at {corner}")
 
+
+def compare(work, vdd, vddd, model, model_words):
+    """The transistors with the words they find and the forced ones, against the model's sweeps."""
     (word_a, word_b), transistor = transistors(work, vdd, vddd)
     print(f"# transistor calibration: words {word_a} and {word_b}")
-    print(f"word_mismatch = {(model_a != word_a) + (model_b != word_b)}")
-    worst = 0.0
-    for tag in ["calibrated"] + [case[0] for case in FORCED]:
-        code, value = inl_difference(model[tag], transistor[tag])
-        _, transistor_worst = linearity.worst(linearity.inl(transistor[tag]))
-        print(f"# {tag}: transistor INL {abs(transistor_worst):.4f} LSB, model minus transistor "
-              f"{value:+.4f} LSB at code {code}")
-        worst = max(worst, abs(value))
-    print(f"inl_error_lsb = {worst:.5f}")
+    print(f"word_mismatch = {(model_words[0] != word_a) + (model_words[1] != word_b)}")
+    tags = ["calibrated"] + [case[0] for case in FORCED]
+    for tag in tags:
+        inl_code, inl_value = inl_difference(model[tag], transistor[tag])
+        dnl_code, dnl_value = dnl_difference(model[tag], transistor[tag])
+        _, transistor_inl = linearity.worst(linearity.inl(transistor[tag]))
+        _, transistor_dnl = linearity.worst(linearity.dnl(transistor[tag]))
+        print(f"# {tag}: transistor INL {abs(transistor_inl):.4f} LSB, DNL {abs(transistor_dnl):.4f} LSB; "
+              f"model minus transistor INL {inl_value:+.4f} LSB at code {inl_code}, "
+              f"DNL {dnl_value:+.4f} LSB at code {dnl_code}")
+    worst = worst_differences(model, transistor, tags)
+    print(f"inl_error_lsb = {abs(worst['inl'][0]):.5f}")
+    print(f"dnl_error_lsb = {abs(worst['dnl'][0]):.5f}")
 
 
 if __name__ == "__main__":

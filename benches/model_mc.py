@@ -126,12 +126,27 @@ def yields(figures, state):
     return result
 
 
+def percentile(values, percent):
+    """Nearest-rank percentile: the smallest value with at least percent % of the values at or below
+    it, the ceil(percent / 100 * n)-th smallest (index ceil(p n) - 1). For 100 parts the 99th
+    percentile is the second worst and the median (50th) the 50th smallest."""
+    if not 0 < percent <= 100:
+        raise ValueError(f"percentile {percent} outside (0, 100]")
+    ordered = sorted(values)
+    if not ordered:
+        raise ValueError("no values")
+    if not all(math.isfinite(value) for value in ordered):
+        raise ValueError("a value is not finite")
+    # rounded before the ceiling, so that 0.58 * 100 = 57.99999999999999 is rank 58
+    rank = math.ceil(round(percent * len(ordered) / 100, 9))
+    return ordered[max(rank, 1) - 1]
+
+
 def describe(figures, name, state):
-    values = sorted(entry[f"{name}_{state}"] for entry in figures)
-    count = len(values)
+    values = [entry[f"{name}_{state}"] for entry in figures]
     return (f"mean {statistics.fmean(values):.4f}, sigma {statistics.pstdev(values):.4f}, "
-            f"median {values[count // 2]:.4f}, 99th percentile {values[min(count - 1, int(0.99 * count))]:.4f}, "
-            f"worst {values[-1]:.4f}")
+            f"median {percentile(values, 50):.4f}, 99th percentile {percentile(values, 99):.4f} (nearest rank), "
+            f"worst {max(values):.4f}")
 
 
 def main():
