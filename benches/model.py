@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs give the real-number model its parameters at this corner, the model
 calibrates with dac_cal and sweeps every code, and at tt the transistors do the same in one ngspice
-process, with the words they find and with forced unequal words.
-
-Figures: trim_step_mv (the model's mean trim step at T16, both buffers), cal_fail (the model's
-CAL_FAIL, which also fails the bench at any corner), inl_lsb and dnl_lsb of the calibrated model, and
-at tt word_mismatch, inl_error_lsb and dnl_error_lsb (largest |model - transistor| INL and DNL over
-all codes, worst over the calibrated and forced words)."""
+process, with the words they find and with forced unequal words."""
 
 import math
 import os
