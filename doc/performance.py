@@ -1,32 +1,89 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's table of rows from a whole signoff run: performance.py RUN_FOLDER OUT.rst"""
+"""Writes the figures of one whole sign-off run into doc/performance.rst and the README's results table.
+
+    performance.py SIGNOFF_FOLDER COMMIT
+
+SIGNOFF_FOLDER holds the output folders of the three configurations (build/signoff after `make test`).
+"""
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ["dobbin_taps", "ibuf", "comp"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+README_START = "<!-- results: written by doc/performance.py from one sign-off run, do not edit -->"
+README_END = "<!-- end of results -->"
 
-# what each bench simulates: ibuf and comp are always their extracted layouts, other blocks schematics
-MACRO = "extracted ibuf and comp, rest schematic"
+# what each bench simulates besides the netlist that signoff names; extracted cells carry no well capacitance
+EXTRACTED = "Magic, capacitance only, no well capacitance"
+MACRO = f"macro: ibuf and comp extracted ({EXTRACTED}), other blocks schematic"
 SOURCES = {"boundaries": MACRO, "linearity": MACRO, "settling": MACRO, "stability": MACRO, "supply": MACRO,
-           "startup": MACRO, "startup_late": MACRO, "ibuf_range": "extracted ibuf, bias and string schematic",
-           "comparator": "extracted comp", "obuf_step": "schematic", "level_shift": "schematic",
-           "model": "model against the macro (extracted ibuf and comp)",
-           "model_mc": "model on repeated blocks (extracted ibuf and comp)",
+           "startup": MACRO, "startup_late": MACRO,
+           "ibuf_range": f"ibuf extracted ({EXTRACTED}), bias and coarse string schematic",
+           "comparator": f"comp extracted ({EXTRACTED}), lsdn schematic",
+           "obuf_step": "schematic", "level_shift": "schematic", "coarse_units": "schematic",
+           "model": "model against the macro", "model_mc": "model on sigmas of repeated blocks",
            "logic": "RTL in Icarus", "flow": "routed netlist, OpenSTA"}
+
+# rows of the README's table: configuration, row, short name
+README_ROWS = [
+    ("dobbin_taps", "inl", "INL after calibration"),
+    ("dobbin_taps", "dnl", "DNL after calibration"),
+    ("dobbin_taps", "dnl_boundary", "DNL at coarse boundaries after calibration"),
+    ("dobbin_taps", "dnl_boundary_untrimmed", "DNL at coarse boundaries, trims at mid-code"),
+    ("dobbin_taps", "inl_boundary", "Endpoint INL at the boundary codes after calibration"),
+    ("dobbin_taps", "inl_boundary_untrimmed", "Endpoint INL at the boundary codes, trims at mid-code"),
+    ("dobbin_taps", "residual_offset", "Residual offset between buffers after calibration"),
+    ("dobbin_taps", "boundaries_alignment", "Calibration deck against whole deck, FA and FB at T16"),
+    ("dobbin_taps", "settling", "Full-scale settling to 0.5 LSB"),
+    ("dobbin_taps", "settling_1us", "Full-scale settling, stretch"),
+    ("dobbin_taps", "pm_output", "Phase margin, output buffer"),
+    ("dobbin_taps", "pm_buffer_a", "Phase margin, interpolation buffer A"),
+    ("dobbin_taps", "pm_buffer_b", "Phase margin, interpolation buffer B"),
+    ("dobbin_taps", "supply_current", "Supply current at mid-scale, load excluded"),
+    ("dobbin_taps", "model_inl", "Model against transistor INL"),
+    ("dobbin_taps", "model_dnl", "Model against transistor DNL"),
+    ("dobbin_taps", "comparator_noise", "Comparator input noise, estimate from .noise"),
+    ("dobbin_taps", "cal_no_fail", "CAL_FAIL at the end of the macro's calibration"),
+    ("dobbin_taps", "startup_tt", "Start-up with dac_cal in the loop, probe codes"),
+    ("dobbin_taps", "late_vdda_recovered", "VDDA 20 us after reset, probe codes after the retry"),
+    ("dobbin_taps", "logic_bench", "Self-checking bench of dac_cal, failed checks"),
+    ("dobbin_taps", "flow_setup_slack", "Routed dac_cal, setup slack at slow and fast corners"),
+    ("dobbin_taps", "flow_hold_slack", "Routed dac_cal, hold slack at slow and fast corners"),
+    ("ibuf", "pm_buffer", "Drawn ibuf alone, phase margin"),
+    ("comp", "comp_decision", "Drawn comp alone, decision time"),
+]
 
 
 def rows_of(config):
+    """Every [[spec]] row of a configuration, its included limits first."""
     data = tomllib.loads(config.read_text())
     rows = []
-    for include in [data.get("include")] if data.get("include") else []:
-        rows += tomllib.loads((ROOT / include).read_text()).get("spec", [])
+    if data.get("include"):
+        rows += tomllib.loads((ROOT / data["include"]).read_text()).get("spec", [])
     return rows + data.get("spec", [])
 
 
+def read_values(folder):
+    """{row: [(where, value, netlist)]} from a run's spec/values.csv."""
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"no {path}: run the whole sign-off first")
+    values = {}
+    with open(path) as table:
+        for entry in csv.DictReader(table):
+            values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["netlist"]))
+    return values
+
+
 def worst(row, values):
+    """The entry that comes closest to the row's limit, or the largest magnitude where it has none."""
+    if "max" in row and "min" in row:
+        return max(values, key=lambda item: max(item[1] - row["max"], row["min"] - item[1]))
     if "max" in row:
         return max(values, key=lambda item: item[1])
     if "min" in row or "yield" in row["figure"]:
@@ -45,25 +102,88 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") and parts else "")
 
 
-def main():
-    run, out = Path(sys.argv[1]), Path(sys.argv[2])
-    values = {}
-    with open(run / "spec" / "values.csv") as table:
-        for entry in csv.DictReader(table):
-            values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+def figure_text(row, value):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    return f"{value:.4g}{unit}"
 
-    lines = [".. Generated by doc/performance.py from the values of a whole signoff run; do not edit.", "",
-             ".. list-table::", "   :header-rows: 1", "   :widths: 40 16 14 14 16", "",
+
+def source_text(row):
+    bench = row["figure"].split(".")[0]
+    if bench not in SOURCES:
+        raise SystemExit(f"no source named for bench {bench}")
+    return f"{SOURCES[bench]}, ``{bench}``"
+
+
+def corner_of(where):
+    return where.split()[0]
+
+
+def collect(signoff):
+    """[(config, row, worst entry, every entry)] over the three configurations."""
+    table = []
+    for config in CONFIGS:
+        values = read_values(signoff / config)
+        for row in rows_of(ROOT / "signoff" / f"{config}.toml"):
+            if row["name"] not in values:
+                raise SystemExit(f"row {row['name']} of {config} has no value in {signoff / config}")
+            table.append((config, row, worst(row, values[row["name"]]), values[row["name"]]))
+    return table
+
+
+def performance_rst(table, commit):
+    lines = [".. Written by doc/performance.py from one whole sign-off run; do not edit.", "",
+             f"Figures from ``signoff run --release`` of commit ``{commit}`` in ``.ci/run``. Where gives the",
+             "corner and, for rows with mismatch, the sample. Extracted cells come from Magic with capacitance",
+             "only, and Magic gives no well capacitance with the kit's technology.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 36 14 12 14 24", "",
              "   * - Row", "     - Limit", "     - Worst figure", "     - Where", "     - Source, bench"]
-    for row in rows_of(ROOT / "signoff" / "dobbin_taps.toml"):
-        if row["name"] not in values:
-            raise SystemExit(f"row {row['name']} has no value in {run}")
-        where, value = worst(row, values[row["name"]])
+    for config, row, (where, value, _), _ in table:
+        about = row["about"] if config == "dobbin_taps" else f"{config}: {row['about']}"
+        lines += [f"   * - {about}", f"     - {limit_text(row)}", f"     - {figure_text(row, value)}",
+                  f"     - {where}", f"     - {source_text(row)}"]
+
+    # rows that run at more than one corner without samples, corner by corner
+    lines += ["", "The rows that run at several corners without mismatch, corner by corner:", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Row"] + [f"     - {corner}" for corner in CORNERS]
+    for config, row, _, entries in table:
+        by_corner = {where: value for where, value, _ in entries if where in CORNERS}
+        if config != "dobbin_taps" or len(by_corner) < 2 or len(by_corner) != len(entries):
+            continue
+        lines.append(f"   * - ``{row['name']}`` ({row.get('unit', 'figure')})")
+        lines += [f"     - {by_corner[corner]:.4g}" if corner in by_corner else "     - " for corner in CORNERS]
+    return "\n".join(lines) + "\n"
+
+
+def readme_table(table, commit):
+    found = {(config, row["name"]): (row, entry) for config, row, entry, _ in table}
+    lines = [README_START, "",
+             f"From `signoff run --release` of commit `{commit}` in `.ci/run`, worst over the corners and samples.", "",
+             "| Row | Limit | Worst figure, where | Netlist, bench |", "|---|---|---|---|"]
+    for config, name, label in README_ROWS:
+        if (config, name) not in found:
+            raise SystemExit(f"README row {config}:{name} is not a row of the run")
+        row, (where, value, netlist) = found[config, name]
         bench = row["figure"].split(".")[0]
-        unit = f" {row['unit']}" if row.get("unit") else ""
-        lines += [f"   * - {row['about']}", f"     - {limit_text(row)}", f"     - {value:.4g}{unit}",
-                  f"     - {where}", f"     - {SOURCES[bench]}, ``{bench}``"]
-    out.write_text("\n".join(lines) + "\n")
+        lines.append(f"| {label} | {limit_text(row)} | {figure_text(row, value)}, {where} | {netlist}, `{bench}` |")
+    return "\n".join(lines + ["", README_END])
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: performance.py SIGNOFF_FOLDER COMMIT")
+    signoff, commit = Path(sys.argv[1]), sys.argv[2]
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise SystemExit(f"not a commit: {commit}")
+    table = collect(signoff)
+    (ROOT / "doc" / "performance.rst").write_text(performance_rst(table, commit))
+
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    if text.count(README_START) != 1 or text.count(README_END) != 1:
+        raise SystemExit("README.md must hold the results markers once each")
+    before, rest = text.split(README_START)
+    _, after = rest.split(README_END)
+    readme.write_text(before + readme_table(table, commit) + after)
 
 
 if __name__ == "__main__":
