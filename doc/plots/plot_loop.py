@@ -2,6 +2,7 @@
 """Output buffer loop gain from the stability bench: plot_loop.py --run NAME RUN_FOLDER OUT.png"""
 
 import argparse
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -9,17 +10,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-
-def netlist_source(folder):
-    cells = Path(folder) / "cells.spice"
-    if not cells.is_file():
-        raise SystemExit(f"{cells}: no such file, so the plot cannot name its netlists")
-    extracted = [line[1:].split(",")[0].strip() for line in cells.read_text().splitlines()
-                 if line.startswith("*") and line.rstrip().endswith(", extracted by the project")]
-    if not extracted:
-        return "every block from its schematic"
-    return (f"{' and '.join(extracted)} extracted (Magic, capacitance only, no well capacitance), "
-            "other blocks schematic")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_sources import netlist_source  # noqa: E402
 
 
 def read_loop(path):

@@ -10,23 +10,15 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_sources import netlist_source  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from dobbin.settling import LSB, WaveformError, read_waveform, settle_time  # noqa: E402
 
 STEPS = (("code 0 to 1023", 2e-6, 6e-6), ("code 1023 to 0", 6e-6, 10e-6))
 BAND_LSB = 0.5
 
-
-def netlist_source(folder):
-    cells = Path(folder) / "cells.spice"
-    if not cells.is_file():
-        raise SystemExit(f"{cells}: no such file, so the plot cannot name its netlists")
-    extracted = [line[1:].split(",")[0].strip() for line in cells.read_text().splitlines()
-                 if line.startswith("*") and line.rstrip().endswith(", extracted by the project")]
-    if not extracted:
-        return "every block from its schematic"
-    return (f"{' and '.join(extracted)} extracted (Magic, capacitance only, no well capacitance), "
-            "other blocks schematic")
 
 
 def step_error(times, values, edge, end):

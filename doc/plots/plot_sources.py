@@ -1,0 +1,15 @@
+"""The netlists that a bench run simulated, named from its cells.spice, for the plots' footnotes."""
+
+from pathlib import Path
+
+
+def netlist_source(folder):
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise SystemExit(f"{cells}: no such file, so the plot cannot name its netlists")
+    extracted = [line[1:].split(",")[0].strip() for line in cells.read_text().splitlines()
+                 if line.startswith("*") and line.rstrip().endswith(", extracted by the project")]
+    if not extracted:
+        return "every block from its schematic"
+    return (f"{' and '.join(extracted)} extracted (Magic, capacitance only, no well capacitance), "
+            "other blocks schematic")
