@@ -64,11 +64,13 @@ Result
 ------
 
 The run on the present design, with the extracted cells, meets every row at every crossing. The
-``ibuf_range`` rows below are from a rerun of that bench at the five crossings in release 0.3, after
-its mid taps came from the schematic of ``coarse_string`` instead of two sources (the trim step
-moved by at most 0.002 mV, phase margin and gain not at all). The ``stability`` rows are from the run
-after the Miller capacitor change, the others from the second run, whose circuits neither change
-touches.
+``ibuf_range`` rows below are from a rerun of that bench at the five crossings in release 0.4, after
+its source resistance went from 20 to 28 kOhm (the most that the tap tree presents) and its rows at
+1.7 V and on the trim's carry from word 31 to 32 were added. The margin at ss_cold_bcs rose from 65.1
+to 66.9 degrees with the larger source. The ``stability`` rows are from the run after the Miller
+capacitor change, the others from the second run, whose circuits no later change touches. Well
+capacitance is not in any extracted figure here, because Magic's extraction with the kit's
+technology gives none.
 
 .. list-table::
    :header-rows: 1
@@ -79,24 +81,30 @@ touches.
      - ss_cold_bcs
      - ss_hot_bcs
      - ff_hot_wcs
-   * - ibuf phase margin behind 20 kOhm (deg, at least 60)
-     - 69.6
-     - 84.3
-     - 65.1
-     - 85.1
-     - 90.7
-   * - ibuf gain at 0.2 V in (dB, at least 60)
-     - 94.7
-     - 77.4
-     - 99.5
-     - 77.0
-     - 76.9
-   * - trim step (mV, 0.35 to 0.40)
-     - 0.379
-     - 0.376
-     - 0.373
-     - 0.375
-     - 0.381
+   * - ibuf phase margin behind 28 kOhm (deg, at least 60)
+     - 71.7
+     - 81.1
+     - 66.9
+     - 81.6
+     - 89.0
+   * - ibuf gain at 0.2 V and 1.7 V in (dB, at least 60 and 70)
+     - 94.7, 116.4
+     - 77.4, 108.6
+     - 99.5, 114.9
+     - 77.0, 108.6
+     - 76.9, 110.6
+   * - ibuf error change from 0.95 V to 0.2 V and to 1.7 V (mV, within 0.44)
+     - 0.003, -0.127
+     - 0.007, -0.193
+     - 0.001, -0.129
+     - 0.007, -0.198
+     - 0.008, -0.189
+   * - trim step, mean and from word 31 to 32 (mV, 0.35 to 0.40, and at least 0.19)
+     - 0.379, 0.376
+     - 0.376, 0.375
+     - 0.373, 0.370
+     - 0.375, 0.373
+     - 0.381, 0.380
    * - obuf gain at 0.2 V out (dB, at least 80)
      - 121.4
      - 95.9

@@ -4,44 +4,66 @@ dobbin-taps datasheet
 dobbin-taps is a 10-bit voltage-output DAC macro for IHP SG13G2, built from 3.3 V sg13_hv devices. It
 converts CODE[9:0] to VOUT = VREFL + (CODE + 0.5) x LSB, with VREFL = 0.2 V, VREFH = 1.7 V and an LSB of
 1.465 mV, and drives 50 pF in parallel with 10 kOhm. A start-up calibration trims the offsets of its
-two interpolation buffers. Every figure here names the bench that made it. The strings, bias, output
-buffer and level shifters are simulated as schematics, and both interpolation buffers and the
-comparator as their extracted layouts.
+two interpolation buffers. Every figure here names the bench and the run that made it. The strings,
+bias, output buffer and level shifters are simulated as schematics, and both interpolation buffers
+and the comparator as their extracted layouts (Magic, capacitance only, without well capacitance,
+which the kit's extraction does not give).
 
 Pins
 ----
+
+Logic inputs are CMOS levels on VDDD: low below 0.3 VDDD, high above 0.7 VDDD. The logic outputs
+swing from VSS to VDDD.
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
+     - Direction
      - Level
      - Function
    * - VDDA, VSS
+     - supply
      - 3.0 to 3.6 V, 0 V
      - analog supply and the one ground, which also taps the substrate
    * - VDDD
+     - supply
      - 1.08 to 1.32 V
      - logic supply of dac_cal and of the level-shifter inputs
    * - VREFH, VREFL
+     - input, analog
      - 1.7 V, 0.2 V
      - reference rails, about 47 uA through the coarse string
    * - IBIAS
-     - 10 uA into the pin
+     - input, current
+     - 10 uA into the pin, at about 0.78 V
      - bias current
    * - CLK
+     - input, logic
      - VDDD, 5 MHz
      - dac_cal clock
-   * - RST_N, CAL_START
+   * - RST_N
+     - input, logic
+     - VDDD, active low
+     - asynchronous reset of dac_cal; a calibration runs when it is released
+   * - CAL_START
+     - input, logic
      - VDDD
-     - calibration runs after reset and on a CAL_START pulse
+     - a rising edge starts a calibration (synchronised inside)
    * - CODE[9:0]
+     - input, logic
      - VDDD
      - input code, applied asynchronously
-   * - CAL_BUSY, CAL_FAIL
+   * - CAL_BUSY
+     - output, logic
      - VDDD
-     - CAL_BUSY is high while dac_cal calibrates; CAL_FAIL is high after a range check failed
+     - high while dac_cal calibrates
+   * - CAL_FAIL
+     - output, logic
+     - VDDD
+     - high after a range check failed, until a calibration completes
    * - VOUT
+     - output, analog
      - 0.2 to 1.7 V
      - output, rated 50 pF in parallel with 10 kOhm to ground
 
@@ -100,11 +122,12 @@ Comparator
 Calibration
 -----------
 
-At start-up, or on a CAL_START pulse, dac_cal raises CAL_BUSY. Both buffer inputs then sit on T16 and
-the comparator is enabled. For each buffer, trim words 000000 and 111111 must decide apart, each by the
-majority of four strobed decisions. The word is then found MSB first. Each bit is set, held for four
-clocks to settle, and judged by four decisions, a 2:2 tie clearing the bit. The comparator is strobed
-every second clock, and dac_cal samples its latched output two clocks after the strobe edge.
+At start-up, or on a rising edge of CAL_START, dac_cal raises CAL_BUSY. Both buffer inputs then sit
+on T16 and the comparator is enabled. For each buffer, trim words 000000 and 111111 must decide apart,
+each by the majority of four strobed decisions. The word is then found MSB first. Each trial word is
+written on the first of four settle clocks, so the buffer has three clock periods (600 ns) before the
+first strobe edge, and is judged by four decisions, a 2:2 tie clearing the bit. The comparator is
+strobed every second clock, and dac_cal samples its latched output two clocks after the strobe edge.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +135,7 @@ every second clock, and dac_cal samples its latched output two clocks after the 
    * - Event
      - Clocks
      - At 5 MHz
-   * - CAL_START to CAL_BUSY high (two-flop synchroniser)
+   * - CAL_START rising to CAL_BUSY high (two-flop synchroniser and edge detect)
      - 3
      - 0.6 us
    * - One step (range end or bit): settle 4, then 4 decisions of 2
@@ -142,9 +165,12 @@ Integration
 - CLK must run from the release of RST_N until CAL_BUSY falls. It can then be stopped, but a
   CAL_START pulse is only seen with the clock running.
 - Hold CODE while CAL_BUSY is high. The output is not valid until CAL_BUSY falls.
-- CAL_START is synchronised inside the macro. A pulse must last at least one clock period, and a
-  pulse while CAL_BUSY is high is ignored. A new calibration, for example after a large temperature
-  change, disturbs VOUT for 42 us.
+- CAL_START is synchronised inside the macro, and only its rising edge starts a calibration. The
+  pin must be seen low for at least one clock and then high for at least one clock. A rise while
+  CAL_BUSY is high is ignored and not remembered, and a pin already high when RST_N is released
+  starts nothing more than the calibration that reset starts. Firmware can therefore hold CAL_START
+  high until it sees CAL_BUSY fall. A new calibration, for example after a large temperature change,
+  disturbs VOUT for 42 us.
 - CAL_FAIL high with CAL_BUSY low means the last attempt failed. The macro retries on its own every
   128 clocks, and the words stay at mid-code until an attempt succeeds.
 - VOUT is rated for 50 pF in parallel with 10 kOhm to VSS. VSS also taps the substrate.
@@ -153,17 +179,18 @@ Performance
 -----------
 
 Every row of the specification and the project's own rows are listed below with the worst figure of
-the whole ``signoff run --release`` of ``signoff/dobbin_taps.toml`` in ``.ci/run`` (the README gives
-its time). Where says the corner and, for rows with mismatch, the sample. The source is the netlist
-that the row ran on: ``ibuf`` and ``comp`` extracted (Magic, capacitance only, fingers merged), every
-other block as its schematic with estimated wire loads. Stretch rows gate nothing. The corners are tt
-(3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C).
+one whole sign-off run, whose commit the table names. Where says the corner and, for rows with
+mismatch, the sample. The source is the netlist that the row ran on: ``ibuf`` and ``comp`` extracted
+(Magic, capacitance only, fingers merged, no well capacitance), every other block as its schematic
+with estimated wire loads. Stretch rows gate nothing. The corners are tt (3.3 V, 27 C), ss_cold
+(3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot (3.6 V, 105 C).
 
 .. include:: performance.rst
 
 Untrimmed, the buffers' offset difference shows as a sawtooth of half that difference between even and
 odd taps, while the boundary DNL hardly moves. A static offset cancels at a leapfrog boundary, so the
-calibration buys INL, not boundary DNL. The model's Monte Carlo below shows the same over many parts.
+calibration buys INL at the boundary codes and the residual offset, not boundary DNL. The model's
+Monte Carlo below shows the same over many parts.
 
 .. image:: plots/linearity_tt.png
    :width: 90%
@@ -201,65 +228,63 @@ calibrates the transistors with ``dac_cal`` through d_cosim, sweeps all 1024 cod
 and with forced unequal words (A 0 with B 63, the reverse, and 20 with 44), and compares the INL of
 model and transistors code by code.
 
-At tt the model and the transistors (``ibuf`` and ``comp`` extracted) both calibrate to words 31
-and 31. The figures below are from the ``model`` bench in the CI run that the README names.
+The figures in this section come from the ``model`` and ``comparator`` benches of the sign-off run
+that the performance table names (commit ``e232b65``), with ``ibuf`` and ``comp`` extracted. At tt
+the model and the transistors both calibrate to words 31 and 31.
 
 .. list-table::
    :header-rows: 1
 
    * - Case at tt
-     - Transistor INL
+     - Transistor INL, DNL
      - Model minus transistor INL, worst code
+     - Model minus transistor DNL, worst code
    * - Words found by calibration (31 and 31)
-     - 0.099 LSB
+     - 0.099, 0.102 LSB
      - +0.016 LSB at code 1007
+     - -0.0025 LSB at code 1020
    * - A 000000, B 111111
-     - 15.80 LSB
+     - 15.80, 0.512 LSB
      - +0.047 LSB at code 159
+     - +0.0043 LSB at code 705
    * - A 111111, B 000000
-     - 15.78 LSB
+     - 15.78, 0.512 LSB
      - -0.046 LSB at code 992
+     - +0.0040 LSB at code 995
    * - A 20, B 44
-     - 6.05 LSB
+     - 6.05, 0.197 LSB
      - +0.031 LSB at code 981
+     - +0.0036 LSB at code 965
 
-The largest difference, 0.047 LSB against the specification's 0.15 LSB, comes from the trim: the six
-bits measured one at a time add up to word 111111 within 67 uV at tt, and the model adds them. At the
-other corners the bench prints the model's INL from that corner's block runs alone. The ``linearity``
-bench's transistor INL is given beside it for comparison, from a separate run.
+The largest INL difference, 0.047 LSB against the specification's 0.15 LSB, comes from the trim: the
+six bits measured one at a time add up to word 111111 within 67 uV at tt, and the model adds them.
+The DNL difference is the row that sees the current flip at a boundary (about 0.1 LSB): a model
+without it differs from the transistors by 0.104 LSB in DNL (design notes). At the other corners the
+bench runs the block runs and the model alone, and the performance table gives the model's INL and
+trim step corner by corner beside the transistor INL of ``linearity``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model INL, calibrated
-     - Transistor INL (``linearity``)
-     - Trim step, Rcl and fine string from the block runs
-     - Comparator threshold and noise (estimate)
+     - Rcl and fine string from the block runs
+     - Comparator threshold, preamp gain and noise (estimate)
    * - tt
-     - 0.098 LSB
-     - 0.099 LSB
-     - 0.379 mV, 1.48 kOhm, 908 kOhm
-     - -0.008 mV, 0.038 mV rms
+     - 1.48 kOhm, 908 kOhm
+     - -0.008 mV, 28.7, 0.038 mV rms
    * - ss_cold
-     - 0.074 LSB
-     - 0.095 LSB
-     - 0.374 mV, 1.24 kOhm, 989 kOhm
-     - -0.008 mV, 0.030 mV rms
+     - 1.24 kOhm, 989 kOhm
+     - -0.008 mV, 36.1, 0.030 mV rms
    * - ss_hot
-     - 0.109 LSB
-     - 0.110 LSB
-     - 0.375 mV, 1.89 kOhm, 1017 kOhm
-     - -0.023 mV, 0.046 mV rms
+     - 1.89 kOhm, 1017 kOhm
+     - -0.023 mV, 25.4, 0.046 mV rms
    * - ff_hot
-     - 0.142 LSB
-     - 0.133 LSB
-     - 0.384 mV, 1.80 kOhm, 837 kOhm
-     - -0.003 mV, 0.049 mV rms
+     - 1.80 kOhm, 837 kOhm
+     - -0.003 mV, 22.6, 0.049 mV rms
 
 The comparator noise in the model is the preamp's and its sources', integrated from 1 kHz and divided
 by the preamp gain. The latch's share, divided by the same gain, is left out there. The
-``comparator`` bench puts it at 17 uV at tt, which adds about 5% in quadrature. The model bench's
+``comparator`` bench puts it at 17 uV at tt, which on the preamp's 38 uV adds about 9% in quadrature. The model bench's
 comparison with the transistors runs the model without noise, because the transistors are silent in
 a transient.
 
@@ -345,33 +370,19 @@ Calibration logic
 
 ``dac_cal`` is checked three ways. The ``logic`` bench wraps it around the model in Icarus with
 injected comparator decisions (2:2 ties, 3:1 both ways, alternating decisions, a comparator stuck
-high and stuck low with the retry and recovery, CAL_START during and after a run, and reset in a run)
-and checks each against its own reference. The same run counts the outputs that are X or Z after
-reset. The linearity, boundaries, model and start-up benches run it through d_cosim (Verilator)
-against the transistors. ``flow/run_flow.py`` takes it through the kit's stock OpenROAD flow at 5 MHz
-and times the routed netlist with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-libraries on their own, with a 5% derate.
+high and stuck low with the retry and recovery, buffer B failing its range at either end after A
+passed, CAL_START during and after a run, CAL_START held high through a run, and reset in a run) and
+checks each against its own reference. The same run counts the outputs that are X or Z after reset.
+The linearity, boundaries, model and start-up benches run it through d_cosim (Verilator) against
+the transistors. ``flow/run_flow.py`` takes it through the kit's stock OpenROAD flow at 5 MHz and
+times the routed netlist with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries
+on their own, with a 5% derate. Their figures (failed checks, unknown outputs, violations, setup and
+hold slack) are rows of the performance table above. In that run the routed FSM had 335 cells
+and 5,226 um2 of standard cells on a die of 15,635 um2 (about 125 x 125 um).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - Result
-   * - ``logic``: checks over eight scenarios (288 in all), failed
-     - 0
-   * - ``logic``: outputs X or Z after reset, Icarus
-     - 0
-   * - ``flow``: DRC, antenna and open-net violations after routing
-     - 0
-   * - ``flow``: worst setup slack, slow and fast libraries with a 5% derate
-     - 8.19 ns (the 10 ns bound on the reset tree at the slow corner; clock paths have over 180 ns)
-   * - ``flow``: worst hold slack
-     - 0.115 ns (an output at the fast corner)
-   * - ``flow``: routed FSM
-     - 338 cells, 5,222 um2 of standard cells on a 125 x 125 um die (15,669 um2)
-
-The figures are from the CI run that the README names. The planted fault ``dac_cal_tie_sets_bit``,
-in which a 2:2 tie keeps the bit, fails 12 of the logic bench's checks.
+The planted fault ``dac_cal_tie_sets_bit``, in which a 2:2 tie keeps the bit, must fail the logic
+bench, and four slips in buffer B's range handling, each tried on a copy, fail it too (design
+review, E2).
 
 The comparator's output enters dac_cal without a synchroniser. Its SR latch changes only after a
 strobe, within 120 ns of the clock edge that raised the strobe, and dac_cal samples it two edges
@@ -402,13 +413,13 @@ mirrored about the clock's axis. Every N+ area outside a well lies within 20 um 
      - Size
      - Drawn by
    * - ``ibuf`` (two copies)
-     - 234 x 376 um, 88,000 um2 each
+     - 234 x 376 um, 87,914 um2 each (signoff's area figure of the run above)
      - ``layout/ibuf.tcl``, Magic
    * - ``comp``
-     - 82 x 74 um, 6,068 um2
+     - 82 x 74 um, 6,068 um2 (the same run)
      - ``layout/comp.tcl``, Magic
    * - ``dac_cal``
-     - 125 x 125 um die, 5,222 um2 of standard cells (338 cells)
+     - 15,635 um2 die (about 125 x 125 um), 5,226 um2 of standard cells (335 cells, run above)
      - ``flow/run_flow.py``, OpenROAD flow scripts
 
 The coarse and fine strings, the output buffer, the bias block and the level shifters are not drawn

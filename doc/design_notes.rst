@@ -74,6 +74,13 @@ Miller capacitor over the MIM area limit
    One 80u x 80u MIM breaks the kit's largest-device rule (5625 um2). The capacitor is drawn as two
    halves in the schematic and the layout, now 40u x 120u each.
 
+Well capacitance of the drawn buffer
+   Magic's extraction with the kit's technology gives no well-to-substrate capacitance, which is
+   about 150 fF on the input pair's well (TAIL) and 17 fF on each fold node of ``ibuf``. Added by
+   hand to a copy of the merged extraction, they moved ``ibuf_range``'s margin from 78.46 to 78.38
+   degrees at tt and left 72.07 degrees at ss_cold, with the crossover 1% lower. Every extracted
+   figure is given without them.
+
 Output buffer
 -------------
 
@@ -263,6 +270,18 @@ Mismatch draw follows instance order
    got other numbers. With 32 copies a sigma is uncertain by about 13%, which is the size of that
    change. Any change to the Monte Carlo decks gives each seed a new sample.
 
+Model without the current-flip term
+   The INL row between model and transistors could not see the current flip at a boundary. With
+   the model's closed-loop output resistance set to zero on a copy, the model bench at tt read an
+   INL difference of 0.194 LSB and a DNL difference of 0.104 LSB, where the model as built reads
+   0.047 and 0.0044 LSB. The DNL difference is now a row at 0.05 LSB.
+
+Planted mid-tap fault through the model
+   With unit 16 split at three quarters (``coarse_mid_tap_off_centre``, on a copy), the model bench
+   at tt took a trim step of 0.550 mV from its block runs against 0.378 mV without the fault, and
+   its INL difference rose to 0.140 LSB, still inside 0.15. Only the trim step row catches the fault
+   in the model, as ``trim_step_high`` catches it on the transistors.
+
 Crossing inputs without an input delay
    With only ``set_max_delay`` on ``cal_start`` and ``rst_n``, OpenSTA's ``check_setup`` reported
    both as unconstrained and left ``start_sync[0]/D`` untimed. Each now has an input delay of 0 on
@@ -297,5 +316,42 @@ CI over its CPU budget
    with ``.option acct``). The deck holds 744 MOS transistors and 82 rppd resistors, and the two
    switch trees and the twelve trim level shifters, 500 of those transistors, sit still during the
    calibration.
-   They can't leave the deck, because the sweep must run on the same netlist and mismatch draw as
-   the calibration. This stays open: the CPU time of the final CI run is in the README.
+   They could not leave the deck while the sweep had to run in the same process as the
+   calibration. Release 0.4 splits the boundaries bench instead (next entry).
+
+Boundaries bench in two processes
+   ngspice draws mismatch in the order in which it expands instances, so a deck that holds only the
+   first instances of another gets the same draws for them. ``cal_core`` now holds every block that
+   acts in calibration, in a fixed order (coarse string with its ``cal`` switches and mid taps, both
+   ``ibuf``, ``cal_mux``, ``comp``, ``bias``), and comes first in ``dac_core``, whose tap trees were
+   split from ``coarse_string`` into ``coarse_trees``. ``dac_trimmed`` and ``dobbin_dac`` put the core
+   ahead of their level shifters. The calibration transient runs on ``cal_core`` with the fine
+   string's 33 rppd units, obuf's bias input and lsdn's input as its loads and the FSM's lines at
+   VDDA from its bridges: 183 MOS transistors, 80 rppd resistors and 9 MIM capacitors against 744, 82
+   and 10 in ``dac_trimmed``. The residual point and the sweeps then run on ``dac_trimmed`` in a
+   second process. Timed at ss_cold beside six other simulations (two samples, ``signoff sim ...
+   boundaries --corner ss_cold --samples 2``): 61 s for the calibration deck and 55 s for the whole
+   deck, about 2 minutes a sample against 7.6 minutes for the one-process bench of release 0.3. At tt
+   both samples also took about 2 minutes. The new order gives each seed other draws, so the tt
+   words of seeds 1 and 2 went from 36/28 and 42/40 to 33/30 and 34/31.
+   The clean-clone ``.ci/run`` then took 142.8 core-minutes in all (1,563 s on 8 cores), 45 of them
+   in the 24 boundaries samples, against 335 for release 0.3.
+   Both decks print FA - T16 and FB - T16 at words 000000 and 111111, and the project row
+   ``boundaries_alignment`` holds their largest difference at 5 uV. It read 0.0 and 0.1 uV at tt and
+   0.0 at ss_cold in the first runs, and at most 0.9 uV (ff_hot) over the 24 samples of CI. On a copy in which ``dac_core`` placed ``bias`` after the fine string, as release
+   0.3 did, it read 129.7 and 200.1 uV for the same two tt seeds, with the same words, so a
+   calibration deck that draws another bias replica fails the row.
+
+Calibration deck slow with KLU
+   The first calibration on ``cal_core`` alone had not finished after 16 CPU-minutes at tt, longer
+   than the whole macro. With ``.option acct`` its first microsecond, still in reset, took 17,643
+   Newton iterations on 462 accepted points, against 974 on 250 for the whole macro, and KLU warned
+   of singular pivots at internal nodes of the bias and mux devices. Sparse took 596 iterations on
+   194 points (0.7 s) for the same microsecond and 10 s for the first 6 us, against 67 s for the
+   whole macro with KLU. The calibration deck now solves with Sparse, and the whole deck keeps KLU.
+
+Coarse taps on the trim nets
+   When ``coarse_string`` got its taps as ports, ``ibuf_range`` first named them T1 to T31, which
+   joined T1 to T5 to the trim word's nets of the same names. The trim step read 0.242 mV against
+   0.377 mV (tt) and the margin 88.3 against 78.3 degrees. The string's taps are CT1 to CT31 in
+   that deck.

@@ -238,3 +238,172 @@ Review of the plan for releases 0.2 and 0.3
        18 sigmas of ``benches/mc_blocks.py`` came out zero and it exited with an error, as it must.
      - ``model_mc`` bench (row ``mc_sigmas``, two samples in CI; ``make monte-carlo`` for the long
        run).
+
+Review of releases 0.2 and 0.3
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The settling bench passed on an output that never moved: a flat waveform or a jump to the
+       wrong level settles at once.
+     - Serious
+     - ``dobbin/settling.py`` checks that the rise and fall finals lie 1023 LSB apart within 1% and
+       that the mid step ends within 2 LSB of code 528's ideal level, and the bench fails otherwise.
+       At ss_hot the swing read 1497.5 mV and code 528 +0.15 LSB (``signoff sim ... settling
+       --corner ss_hot``).
+     - ``settling`` bench; ``tests/test_settling.py`` (flat, half-height and swapped steps must fail).
+   * - E2
+     - The logic bench never failed buffer B's range check, so four slips in B's range handling
+       passed it.
+     - Serious
+     - Scenario "range of B": A passes, then B fails at its low end, at its high end and on a tie,
+       each followed by the retry and a normal run. Each of the four slips, applied to a copy of
+       ``dac_cal``, now fails the bench: B's check removed (45 failed checks), B's low end dropped
+       (30), fail raised for A only (6), trim_a kept when B fails (6).
+     - ``logic`` bench.
+   * - E3
+     - CAL_START acted on its level, so a pin held high restarted the calibration.
+     - Serious
+     - ``dac_cal`` starts on the synchronised rising edge, and a pin already high when reset ends is
+       no edge. Scenario "cal_start held" holds the pin through a run and 416 clocks beyond, drops
+       and raises it, and resets with it high. The level-triggered FSM fails it (27 failed checks).
+       The datasheet states the rule.
+     - ``logic`` bench; ``flow`` (setup slack 7.95 ns, hold 0.116 ns at tt after the change).
+   * - E4
+     - The model row could not see the current-flip term.
+     - Serious
+     - The model bench also prints the largest difference of model and transistor DNL over every
+       code, worst over the calibrated and the three forced-word cases, and row ``model_dnl``
+       holds it at 0.05 LSB at tt. It read 0.0044 LSB (tt, schematic with ibuf and comp
+       extracted). On a copy whose model had no closed-loop output resistance it read 0.104 LSB.
+     - ``model`` bench, row ``model_dnl``.
+   * - E5
+     - The model's trim step was printed as a comment only, so no row showed the model following
+       the circuit.
+     - Serious
+     - The bench prints the mean trim step at T16 that the model took from its block runs, 0.374 to
+       0.384 mV over the corners, with the limits of the transistor rows (0.35 to 0.40 mV). The
+       planted fault ``coarse_mid_tap_off_centre``, run through the model bench on a copy at tt,
+       moved it to 0.550 mV. The fault stays on ``ibuf_range``, whose runs are short.
+     - ``model`` bench, rows ``model_trim_step_low`` and ``model_trim_step_high``; fault
+       ``coarse_mid_tap_off_centre`` on ``ibuf_range``.
+   * - E6
+     - CI's cost stood outside the list of open items.
+     - Serious
+     - A row ``ci_cpu_time`` in ``signoff/pending`` carried CI's CPU figure while it was over about
+       180 core-minutes. The clean-clone ``.ci/run`` of release 0.4 measured 142.8 core-minutes
+       (1,563 s on 8 cores), so the row went. The README states the figure of the run that it cites.
+     - The CPU line of ``.ci/run``.
+   * - Minor
+     - The layout fault removed the tie strip under the lower sink row, not the one between the two
+       sink rows that its header names.
+     - Minor
+     - The patch now drops the strip between the two sink rows (y 57.5 um). On a copy, ``make rules``
+       then reports eight LU.b violations in both sink rows.
+     - Fault ``sink_tie_strip_dropped`` in ``signoff/ibuf.toml``.
+   * - Minor
+     - Magic's extraction gives no well-to-substrate capacitance.
+     - Minor
+     - Stated beside every extracted figure (README, performance table). ``ibuf_range`` with the
+       estimated well diodes added as 150 fF on TAIL and 17 fF on each fold node kept 78.4 degrees
+       at tt (78.5 without) and 72.1 at ss_cold (72.1 without).
+     - Design notes, "Well capacitance of the drawn buffer".
+   * - Minor
+     - ``ibuf_range`` fed the buffer through 20 kOhm where the tree presents up to 28 kOhm.
+     - Minor
+     - 28 kOhm in ``ibuf_range`` and in the drawn cell's own bench. The margin is 72.1 degrees at
+       ss_cold and 66.9 at the ss_cold_bcs crossing.
+     - ``ibuf_range`` (row ``ibuf_pm_alone``), ``signoff/ibuf.toml``, ``doc/crossings.rst``.
+   * - Minor
+     - The trim rows could not see a non-monotonic trim.
+     - Minor
+     - Row ``trim_step_carry``: the step from word 31 to 32 at least 0.19 mV (0.369 mV worst, ss_cold).
+     - ``ibuf_range``.
+   * - Minor
+     - The ibuf error and gain rows stopped at 0.95 V.
+     - Minor
+     - Rows ``ibuf_gain_1v7`` (at least 70 dB, 108.6 dB worst) and ``ibuf_error_delta_1v7``
+       (within 0.44 mV, -0.198 mV worst), with the far end of the fine string one segment below.
+       The error at 1.7 V is the fine-string current reversing through the buffer's output
+       resistance (2 x 52 nA x 1.48 kOhm at tt).
+     - ``ibuf_range``.
+   * - Minor
+     - Stale reasons beside ibuf RZ and CC, obuf CC, comp R1 and ML1.
+     - Minor
+     - Each recomputed from the schematic and its bench, and the netlists are unchanged.
+     - ``make netlists``.
+   * - Minor
+     - ``make crossings`` could not fail.
+     - Minor
+     - Each run's output goes to a log beside its folder and every failed run fails the target.
+       A copy run with a bench that does not exist ended in an error, where the old target exited 0.
+     - ``make crossings``.
+   * - Minor
+     - The settle time before the first strobe was given as two strobe periods, while ``dac_cal``
+       writes the trim on the first of four settle clocks and strobes three clock periods (600 ns)
+       later.
+     - Minor
+     - The datasheet follows the RTL.
+     - ``doc/datasheet.rst``, ``logic`` bench (clock counts).
+   * - Minor
+     - ``model_mc`` took its 99th percentile at the worst part of 100, and the model bench did not
+       check the model's CAL_FAIL at the corners without a transistor sweep.
+     - Minor
+     - Percentiles by nearest rank (the 99th of 100 parts is the second worst), with known-answer
+       tests. The model bench prints the model's CAL_FAIL at every corner as row ``model_cal_fail``
+       and exits with an error when it is high.
+     - ``model_mc``, ``model``; ``tests/test_model_benches.py``.
+   * - Minor
+     - Figures disagreed between documents, and the plots named no run.
+     - Minor
+     - ``doc/performance.py`` writes the README's table and the datasheet's table of rows from one
+       sign-off run and names its commit. Every plot names its run and its source, the settling
+       plot shows both steps, and ``make`` writes its plots under ``build/``.
+     - ``doc/performance.py``, ``make plots``.
+
+Review of the plan for releases 0.4 and 0.5
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P2
+     - Splitting every calibration would remove the whole macro with its logic from the corners.
+     - Serious
+     - Only the boundaries bench splits. Linearity and model keep one process on ``dac_trimmed``,
+       level shifters and ``obuf`` included, and linearity runs at every corner.
+     - ``linearity`` (rows ``cal_done``, ``cal_no_fail``), ``model``.
+   * - P3
+     - About 180 core-minutes was out of reach with the split alone while the FSM's level shifters
+       stayed in the calibration deck.
+     - Serious
+     - The calibration deck drives the FSM's lines at VDDA from its bridges and holds 183 of the
+       macro's 744 MOS transistors. A ss_cold sample took about 2 minutes (61 s calibration, 55 s
+       whole deck) against 7.6 before. The whole of CI then took 142.8 core-minutes.
+     - The CPU line of ``.ci/run``; design notes, "Boundaries bench in two processes".
+   * - P5
+     - A check on FA - FB alone cannot see another draw of the bias replica.
+     - Serious
+     - Both decks print FA - T16 and FB - T16 at words 000000 and 111111, and the row holds their
+       difference at 5 uV at every corner and seed. A copy with ``bias`` after the fine string read
+       129.7 and 200.1 uV at tt.
+     - ``boundaries`` bench, row ``boundaries_alignment``.
+   * - P1, P4
+     - IBIAS with nowhere to go in power-down, and the FSM deciding while the macro wakes.
+     - Serious
+     - Open: power-down is the second part of release 0.4.
+     - None yet.

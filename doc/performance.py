@@ -154,17 +154,25 @@ def performance_rst(table, commit):
     return "\n".join(lines) + "\n"
 
 
+# short names of the netlists for the README, which explains them
+README_SOURCES = {"boundaries": "macro", "linearity": "macro", "settling": "macro", "stability": "macro",
+                  "supply": "macro", "startup": "macro", "startup_late": "macro", "model": "model and macro",
+                  "comparator": "comp extracted", "ibuf_range": "ibuf extracted", "logic": "RTL in Icarus",
+                  "flow": "routed netlist"}
+
+
 def readme_table(table, commit):
     found = {(config, row["name"]): (row, entry) for config, row, entry, _ in table}
     lines = [README_START, "",
              f"From `signoff run --release` of commit `{commit}` in `.ci/run`, worst over the corners and samples.", "",
-             "| Row | Limit | Worst figure, where | Netlist, bench |", "|---|---|---|---|"]
+             "| Row | Limit | Worst figure, where | Source, bench |", "|---|---|---|---|"]
     for config, name, label in README_ROWS:
         if (config, name) not in found:
             raise SystemExit(f"README row {config}:{name} is not a row of the run")
-        row, (where, value, netlist) = found[config, name]
+        row, (where, value, _) = found[config, name]
         bench = row["figure"].split(".")[0]
-        lines.append(f"| {label} | {limit_text(row)} | {figure_text(row, value)}, {where} | {netlist}, `{bench}` |")
+        lines.append(f"| {label} | {limit_text(row)} | {figure_text(row, value)}, {where} | "
+                     f"{README_SOURCES[bench]}, `{bench}` |")
     return "\n".join(lines + ["", README_END])
 
 
