@@ -270,6 +270,14 @@ Mismatch draw follows instance order
    got other numbers. With 32 copies a sigma is uncertain by about 13%, which is the size of that
    change. Any change to the Monte Carlo decks gives each seed a new sample.
 
+Logic bench blind to buffer B's range check
+   Every range failure of the logic bench failed buffer A, so four slips in B's handling passed all
+   288 checks. With the scenario "range of B" (A passes, then B fails at its low end, at its high
+   end and on a tie, each followed by the retry), each slip applied to a copy of ``dac_cal`` fails
+   the bench: B's range check removed 45 failed checks, B's low-end test dropped 30, fail raised for
+   A alone 6, trim_a kept at A's word when B fails 6. A CAL_START that acts on its level fails the
+   new scenario "cal_start held" with 27. The bench now runs 457 checks.
+
 Model without the current-flip term
    The INL row between model and transistors could not see the current flip at a boundary. With
    the model's closed-loop output resistance set to zero on a copy, the model bench at tt read an
