@@ -42,7 +42,6 @@ CAL_STOP_US = 43.0
 # FSM outputs in the order of dac_cal_cosim's output vector
 OUTPUTS = ["cal", "sel_b", "strobe"] + [f"trim_a{bit}" for bit in range(5, -1, -1)] \
     + [f"trim_b{bit}" for bit in range(5, -1, -1)] + ["busy", "fail"]
-TRIMS = [f"trim_{side}{bit}" for side in "ab" for bit in range(6)]
 
 SUPPLIES = """\
 vdda vdda 0 {vdd}
@@ -289,7 +288,7 @@ def trim_pins(side, bit):
     return f"trim_{side}{bit}"
 
 
-def calibrate(vddd, threshold, bridged, pins, later=()):
+def calibrate(vddd, threshold, bridged, pins, later):
     """The calibration transient, then the FSM's final levels from its bridge outputs. The save list
     holds for every later analysis too, so it names the nodes that those read."""
     saved = " ".join([bridged(name) for name in OUTPUTS] + [pins(side, bit) for side in "ab" for bit in range(6)]
