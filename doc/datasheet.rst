@@ -299,10 +299,11 @@ buffer's offset at mid-code, each buffer's trim step (the replica) and each bit'
 and the comparator's threshold, and every decision draws the comparator's noise. Each part is
 calibrated by ``dac_cal`` and swept with the words found and with both words at mid-code.
 
-The figures below are from ``make monte-carlo``: four mismatch samples at tt, 1000 parts on each
-sample's sigmas. Strings, bias and muxes are schematics there, and ``ibuf`` and ``comp`` their
-extracted layouts. The sigmas are given as the range over the four samples. With 32 copies a sigma is
-itself uncertain by about 13%, and with 8 strings by about 25%.
+The figures below are from ``make monte-carlo`` at commit ``e232b65``: four mismatch samples at tt,
+1000 parts on each sample's sigmas. Strings, bias and muxes are schematics there, and ``ibuf`` and
+``comp`` their extracted layouts. The sigmas are given as the range over the four samples. With 32
+copies a sigma is itself uncertain by about 13%, and with 8 strings by about 25%. Percentiles are
+taken by nearest rank.
 
 .. list-table::
    :header-rows: 1
@@ -316,15 +317,15 @@ itself uncertain by about 13%, and with 8 strings by about 25%.
    * - Fine unit
      - 0.359 to 0.376 %
    * - Buffer offset at trim 100000
-     - 0.98 to 1.56 mV (means -0.06 to +0.58 mV)
-   * - Trim step of a buffer (its replica), mean 0.373 to 0.383 mV
-     - 5.2 to 6.2 %
+     - 0.98 to 1.10 mV (means -0.08 to +0.53 mV)
+   * - Trim step of a buffer (its replica), mean 0.376 to 0.382 mV
+     - 5.0 to 8.6 %
    * - Each trim bit against its own buffer's step, bit 5 to bit 0
-     - 0.11 to 0.16 % for bit 5, up to 0.86 to 1.18 % for bit 0
+     - 0.12 % for bit 5, up to 0.83 to 1.14 % for bit 0
    * - Comparator threshold
      - 0.67 to 0.85 mV
    * - Comparator noise, preamp and its sources from ``.noise`` (an estimate, without the latch's share)
-     - 0.048 mV rms
+     - 0.048 to 0.049 mV rms
 
 .. list-table::
    :header-rows: 1
@@ -334,32 +335,32 @@ itself uncertain by about 13%, and with 8 strings by about 25%.
      - Untrimmed: mean, sigma, worst
      - Yield against the limit, trimmed and untrimmed
    * - INL (limit 1 LSB)
-     - 0.37, 0.10, 0.89 LSB
-     - 0.97 to 1.37, 0.56 to 0.87, 4.93 LSB
-     - 100 % and 42 to 60 %
+     - 0.37, 0.11, 0.93 LSB
+     - 1.02, 0.59, 3.49 LSB
+     - 100 % and 56 to 58 %
    * - DNL (limit 0.5 LSB)
-     - 0.106, 0.004, 0.123 LSB
-     - 0.107, 0.004 to 0.006, 0.164 LSB
+     - 0.107, 0.004, 0.123 LSB
+     - 0.107, 0.004, 0.123 LSB
      - 100 % and 100 %
    * - DNL at coarse boundaries (limit 0.5 LSB)
-     - 0.106, 0.004, 0.123 LSB
-     - 0.106, 0.004, 0.123 LSB
+     - 0.107, 0.004, 0.123 LSB
+     - 0.107, 0.004, 0.123 LSB
      - 100 % and 100 %
    * - Residual offset between buffers (limit 0.5 mV)
-     - 0.13, 0.09, 0.45 mV
-     - 1.1 to 1.7, 0.85 to 1.32, 7.0 mV
-     - 100 % and 19 to 28 %
+     - 0.13, 0.09, 0.46 mV
+     - 1.18, 0.90, 4.96 mV
+     - 100 % and 26 to 29 %
    * - Every limit with CAL_FAIL low
      - all 4000 parts
-     - 721 to 810 of each 1000 fail
-     - 100 % and 19 to 28 %
+     - 713 to 742 of each 1000 fail
+     - 100 % and 26 to 29 %
 
 Every part calibrated without CAL_FAIL. The worst DNL of every part sits at a coarse boundary, where
 the current flip adds about 0.1 LSB, so DNL hardly depends on mismatch. Calibration buys the INL and
 residual-offset yield. To see where the margins end, the bench reruns the parts with one sigma
-scaled. The residual-offset yield is 97 to 98 % at four times the comparator noise (0.19 mV rms), 85
+scaled. The residual-offset yield is 97 to 98 % at four times the comparator noise (0.19 mV rms), 84
 to 87 % at eight times (0.39 mV), and falls below half at 32 times (1.55 mV rms). The INL yield is 93
-to 97 % at twice the coarse unit sigma (a unit of a quarter the area) and 33 to 39 % at four times
+to 96 % at twice the coarse unit sigma (a unit of a quarter the area) and 33 to 40 % at four times
 (a sixteenth), so the coarse unit area is the first limit on INL.
 
 .. image:: plots/monte_carlo.png

@@ -88,7 +88,8 @@ ss_cold crossing with low-value passives (`doc/crossings.rst`), which costs that
 The new netlist order gives every seed a new mismatch draw. Seed 6 now puts the endpoint INL at the
 boundary codes at 0.876 LSB after calibration (tt, code 288, tap T9) against 1 LSB, where release
 0.3's six seeds reached 0.436 LSB. That is the coarse string's own mismatch, which calibration does
-not touch (1.08 LSB untrimmed at the same seed), and lies inside the model Monte Carlo's worst part.
+not touch (1.08 LSB untrimmed at the same seed), and lies inside the worst of the model Monte Carlo's
+4000 parts (0.93 LSB, `make monte-carlo` at the same commit).
 
 The planted faults are all caught in that run: `bias_full_width_reference` (supply current 1059 uA),
 `coarse_mid_tap_off_centre` (trim step 0.535 to 0.556 mV against 0.40 mV), `dac_cal_tie_sets_bit`
