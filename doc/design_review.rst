@@ -326,6 +326,7 @@ Review of releases 0.2 and 0.3
      - The trim rows could not see a non-monotonic trim.
      - Minor
      - Row ``trim_step_carry``: the step from word 31 to 32 at least 0.19 mV (0.369 mV worst, ss_cold).
+       A copy of the deck with the MSB's two lines swapped read -23.7 mV at tt and failed it.
      - ``ibuf_range``.
    * - Minor
      - The ibuf error and gain rows stopped at 0.95 V.
