@@ -370,6 +370,21 @@ Review of releases 0.2 and 0.3
        plot shows both steps, and ``make`` writes its plots under ``build/``.
      - ``doc/performance.py``, ``make plots``.
 
+   * - Minor
+     - ``comp_off_current`` leaves out the comparator's bias branch, which stays on while EN gates
+       only MB3.
+     - Minor
+     - Open: the power-down mode, the second part of release 0.4, gates that branch, and its row then
+       measures the macro's pin.
+     - None yet.
+   * - Minor
+     - ``ibuf`` is not mirror-symmetric outside its matched core (clamps on either side of the NMOS
+       ring, a one-sided booster row, fold nodes of 216 and 232 fF).
+     - Minor
+     - Not changed: it acts at AC only, and the cell is not redrawn in this release. The clamps and
+       the booster row are mirrored when ``ibuf`` is next redrawn.
+     - ``stability`` and ``ibuf_range`` hold the margins meanwhile.
+
 Review of the plan for releases 0.4 and 0.5
 -------------------------------------------
 
