@@ -288,7 +288,7 @@ def trim_pins(side, bit):
     return f"trim_{side}{bit}"
 
 
-def calibrate(vddd, threshold, bridged, pins, later):
+def calibrate(threshold, bridged, pins, later):
     """The calibration transient, then the FSM's final levels from its bridge outputs. The save list
     holds for every later analysis too, so it names the nodes that those read."""
     saved = " ".join([bridged(name) for name in OUTPUTS] + [pins(side, bit) for side in "ab" for bit in range(6)]
@@ -354,7 +354,7 @@ def control(lines):
 
 def linearity_control(vddd):
     threshold = vddd / 2
-    lines = calibrate(vddd, threshold, lambda name: f"{name}_o", trim_pins, ["vout", "xdut.fa", "xdut.fb"])
+    lines = calibrate(threshold, lambda name: f"{name}_o", trim_pins, ["vout", "xdut.fa", "xdut.fb"])
     lines += apply_words(vddd, "word_a", "word_b", 0) + sweep("trimmed", None, threshold, trim_pins)
 
     # untrimmed: both words at mid-code
@@ -379,7 +379,7 @@ def boundaries_cal_control(vdd, vddd):
     """Calibration on cal_core, then the buffers against T16 at both ends of the trim range."""
     threshold = vdd / 2
     inverted = [cal_line_inverted(side, bit) for side in "ab" for bit in range(6)]
-    lines = calibrate(vddd, threshold, cal_bridged, cal_line, ["fa", "fb", "tap_mid"] + inverted)
+    lines = calibrate(threshold, cal_bridged, cal_line, ["fa", "fb", "tap_mid"] + inverted)
     for word in (0, 63):
         lines += apply_words_vdda(vdd, word, word, 1)
         lines += align(f"word{word}", "fa", "fb", "tap_mid", cal_line, threshold, cal_line_inverted)

@@ -279,7 +279,7 @@ def transistor_control(vddd):
     """The linearity bench's calibration on dac_trimmed, then sweeps with the words found and forced."""
     threshold = vddd / 2
     pins = calibrated.trim_pins
-    lines = calibrated.calibrate(vddd, threshold, lambda name: f"{name}_o", pins, ["vout"])
+    lines = calibrated.calibrate(threshold, lambda name: f"{name}_o", pins, ["vout"])
 
     # sweeps as exact as the block runs
     lines += ["option reltol=1e-6 vntol=1e-9"]
