@@ -32,7 +32,7 @@ def run(command, work, log_name):
 def main():
     if "SIGNOFF_DIR" not in os.environ:
         sys.exit("SIGNOFF_DIR is not set")
-    work = Path(os.environ["SIGNOFF_DIR"])
+    work = Path(os.environ["SIGNOFF_DIR"]).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
     # a stale image must never be run
@@ -53,6 +53,12 @@ def main():
             sys.exit(f"expected one '{name} = N' line from logic_tb, found {len(found)}")
         figures[name] = int(found[0])
 
+    # shortest wait from en rising to a strobe; logic_tb prints 'none' if it saw no such wait
+    found = [match.group(1) for line in lines if (match := re.fullmatch(r"wake_us = (\d+\.\d+)", line.strip()))]
+    if len(found) != 1:
+        sys.exit(f"expected one 'wake_us = X' line from logic_tb, found {len(found)}")
+    figures["wake_us"] = float(found[0])
+
     for line in lines:
         if line.startswith("# "):
             print(line)
@@ -60,6 +66,7 @@ def main():
             print(f"# {line}")
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
+    print(f"wake_us = {figures['wake_us']:.3f}")
 
 
 if __name__ == "__main__":

@@ -13,12 +13,16 @@ module logic_tb;
   localparam int BUFFER_STROBES = 32;
   localparam int RANGE_FAIL_STROBES = 8;
   localparam int IDLE_CLOCKS = 16;
+  localparam int FIRST_STROBE_CLOCKS = 4;
+  localparam int WAKE_CLOCKS = 67;
+  localparam int STOP_CLOCKS = 3;
   localparam int MID_TAP = 16;
   localparam logic [5:0] MID_CODE = 6'b100000;
 
   logic clk = 1'b0;
   logic rst_n;
   logic cal_start = 1'b0;
+  logic en = 1'b1;
   logic [9:0] code = 10'd512;
   real vout;
   logic cal_busy, cal_fail;
@@ -27,6 +31,7 @@ module logic_tb;
       .clk(clk),
       .rst_n(rst_n),
       .cal_start(cal_start),
+      .en(en),
       .code(code),
       .vout(vout),
       .cal_busy(cal_busy),
@@ -56,6 +61,20 @@ module logic_tb;
   end
 
   always @(posedge dut.cal_busy or negedge rst_n) vote_index = 0;
+
+  // shortest wait from en rising, or reset released with en high, to the next strobe
+  realtime wake_from = -1.0;
+  realtime wake_shortest = -1.0;
+
+  always @(posedge en) wake_from = $realtime;
+  always @(negedge en) wake_from = -1.0;
+  always @(posedge rst_n) if (en === 1'b1) wake_from = $realtime;
+
+  always @(posedge dut.strobe) begin
+    if (wake_from >= 0.0 && (wake_shortest < 0.0 || $realtime - wake_from < wake_shortest))
+      wake_shortest = $realtime - wake_from;
+    wake_from = -1.0;
+  end
 
   // watchdog
   initial begin
@@ -180,6 +199,14 @@ module logic_tb;
     #200 cal_start = 1'b0;
   endtask
 
+  task automatic raise_en();
+    #37 en = 1'b1;
+  endtask
+
+  task automatic drop_en();
+    #37 en = 1'b0;
+  endtask
+
   // Every run is entered at the falling clock edge after the edge that starts it (or after the
   // release of reset), and edges are counted from there. With hold set, cal_start is raised and
   // left high.
@@ -198,24 +225,27 @@ module logic_tb;
     check("busy rise after cal_start, clocks", rise, START_CLOCKS);
   endtask
 
-  task automatic check_run(input logic [5:0] word_a, input logic [5:0] word_b);
+  // The run proper starts after wake clocks of WAIT, in which busy is already high.
+  task automatic check_run(input logic [5:0] word_a, input logic [5:0] word_b, input int wake = 0);
     int clocks = 0;
     int fall = -1;
     int sel_b_rise = -1;
+    int first_strobe_clock = -1;
     int cal_differs = 0;
     int first_strobe = strobes;
-    int changes = 0;
     logic [5:0] trim_a_after_a = 'x;
-    while (fall < 0 && clocks < 2 * RUN_CLOCKS) begin
+    while (fall < 0 && clocks < 2 * RUN_CLOCKS + wake) begin
       @(negedge clk);
       clocks++;
       if (dut.fsm.cal !== dut.fsm.busy) cal_differs++;
       if (sel_b_rise < 0 && dut.fsm.sel_b === 1'b1) sel_b_rise = clocks;
-      if (clocks == BUFFER_CLOCKS) trim_a_after_a = dut.fsm.trim_a;
+      if (first_strobe_clock < 0 && strobes != first_strobe) first_strobe_clock = clocks;
+      if (clocks == BUFFER_CLOCKS + wake) trim_a_after_a = dut.fsm.trim_a;
       if (dut.fsm.busy !== 1'b1) fall = clocks;
     end
-    check("busy fall, clocks", fall, RUN_CLOCKS);
-    check("sel_b rise, clocks", sel_b_rise, BUFFER_CLOCKS);
+    check("first strobe, clocks", first_strobe_clock, FIRST_STROBE_CLOCKS + wake);
+    check("busy fall, clocks", fall, RUN_CLOCKS + wake);
+    check("sel_b rise, clocks", sel_b_rise, BUFFER_CLOCKS + wake);
     check("trim_a after buffer A", trim_a_after_a, word_a);
     check("trim_a", dut.fsm.trim_a, word_a);
     check("trim_b", dut.fsm.trim_b, word_b);
@@ -225,20 +255,66 @@ module logic_tb;
     check_idle(IDLE_CLOCKS, word_a, word_b);
   endtask
 
-  task automatic check_idle(input int length, input logic [5:0] word_a, input logic [5:0] word_b);
+  task automatic check_idle(input int length, input logic [5:0] word_a, input logic [5:0] word_b,
+                            input logic fail = 1'b0);
     int first_strobe = strobes;
     int changes = 0;
     int busy_rises = 0;
     logic busy_last = dut.fsm.busy;
     repeat (length) begin
       @(negedge clk);
-      if ({dut.fsm.busy, dut.fsm.fail, dut.fsm.trim_a, dut.fsm.trim_b} !== {2'b00, word_a, word_b}) changes++;
+      if ({dut.fsm.busy, dut.fsm.fail, dut.fsm.trim_a, dut.fsm.trim_b} !== {1'b0, fail, word_a, word_b}) changes++;
       if (dut.fsm.busy === 1'b1 && busy_last !== 1'b1) busy_rises++;
       busy_last = dut.fsm.busy;
     end
     check("idle clocks with a change", changes, 0);
     check("busy rises in idle", busy_rises, 0);
     check("strobes in idle", strobes - first_strobe, 0);
+  endtask
+
+  // A request held back until the bias is up: busy and cal high, no strobe, nothing else moves
+  task automatic check_waiting(input int length, input logic [5:0] word_a, input logic [5:0] word_b,
+                               input logic fail = 1'b0);
+    int first_strobe = strobes;
+    int changes = 0;
+    repeat (length) begin
+      @(negedge clk);
+      if ({dut.fsm.cal, dut.fsm.busy, dut.fsm.fail, dut.fsm.trim_a, dut.fsm.trim_b} !== {2'b11, fail, word_a, word_b})
+        changes++;
+    end
+    check("waiting clocks with a change", changes, 0);
+    check("strobes while waiting", strobes - first_strobe, 0);
+  endtask
+
+  // en dropped in a run, 37 ns after the falling clock edge that this task starts from: the run
+  // ends with both words at mid-code and fail high, and nothing restarts it
+  task automatic check_stop();
+    int clocks = 0;
+    int fall = -1;
+    int first_strobe;
+    int changes = 0;
+    int busy_rises = 0;
+    drop_en();
+    while (fall < 0 && clocks < 2 * STOP_CLOCKS) begin
+      @(negedge clk);
+      clocks++;
+      if (dut.fsm.busy !== 1'b1) fall = clocks;
+    end
+    check("busy fall after en, clocks", fall, STOP_CLOCKS);
+    check("fail", dut.fsm.fail, 1);
+    check("cal", dut.fsm.cal, 0);
+    check("trim_a", dut.fsm.trim_a, MID_CODE);
+    check("trim_b", dut.fsm.trim_b, MID_CODE);
+
+    first_strobe = strobes;
+    repeat (2 * RETRY_CLOCKS) begin
+      @(negedge clk);
+      if (dut.fsm.busy === 1'b1) busy_rises++;
+      if ({dut.fsm.cal, dut.fsm.fail, dut.fsm.trim_a, dut.fsm.trim_b} !== {2'b01, MID_CODE, MID_CODE}) changes++;
+    end
+    check("clocks with busy high after the stop", busy_rises, 0);
+    check("clocks with a change after the stop", changes, 0);
+    check("strobes after the stop", strobes - first_strobe, 0);
   endtask
 
   // A range failure: busy falls after the two range steps of the failing buffer, both words go
@@ -289,6 +365,8 @@ module logic_tb;
     check("strobes in the wait", strobes - first_strobe, 0);
   endtask
 
+  logic [5:0] kept_a, kept_b;
+
   initial begin
     // power-on reset, with the flops already waiting on its edge
     begin_scenario("reset at start");
@@ -307,7 +385,7 @@ module logic_tb;
     set_offsets(-5.1e-3, -17.3e-3, 0.4e-3);
     @(negedge clk);
     rst_n = 1'b1;
-    check_run(ideal_word(1'b0), ideal_word(1'b1));
+    check_run(ideal_word(1'b0), ideal_word(1'b1), WAKE_CLOCKS);
     $display("# normal: words %0d and %0d", dut.fsm.trim_a, dut.fsm.trim_b);
     end_scenario();
 
@@ -451,7 +529,7 @@ module logic_tb;
     #1 check_reset("at reset with cal_start high");
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    check_run(ideal_word(1'b0), ideal_word(1'b1));
+    check_run(ideal_word(1'b0), ideal_word(1'b1), WAKE_CLOCKS);
     check_idle(2 * RUN_CLOCKS, ideal_word(1'b0), ideal_word(1'b1));
     cal_start = 1'b0;
     check_idle(IDLE_CLOCKS, ideal_word(1'b0), ideal_word(1'b1));
@@ -473,7 +551,7 @@ module logic_tb;
       check_reset("in reset");
     end
     rst_n = 1'b1;
-    check_run(ideal_word(1'b0), ideal_word(1'b1));
+    check_run(ideal_word(1'b0), ideal_word(1'b1), WAKE_CLOCKS);
 
     votes = '1;
     force dut.cmp = injected;
@@ -489,13 +567,123 @@ module logic_tb;
       check_reset("in reset");
     end
     rst_n = 1'b1;
+    check_run(ideal_word(1'b0), ideal_word(1'b1), WAKE_CLOCKS);
+    end_scenario();
+
+    // en low through reset: the run waits with busy high, ignores cal_start, and starts a whole
+    // wake after en rises
+    begin_scenario("en low at reset");
+    set_offsets(-9.9e-3, -2.7e-3, 0.4e-3);
+    @(negedge clk);
+    en = 1'b0;
+    rst_n = 1'b0;
+    #1 check_reset("at reset with en low");
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    fork
+      check_waiting(2 * RUN_CLOCKS, MID_CODE, MID_CODE);
+      begin
+        repeat (40) @(negedge clk);
+        pulse_start();
+      end
+    join
+    raise_en();
+    check_run(ideal_word(1'b0), ideal_word(1'b1), WAKE_CLOCKS);
+    end_scenario();
+
+    // en dropped in idle keeps the words, and a request made while it is low waits for a whole
+    // wake after it rises. en falling on the last clock of the wake sends the request back to
+    // waiting instead of into a run.
+    begin_scenario("request at en rise");
+    kept_a = ideal_word(1'b0);
+    kept_b = ideal_word(1'b1);
+    drop_en();
+    check_idle(2 * RUN_CLOCKS, kept_a, kept_b);
+    set_offsets(-5.1e-3, -17.3e-3, 0.4e-3);
+    start_run();
+    check_waiting(RUN_CLOCKS, kept_a, kept_b);
+    raise_en();
+    check_waiting(WAKE_CLOCKS - 3, kept_a, kept_b);
+    drop_en();
+    check_waiting(2 * WAKE_CLOCKS, kept_a, kept_b);
+    raise_en();
+    check_run(ideal_word(1'b0), ideal_word(1'b1), WAKE_CLOCKS);
+    end_scenario();
+
+    // en dropped in buffer A's range check, then in buffer B's search; a request made part way
+    // through the wake waits out the rest of it
+    begin_scenario("en falls in a run");
+    start_run();
+    repeat (10) @(negedge clk);
+    check_stop();
+    raise_en();
+    check_idle(2 * WAKE_CLOCKS, MID_CODE, MID_CODE, 1'b1);
+    set_offsets(-9.9e-3, -2.7e-3, 0.4e-3);
+    start_run();
     check_run(ideal_word(1'b0), ideal_word(1'b1));
+    start_run();
+    repeat (145) @(negedge clk);
+    check_stop();
+    raise_en();
+    check_idle(IDLE_CLOCKS, MID_CODE, MID_CODE, 1'b1);
+    start_run();
+    check_run(ideal_word(1'b0), ideal_word(1'b1), WAKE_CLOCKS - IDLE_CLOCKS - START_CLOCKS);
+    end_scenario();
+
+    // en low for four clocks late in the retry wait: the retry still comes after 128 clocks but
+    // waits for the wake. Then en low across the end of the wait, where the retry waits with busy
+    // high until en rises.
+    begin_scenario("en in the retry wait");
+    votes = '1;
+    force dut.cmp = injected;
+    start_run();
+    fork
+      check_range_failure(1'b0);
+      begin
+        repeat (RANGE_FAIL_CLOCKS + RETRY_CLOCKS - 32) @(negedge clk);
+        drop_en();
+        repeat (4) @(negedge clk);
+        raise_en();
+      end
+    join
+    release dut.cmp;
+    check_run(ideal_word(1'b0), ideal_word(1'b1), WAKE_CLOCKS - 28);
+
+    force dut.cmp = injected;
+    start_run();
+    fork
+      check_range_failure(1'b0);
+      begin
+        repeat (RANGE_FAIL_CLOCKS + RETRY_CLOCKS - 8) @(negedge clk);
+        drop_en();
+      end
+    join
+    release dut.cmp;
+    check_waiting(RETRY_CLOCKS, MID_CODE, MID_CODE, 1'b1);
+    raise_en();
+    check_run(ideal_word(1'b0), ideal_word(1'b1), WAKE_CLOCKS);
+    end_scenario();
+
+    // cal_start and en rising on the same instant
+    begin_scenario("cal_start with en");
+    kept_a = ideal_word(1'b0);
+    kept_b = ideal_word(1'b1);
+    drop_en();
+    check_idle(IDLE_CLOCKS, kept_a, kept_b);
+    set_offsets(-5.1e-3, -17.3e-3, 0.4e-3);
+    fork
+      raise_en();
+      start_run();
+    join
+    check_run(ideal_word(1'b0), ideal_word(1'b1), WAKE_CLOCKS - START_CLOCKS);
     end_scenario();
 
     $display("# all scenarios: %0d checks, %0d failed", checks, failures);
     $display("logic_tb: end of scenarios at %0d ns", $time);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
+    if (wake_shortest < 0.0) $display("wake_us = none");
+    else $display("wake_us = %.3f", wake_shortest / 1000.0);
     $finish;
   end
 

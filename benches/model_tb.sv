@@ -8,6 +8,7 @@ module model_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic cal_start = 1'b0;
+  logic en = 1'b1;
   logic [9:0] code = '0;
   real vout;
   logic cal_busy, cal_fail;
@@ -16,6 +17,7 @@ module model_tb;
       .clk(clk),
       .rst_n(rst_n),
       .cal_start(cal_start),
+      .en(en),
       .code(code),
       .vout(vout),
       .cal_busy(cal_busy),

@@ -29,13 +29,18 @@ set_multicycle_path -setup 2 -from [get_ports cmp]
 set_multicycle_path -hold 1 -from [get_ports cmp]
 
 # Asynchronous inputs
-set_input_delay {*}$outside 0 [get_ports {cal_start rst_n}]
+set_input_delay {*}$outside 0 [get_ports {cal_start en rst_n}]
 
 # cal_start comes from another clock domain into start_sync, so its wire only gets a bound
 set_max_delay 10 -ignore_clock_latency -from [get_ports cal_start]
 set_false_path -hold -from [get_ports cal_start]
 
-# rst_n is released without a synchroniser. In the first clocks after reset only count and trim_a
-# change, and a spread of one clock in either is harmless, so the reset tree only gets a bound.
+# en comes from the MCU clock domain into en_sync alike
+set_max_delay 10 -ignore_clock_latency -from [get_ports en]
+set_false_path -hold -from [get_ports en]
+
+# rst_n is released without a synchroniser. For at least WAKE_CYCLES clocks after reset the FSM stays
+# in WAIT and only the two synchronisers and the wake count change; a spread of one clock in any of
+# them shifts the first decision by one clock at most, so the reset tree only gets a bound.
 set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

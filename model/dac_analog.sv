@@ -9,6 +9,7 @@ module dac_analog (
     input  logic [9:0] code,
     input  logic [5:0] trim_a,
     input  logic [5:0] trim_b,
+    input  logic       en,
     input  logic       cal,
     input  logic       sel_b,
     input  logic       strobe,
@@ -51,6 +52,9 @@ module dac_analog (
   real comp_noise = 0.0;
   real comp_delay_ns = 50.0;
   integer noise_seed = 1;
+
+  // bias settling after en rises
+  real wake_ns = 5000.0;
 
   // ideal parameters until a file is loaded
   initial begin
@@ -98,6 +102,7 @@ module dac_analog (
       else if (name == "comp_offset") comp_offset = value;
       else if (name == "comp_noise") comp_noise = value;
       else if (name == "noise_seed") noise_seed = integer'(value);
+      else if (name == "wake_ns" && index == 0) wake_ns = value;
       else found = 0;
       if (!found) $fatal(1, "%s: unknown parameter '%s %0d'", path, name, index);
     end
@@ -115,6 +120,20 @@ module dac_analog (
       if (word[bit_index]) offset += side_b ? step_b[bit_index][k] : step_a[bit_index][k];
     return offset;
   endfunction
+
+  // Power-down: awake once en has stayed high for wake_ns, and lost at once when en falls. The
+  // timer is raced against the fall so that a short low pulse restarts the whole wake.
+  logic awake = 1'b0;
+  always begin
+    awake = 1'b0;
+    wait (en === 1'b1);
+    fork
+      #(wake_ns) awake = 1'b1;
+      @(negedge en);
+    join_any
+    disable fork;
+    wait (en !== 1'b1);
+  end
 
   // decode: A on even taps, B on odd taps, fine tap order flipped in odd segments
   int segment, tap_a, tap_b, fine_tap;
@@ -135,15 +154,19 @@ module dac_analog (
     fa = drive_a - rcl_a[tap_a] * fine_current;
     fb = drive_b + rcl_b[tap_b] * fine_current;
     vtap = fa + fine_fraction[fine_tap] * (fb - fa);
-    vout = vtap + obuf_offset + obuf_gain_error * (vtap - obuf_mid);
+    // powered down or still biasing, the output floats into the 10 kOhm load
+    if (en && awake) vout = vtap + obuf_offset + obuf_gain_error * (vtap - obuf_mid);
+    else vout = 0.0;
   end
 
-  // comparator: buffer A or B through the mux against the mid tap, latched until the next strobe
+  // Comparator: buffer A or B through the mux against the mid tap, latched until the next strobe.
+  // Without cal or bias it decides low, as the buffers float low. We draw the noise at every strobe
+  // all the same, so a seed gives the same draws whatever en did.
   real difference, noise;
   always @(posedge strobe) begin
     difference = (sel_b ? fb : fa) - tap(MID_TAP);
     noise = comp_noise * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
-    if (cal) cmp <= #(comp_delay_ns) difference > comp_offset + noise;
+    cmp <= #(comp_delay_ns) cal && en && awake && difference > comp_offset + noise;
   end
 
   initial cmp = 1'b0;

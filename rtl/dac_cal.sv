@@ -1,19 +1,22 @@
-// Start-up calibration of the two interpolation buffers.
-// After reset, or a rising edge on cal_start, we hold both buffer inputs on the mid tap and trim
-// buffer A, then buffer B, against that tap through the comparator. For each buffer the two ends of
-// the trim range must decide apart, else both words go to mid-code, fail is raised and the run
-// starts again 128 clocks later. The word is then found MSB first, each bit judged by four
-// comparator decisions.
+// Start-up calibration of the two interpolation buffers, kept on VDDD so the trim words outlive a
+// power-down of the analog core by en. After reset, or a rising edge on cal_start, we wait until en
+// has been high for WAKE_CYCLES clocks, hold both buffer inputs on the mid tap and trim buffer A, then
+// buffer B, against that tap through the comparator. For each buffer the two ends of the trim range
+// must decide apart, else both words go to mid-code, fail is raised and the run starts again 128 clocks
+// later; en falling in a run ends it the same way but without the retry. The word is found MSB first,
+// each bit judged by four comparator decisions.
 
 `timescale 1ns / 1ps
 
 module dac_cal #(
     parameter int unsigned SETTLE_CYCLES = 4,
-    parameter int unsigned RETRY_CYCLES = 128
+    parameter int unsigned RETRY_CYCLES = 128,
+    parameter int unsigned WAKE_CYCLES = 64
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cal_start,
+    input  logic       en,
     input  logic       cmp,
     output logic       cal,
     output logic       sel_b,
@@ -25,9 +28,11 @@ module dac_cal #(
 );
 
   localparam logic [5:0] MID_CODE = 6'b100000;
+  localparam int WAKE_WIDTH = $clog2(WAKE_CYCLES + 1);
 
   typedef enum logic [2:0] {
     IDLE,
+    WAIT,
     SETTLE,
     STROBE,
     SAMPLE,
@@ -52,6 +57,8 @@ module dac_cal #(
   logic low_end_high;
   logic [1:0] start_sync;
   logic start_last;
+  logic [1:0] en_sync;
+  logic [WAKE_WIDTH-1:0] wake_count;
 
   // cal_start comes from the MCU clock domain
   // We reset the synchroniser and its edge flop high, so a cal_start already high at reset
@@ -68,6 +75,26 @@ module dac_cal #(
 
   wire start_rise = start_sync[1] && !start_last;
 
+  // en synchroniser and bias wake-up
+  // Unlike cal_start, en resets low: an en already high at reset release is a rise, and the
+  // analog bias gets its full wake time before the first run.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      en_sync <= 2'b00;
+      wake_count <= '0;
+    end else begin
+      en_sync <= {en_sync[0], en};
+      if (!en_sync[1]) wake_count <= '0;
+      else if (wake_count != WAKE_WIDTH'(WAKE_CYCLES)) wake_count <= wake_count + 1'b1;
+    end
+  end
+
+  // The count clears one clock after en_sync falls, so awake must look at en_sync as well. Else a
+  // request in WAIT or a retry ending on that clock would start a run that is at once cut short.
+  wire enabled = en_sync[1];
+  wire awake = enabled && wake_count == WAKE_WIDTH'(WAKE_CYCLES);
+  wire running = state == SETTLE || state == STROBE || state == SAMPLE || state == JUDGE;
+
   always_comb begin
     unique case (step)
       RANGE_LOW: trial = 6'b000000;
@@ -81,7 +108,7 @@ module dac_cal #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= SETTLE;
+      state <= WAIT;
       step <= RANGE_LOW;
       buffer_b <= 1'b0;
       word <= 6'b000000;
@@ -99,7 +126,8 @@ module dac_cal #(
       unique case (state)
         IDLE: begin
           if (start_rise) begin
-            state <= SETTLE;
+            if (awake) state <= SETTLE;
+            else state <= WAIT;
             step <= RANGE_LOW;
             buffer_b <= 1'b0;
             word <= 6'b000000;
@@ -107,6 +135,9 @@ module dac_cal #(
             busy <= 1'b1;
           end
         end
+
+        // a request waits here until the bias is up
+        WAIT: if (awake) state <= SETTLE;
 
         SETTLE: begin
           if (buffer_b) trim_b <= trial;
@@ -172,6 +203,7 @@ module dac_cal #(
           end
         end
 
+        // the retry counts on with en low and then waits for the wake like any request
         RETRY: begin
           if (count == 11'(RETRY_CYCLES - 1)) begin
             count <= '0;
@@ -179,7 +211,8 @@ module dac_cal #(
             buffer_b <= 1'b0;
             word <= 6'b000000;
             busy <= 1'b1;
-            state <= SETTLE;
+            if (awake) state <= SETTLE;
+            else state <= WAIT;
           end else begin
             count <= count + 1'b1;
           end
@@ -187,6 +220,18 @@ module dac_cal #(
 
         default: state <= IDLE;
       endcase
+
+      // en lost in a run
+      // This comes after the case so that it overrides whatever the run did on this clock,
+      // a strobe included.
+      if (running && !enabled) begin
+        trim_a <= MID_CODE;
+        trim_b <= MID_CODE;
+        fail <= 1'b1;
+        busy <= 1'b0;
+        strobe <= 1'b0;
+        state <= IDLE;
+      end
     end
   end
 

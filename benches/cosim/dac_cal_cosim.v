@@ -2,14 +2,15 @@
 `timescale 1ns / 1ps
 
 module dac_cal_cosim (
-    input  wire [3:0]  din,
+    input  wire [4:0]  din,
     output wire [16:0] dout
 );
 
   dac_cal dut (
-      .clk(din[3]),
-      .rst_n(din[2]),
-      .cal_start(din[1]),
+      .clk(din[4]),
+      .rst_n(din[3]),
+      .cal_start(din[2]),
+      .en(din[1]),
       .cmp(din[0]),
       .cal(dout[16]),
       .sel_b(dout[15]),
