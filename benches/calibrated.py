@@ -34,10 +34,11 @@ from dobbin import linearity  # noqa: E402
 
 LSB_MV = 1500.0 / 1024
 
-# reset released at 1 us; range checks and six bits for each buffer take 208 clocks of 200 ns, so
-# CAL_BUSY falls at 42.5 us
+# reset released at 1 us with EN already high; dac_cal's EN synchroniser resets low, so it first
+# counts the wake interval (two synchroniser clocks and 64 counted, 66 clocks of 200 ns), then the
+# range checks and six bits for each buffer take 208 clocks, so CAL_BUSY falls near 55.9 us
 RESET_US = 1.0
-CAL_STOP_US = 43.0
+CAL_STOP_US = 56.5
 
 # FSM outputs in the order of dac_cal_cosim's output vector
 OUTPUTS = ["cal", "sel_b", "strobe"] + [f"trim_a{bit}" for bit in range(5, -1, -1)] \
@@ -67,6 +68,8 @@ rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 {reset_us}u 0 {reset_end_us}u {vddd})
 rrst rst_s rst_n 1k
 rstart cal_start 0 1k
+* EN high from the start, through 1 kOhm
+ren vddd en 1k
 """
 
 BENCH = """\
@@ -85,13 +88,13 @@ BENCH = """\
 .model to_logic adc_bridge(in_low = {in_low} in_high = {in_high})
 .model to_volts dac_bridge(out_low = 0 out_high = {vddd} t_rise = 1n t_fall = 1n)
 .model fsm d_cosim simulation = "{root}/build/cosim/dac_cal_cosim.so"
-ain [clk rst_n cal_start cmp] [d_clk d_rst_n d_start d_cmp] to_logic
-afsm [d_clk d_rst_n d_start d_cmp] [{digital}] fsm
+ain [clk rst_n cal_start en cmp] [d_clk d_rst_n d_start d_en d_cmp] to_logic
+afsm [d_clk d_rst_n d_start d_en d_cmp] [{digital}] fsm
 aout [{digital}] [{bridged}] to_volts
 {holds}
 
 xdut vrefh vrefl ibias vout c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 f0 f1 f2 f3 f4 fn0 fn1 fn2 fn3 fn4
-+ cal sel_b strobe trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
++ en cal sel_b strobe trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 cmp vdda vddd 0 dac_trimmed
 cload vout 0 50p
 rload vout 0 10k
@@ -117,17 +120,21 @@ CAL_BENCH = """\
 .model to_vdda dac_bridge(out_low = 0 out_high = {vdd} t_rise = 1n t_fall = 1n)
 .model to_vdda_inverted dac_bridge(out_low = {vdd} out_high = 0 t_rise = 1n t_fall = 1n)
 .model fsm d_cosim simulation = "{root}/build/cosim/dac_cal_cosim.so"
-ain [clk rst_n cal_start] [d_clk d_rst_n d_start] to_logic
+ain [clk rst_n cal_start en] [d_clk d_rst_n d_start d_en] to_logic
 acmp [cmp] [d_cmp] cmp_to_logic
-afsm [d_clk d_rst_n d_start d_cmp] [{digital}] fsm
+afsm [d_clk d_rst_n d_start d_en d_cmp] [{digital}] fsm
 aout [{digital}] [{bridged}] to_vdda
 aoutb [{digital_inverted}] [{bridged_inverted}] to_vdda_inverted
 {holds}
 
+* EN's lines at VDDA level where its level shifter would stand: the core enabled
+ren_hv vdda en_hv 1k
+renb_hv enb_hv 0 1k
+
 xcal vrefh vrefl ibias {taps} tap_mid t17 tap_mid
 + ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0
 + tb5 tb4 tb3 tb2 tb1 tb0 tbb5 tbb4 tbb3 tbb2 tbb1 tbb0
-+ cal calb sel selb strobe cmp fa fa fb fb ib_o vdda 0 cal_core
++ en_hv enb_hv cal calb sel selb strobe cmp fa fa fb fb ib_o vdda 0 cal_core
 
 * fine string resistors, obuf's bias input and lsdn's input, after cal_core
 xfine fa fb 0 fine_load
@@ -151,10 +158,11 @@ SWEEP_BENCH = """\
 * FSM lines, set by alter
 {holds}
 rstart cal_start 0 1k
+ren vddd en 1k
 ccmp cmp 0 5f
 
 xdut vrefh vrefl ibias vout c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 f0 f1 f2 f3 f4 fn0 fn1 fn2 fn3 fn4
-+ cal sel_b strobe trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
++ en cal sel_b strobe trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 cmp vdda vddd 0 dac_trimmed
 cload vout 0 50p
 rload vout 0 10k
@@ -232,7 +240,7 @@ def cal_deck_body(vdd, vddd, netlist):
         digital_inverted=" ".join(f"d_{name}" for name, _ in inverted),
         bridged_inverted=" ".join(f"{bar}_o" for _, bar in inverted),
         holds=holds(bridged + [bar for _, bar in inverted]),
-        taps=" ".join(f"t{k}" for k in range(1, 32) if k != 16), fine_load=fine_load(netlist))
+        taps=" ".join(f"t{k}" for k in range(0, 32) if k != 16), fine_load=fine_load(netlist))
 
 
 def sweep_deck_body(vdd, vddd, codes):

@@ -12,14 +12,14 @@ rlo lo 0 1k
 vhigh hi_s 0 {vdd}
 rhi hi_s hi 1k
 x1 vrefh vrefl
-+ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ vrefl t1 lo hi tap_a tap_b tap_mid tap_midh vdda 0 coarse_string
++ t0 t1 lo hi vdda tap_a tap_b tap_mid tap_midh vdda 0 coarse_string
 
 .control
 op
 let taps = vector(33)
-let taps[0] = v(vrefl)
+let taps[0] = v(t0)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let taps[$k] = v(t$k)
 end

@@ -9,12 +9,15 @@ PROBE_US = 2.0
 EDGE_NS = 2
 
 CASES = {
-    # references up last, reset released once every input is settled
-    "startup": dict(title="whole macro from power-up, calibration by dac_cal through d_cosim",
-                    vdda_us=0.5, ref_us=2.0, reset_us=5.0, probe_us=48.0),
-    # VDDA comes up 20 us after reset: the range check must fail, retry 128 clocks later and then pass
+    # a microcontroller's sequence: references up last, reset released with EN low once every input is
+    # settled, so the calibration request waits; EN rises 1 us later and the run starts after the wake
+    # (67 clocks, 13.4 us) and takes 208 clocks (41.6 us)
+    "startup": dict(title="whole macro from power-up, EN raised after reset, calibration by dac_cal through d_cosim",
+                    vdda_us=0.5, ref_us=2.0, reset_us=5.0, en_us=6.0, probe_us=61.5),
+    # EN high from the start and VDDA up 20 us after reset: the first range check, after the wake, must
+    # fail, and the retry 128 clocks later passes
     "startup_late": dict(title="VDDA rising 20 us after reset, calibration retried by dac_cal",
-                         vdda_us=25.0, ref_us=26.0, reset_us=5.0, probe_us=82.0),
+                         vdda_us=25.0, ref_us=26.0, reset_us=5.0, en_us=None, probe_us=91.5),
 }
 
 
@@ -40,8 +43,12 @@ def code_sources(probe_us):
     return "\n".join(lines)
 
 
-def measures(probe_us):
+def measures(probe_us, en_us):
     lines = []
+    if en_us is not None:
+        # the request made by reset waits with CAL_BUSY high and CAL_FAIL low until EN rises
+        lines.append(f"meas tran busy_waiting find v(busy) at = {en_us - 0.2:.1f}u")
+        lines.append(f"meas tran fail_waiting find v(fail) at = {en_us - 0.2:.1f}u")
     for index, code in enumerate(PROBES):
         at = probe_us + (index + 1) * PROBE_US - 0.2
         lines.append(f"meas tran probe{index} find v(vout) at = {at:.1f}u")
@@ -69,13 +76,24 @@ def measures(probe_us):
     lines.append("let fail_seen = fail_peak gt vddd_half")
     lines.append("echo \"code_error_lsb = $&worst\"")
     lines.append("echo \"lsb_mv = $&lsb\"")
-    for name in ("trim_a", "trim_b", "busy_left", "fail_left", "fail_seen"):
+    names = ["trim_a", "trim_b", "busy_left", "fail_left", "fail_seen"]
+    if en_us is not None:
+        lines.append("let pending = (busy_waiting gt vddd_half) * (fail_waiting lt vddd_half)")
+        names.append("pending")
+    for name in names:
         lines.append(f"echo \"{name} = $&{name}\"")
     return "\n".join(lines), end
 
 
-def deck(name, title, vdda_us, ref_us, reset_us, probe_us):
-    measure_lines, end = measures(probe_us)
+def enable(en_us):
+    if en_us is None:
+        return "* EN high with VDDD\nren vddd en 1k"
+    return (f"* EN from the microcontroller, low until after reset\n"
+            f"ven en_s 0 pwl(0 0 {en_us}u 0 {en_us + 0.002:.3f}u {{vddd}})\nren en_s en 1k")
+
+
+def deck(name, title, vdda_us, ref_us, reset_us, en_us, probe_us):
+    measure_lines, end = measures(probe_us, en_us)
     saved = " ".join(f"trim_{side}{bit}" for side in "ab" for bit in range(6))
     return f"""\
 * dobbin-taps {title}
@@ -105,6 +123,7 @@ rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 {reset_us}u 0 {reset_us + 0.002:.3f}u {{vddd}})
 rrst rst_s rst_n 1k
 rstart cal_start 0 1k
+{enable(en_us)}
 
 * probe codes once the calibration has ended
 {code_sources(probe_us)}
@@ -113,8 +132,8 @@ rstart cal_start 0 1k
 .model to_logic adc_bridge(in_low = {{0.3 * vddd}} in_high = {{0.7 * vddd}})
 .model to_volts dac_bridge(out_low = 0 out_high = {{vddd}} t_rise = 1n t_fall = 1n)
 .model fsm d_cosim simulation = "$ROOT/build/cosim/dac_cal_cosim.so"
-ain [clk rst_n cal_start cmp] [d_clk d_rst_n d_start d_cmp] to_logic
-afsm [d_clk d_rst_n d_start d_cmp] [d_cal d_sel d_stb d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0
+ain [clk rst_n cal_start en cmp] [d_clk d_rst_n d_start d_en d_cmp] to_logic
+afsm [d_clk d_rst_n d_start d_en d_cmp] [d_cal d_sel d_stb d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0
 + d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0 d_busy d_fail] fsm
 aout [d_cal d_sel d_stb d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0 d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0 d_busy d_fail]
 + [cal_o sel_o stb_o ta5_o ta4_o ta3_o ta2_o ta1_o ta0_o tb5_o tb4_o tb3_o tb2_o tb1_o tb0_o busy fail] to_volts
@@ -134,7 +153,7 @@ rtb2 tb2_o trim_b2 1k
 rtb1 tb1_o trim_b1 1k
 rtb0 tb0_o trim_b0 1k
 
-xdut vrefh vrefl ibias vout code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+xdut vrefh vrefl ibias vout code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 en
 + cal sel_b strobe trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 cmp vdda vddd 0 dobbin_dac
 cload vout 0 50p

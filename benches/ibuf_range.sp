@@ -21,14 +21,14 @@ IBIAS VDDA IBIAS 10u
 RBIAS VDDA IBIAS 10Meg
 * the string's taps are CT1 to CT31 here, apart from the trim word's T0 to T5 below
 XCOARSE VREFH VREFL
-+ CT1 CT2 CT3 CT4 CT5 CT6 CT7 CT8 CT9 CT10 CT11 CT12 CT13 CT14 CT15
++ CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7 CT8 CT9 CT10 CT11 CT12 CT13 CT14 CT15
 + CT17 CT18 CT19 CT20 CT21 CT22 CT23 CT24 CT25 CT26 CT27 CT28 CT29 CT30 CT31
-+ VREFL CT1 0 VDDA TAP_A TAP_B TAP_MID TAP_MIDH VDDA 0 coarse_string
++ CT0 CT1 0 VDDA VDDA TAP_A TAP_B TAP_MID TAP_MIDH VDDA 0 coarse_string
 VREFH REFH 0 1.7
 RREFH REFH VREFH 10
 VREFL REFL 0 0.2
 RREFL REFL VREFL 10
-XBIAS IBIAS TAP_MID TAP_MIDH IB_A IB_B IB_O IB_C ITRIM_A ITRIM_B VDDA 0 bias
+XBIAS IBIAS TAP_MID TAP_MIDH IB_A IB_B IB_O IB_C ITRIM_A ITRIM_B VDDA 0 VDDA EN_COMP VDDA 0 bias
 
 * bias inputs of buffer B, output buffer and comparator
 XLB IB_B IB_B 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1

@@ -129,9 +129,9 @@ def strings_deck(vdd):
     for copy in range(STRING_COPIES):
         lines += [f"vrefh{copy} refh{copy} 0 1.7", f"rrefh{copy} refh{copy} vrefh{copy} 10",
                   f"vrefl{copy} refl{copy} 0 0.2", f"rrefl{copy} refl{copy} vrefl{copy} 10",
-                  f"xcoarse{copy} vrefh{copy} vrefl{copy} {taps(copy, with_mid=False)} root_a{copy} root_b{copy} "
-                  f"cal calb tap_a{copy} tap_b{copy} mid{copy} midh{copy} vdda 0 coarse_string",
-                  f"xtrees{copy} vrefl{copy} {taps(copy, with_mid=True)} vrefh{copy} c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 "
+                  f"xcoarse{copy} vrefh{copy} vrefl{copy} t0_{copy} {taps(copy, with_mid=False)} root_a{copy} "
+                  f"root_b{copy} cal calb vdda tap_a{copy} tap_b{copy} mid{copy} midh{copy} vdda 0 coarse_string",
+                  f"xtrees{copy} t0_{copy} {taps(copy, with_mid=True)} vrefh{copy} c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 "
                   f"root_a{copy} root_b{copy} vdda 0 coarse_trees",
                   f"cw_a{copy} tap_a{copy} 0 60f", f"cw_b{copy} tap_b{copy} 0 60f"]
 
@@ -186,8 +186,8 @@ def buffers_deck(vdd):
     # the half unit's own spread (about 0.3 %) is small beside that of the trim replica pair.
     lines += ["vrefh refh 0 1.7", "rrefh refh vrefh 10", "vrefl refl 0 0.2", "rrefl refl vrefl 10",
               "rlo lo 0 1k", "rhi vdda hi 1k",
-              f"xcoarse vrefh vrefl {taps('', with_mid=False)} vrefl t1_ lo hi tap_a tap_b tap_mid tap_midh vdda 0 "
-              "coarse_string"]
+              f"xcoarse vrefh vrefl t0_ {taps('', with_mid=False)} t0_ t1_ lo hi vdda tap_a tap_b tap_mid tap_midh "
+              "vdda 0 coarse_string"]
 
     # trim word from the index into WORDS, shared by every buffer
     lines.append("vword word 0 0")
@@ -202,7 +202,7 @@ def buffers_deck(vdd):
     for copy in range(BUFFER_COPIES):
         lines += [f"ibias{copy} vdda ibias{copy} 10u", f"rbias{copy} vdda ibias{copy} 10meg",
                   f"xbias{copy} ibias{copy} tap_mid tap_midh ib_a{copy} ib_b{copy} ib_o{copy} ib_c{copy} "
-                  f"itrim_a{copy} itrim_b{copy} vdda 0 bias",
+                  f"itrim_a{copy} itrim_b{copy} vdda 0 vdda en_comp{copy} vdda 0 bias",
                   f"xload_b{copy} ib_b{copy} ib_b{copy} 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1",
                   f"xload_o{copy} ib_o{copy} ib_o{copy} 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1",
                   f"xload_c{copy} ib_c{copy} ib_c{copy} 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1",

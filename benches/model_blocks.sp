@@ -38,10 +38,10 @@ bcalb calb_s 0 v = {vdd} - v(cal_s)
 rcal cal_s cal 1k
 rcalb calb_s calb 1k
 xcoarse vrefh vrefl
-+ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ root_a root_b cal calb tap_a tap_b tap_mid tap_midh vdda 0 coarse_string
-xtrees vrefl
++ root_a root_b cal calb vdda tap_a tap_b tap_mid tap_midh vdda 0 coarse_string
+xtrees t0
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + tap_mid
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
@@ -50,7 +50,7 @@ cw_tap_a tap_a 0 60f
 cw_tap_b tap_b 0 60f
 cw_mid tap_mid 0 80f
 
-xbias ibias tap_mid tap_midh ib_a ib_b ib_o ib_c itrim_a itrim_b vdda 0 bias
+xbias ibias tap_mid tap_midh ib_a ib_b ib_o ib_c itrim_a itrim_b vdda 0 calb en_comp vdda 0 bias
 xload_c ib_c ib_c 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1
 
 * both buffers on one input, through the resistance of a tap tree, words from the trim sources
@@ -98,7 +98,7 @@ cw_fine fine_tap 0 40f
 * output buffer into the rated load
 bob ob_s 0 v = 0.2 + 0.046875 * v(vindex)
 rob ob_s ob_in 1k
-xobuf ob_in ob_out ob_out ib_o vdda 0 obuf
+xobuf ob_in ob_out ob_out ib_o vdda vdda 0 obuf
 cw_vout ob_out 0 100f
 rload ob_out 0 10k
 cload ob_out 0 50p

@@ -14,7 +14,7 @@ vmidh midh_s 0 0.9734375
 rmidh midh_s tap_midh 8k
 cw_mid tap_mid 0 80f
 
-xbias ibias tap_mid tap_midh ib_a ib_b ib_o ib_c itrim_a itrim_b vdda 0 bias
+xbias ibias tap_mid tap_midh ib_a ib_b ib_o ib_c itrim_a itrim_b vdda 0 0 comp_en vdda 0 bias
 
 * the other bias outputs into diodes of the size of their blocks' inputs
 xload_a ib_a ib_a 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1
@@ -31,6 +31,5 @@ xmux mux_in mux_in 0 vdda cmp_in vdda 0 cal_mux
 cw_cmp cmp_in 0 30f
 vstrobe strobe_s 0 {strobe}
 rstrobe strobe_s strobe 1k
-ren vdda comp_en 1k
 xcomp cmp_in tap_mid strobe comp_en cmp ib_c vdda 0 comp
 xload cmp load_y load_yb vddd vdda 0 lsdn

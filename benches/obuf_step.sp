@@ -7,7 +7,7 @@ vstep step_src 0 pulse(0.2 1.7 1u 5n 5n 5u 12u)
 rstep step_src step_in 10k
 ibias_step 0 ib_step 10u
 rbias_step ib_step 0 10meg
-xstep step_in step_out step_out ib_step vdd_step 0 obuf
+xstep step_in step_out step_out ib_step vdd_step vdd_step 0 obuf
 cload_step step_out 0 50p
 rload_step step_out 0 10k
 
@@ -16,7 +16,7 @@ rload_step step_out 0 10k
 .subckt loop_case vdd_pin out_pin inp
 ibias 0 ib 10u
 rbias ib 0 10meg
-xbuf inp fb out_pin ib vdd_pin 0 obuf
+xbuf inp fb out_pin ib vdd_pin vdd_pin 0 obuf
 vinj fb out_pin dc 0 ac 1
 cload out_pin 0 50p
 rload out_pin 0 10k

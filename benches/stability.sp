@@ -76,7 +76,7 @@ vinjo fbo vout dc 0 ac 0
 xcore vrefh vrefl ibias c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 f0 f1 f2 f3 f4 fn0 fn1 fn2 fn3 fn4
 + hi lo lo lo lo lo lo hi hi hi hi hi
 + hi lo lo lo lo lo lo hi hi hi hi hi
-+ cal calb sel selb lo cmp fa fba fb fbb vout fbo vdda 0 dac_core
++ hi lo cal calb sel selb lo cmp fa fba fb fbb vout fbo vdda 0 dac_core
 cload vout 0 50p
 rload vout 0 10k
 

@@ -1,4 +1,4 @@
-* dobbin-taps whole macro from power-up, calibration by dac_cal through d_cosim
+* dobbin-taps whole macro from power-up, EN raised after reset, calibration by dac_cal through d_cosim
 .include $ROOT/spice/cal_core.spice
 .include $ROOT/spice/dac_core.spice
 .include $ROOT/spice/dac_trimmed.spice
@@ -25,35 +25,38 @@ rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 5.0u 0 5.002u {vddd})
 rrst rst_s rst_n 1k
 rstart cal_start 0 1k
+* EN from the microcontroller, low until after reset
+ven en_s 0 pwl(0 0 6.0u 0 6.002u {vddd})
+ren en_s en 1k
 
 * probe codes once the calibration has ended
-vcode0 code0_s 0 pwl(0 0 50.0u 0 50.002u {vddd} 52.0u {vddd} 52.002u 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 62.0u 0 62.002u {vddd})
+vcode0 code0_s 0 pwl(0 0 63.5u 0 63.502u {vddd} 65.5u {vddd} 65.502u 0 67.5u 0 67.502u {vddd} 69.5u {vddd} 69.502u 0 75.5u 0 75.502u {vddd})
 rcode0 code0_s code0 1k
-vcode1 code1_s 0 pwl(0 0 50.0u 0 50.002u {vddd} 52.0u {vddd} 52.002u 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 62.0u 0 62.002u {vddd})
+vcode1 code1_s 0 pwl(0 0 63.5u 0 63.502u {vddd} 65.5u {vddd} 65.502u 0 67.5u 0 67.502u {vddd} 69.5u {vddd} 69.502u 0 75.5u 0 75.502u {vddd})
 rcode1 code1_s code1 1k
-vcode2 code2_s 0 pwl(0 0 50.0u 0 50.002u {vddd} 52.0u {vddd} 52.002u 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 62.0u 0 62.002u {vddd})
+vcode2 code2_s 0 pwl(0 0 63.5u 0 63.502u {vddd} 65.5u {vddd} 65.502u 0 67.5u 0 67.502u {vddd} 69.5u {vddd} 69.502u 0 75.5u 0 75.502u {vddd})
 rcode2 code2_s code2 1k
-vcode3 code3_s 0 pwl(0 0 50.0u 0 50.002u {vddd} 52.0u {vddd} 52.002u 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 62.0u 0 62.002u {vddd})
+vcode3 code3_s 0 pwl(0 0 63.5u 0 63.502u {vddd} 65.5u {vddd} 65.502u 0 67.5u 0 67.502u {vddd} 69.5u {vddd} 69.502u 0 75.5u 0 75.502u {vddd})
 rcode3 code3_s code3 1k
-vcode4 code4_s 0 pwl(0 0 50.0u 0 50.002u {vddd} 52.0u {vddd} 52.002u 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 58.0u 0 58.002u {vddd} 60.0u {vddd} 60.002u 0 62.0u 0 62.002u {vddd})
+vcode4 code4_s 0 pwl(0 0 63.5u 0 63.502u {vddd} 65.5u {vddd} 65.502u 0 67.5u 0 67.502u {vddd} 69.5u {vddd} 69.502u 0 71.5u 0 71.502u {vddd} 73.5u {vddd} 73.502u 0 75.5u 0 75.502u {vddd})
 rcode4 code4_s code4 1k
-vcode5 code5_s 0 pwl(0 0 52.0u 0 52.002u {vddd} 56.0u {vddd} 56.002u 0 60.0u 0 60.002u {vddd})
+vcode5 code5_s 0 pwl(0 0 65.5u 0 65.502u {vddd} 69.5u {vddd} 69.502u 0 73.5u 0 73.502u {vddd})
 rcode5 code5_s code5 1k
-vcode6 code6_s 0 pwl(0 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 60.0u 0 60.002u {vddd})
+vcode6 code6_s 0 pwl(0 0 67.5u 0 67.502u {vddd} 69.5u {vddd} 69.502u 0 73.5u 0 73.502u {vddd})
 rcode6 code6_s code6 1k
-vcode7 code7_s 0 pwl(0 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 60.0u 0 60.002u {vddd})
+vcode7 code7_s 0 pwl(0 0 67.5u 0 67.502u {vddd} 69.5u {vddd} 69.502u 0 73.5u 0 73.502u {vddd})
 rcode7 code7_s code7 1k
-vcode8 code8_s 0 pwl(0 0 54.0u 0 54.002u {vddd} 56.0u {vddd} 56.002u 0 60.0u 0 60.002u {vddd})
+vcode8 code8_s 0 pwl(0 0 67.5u 0 67.502u {vddd} 69.5u {vddd} 69.502u 0 73.5u 0 73.502u {vddd})
 rcode8 code8_s code8 1k
-vcode9 code9_s 0 pwl(0 0 56.0u 0 56.002u {vddd})
+vcode9 code9_s 0 pwl(0 0 69.5u 0 69.502u {vddd})
 rcode9 code9_s code9 1k
 
 * dac_cal through d_cosim
 .model to_logic adc_bridge(in_low = {0.3 * vddd} in_high = {0.7 * vddd})
 .model to_volts dac_bridge(out_low = 0 out_high = {vddd} t_rise = 1n t_fall = 1n)
 .model fsm d_cosim simulation = "$ROOT/build/cosim/dac_cal_cosim.so"
-ain [clk rst_n cal_start cmp] [d_clk d_rst_n d_start d_cmp] to_logic
-afsm [d_clk d_rst_n d_start d_cmp] [d_cal d_sel d_stb d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0
+ain [clk rst_n cal_start en cmp] [d_clk d_rst_n d_start d_en d_cmp] to_logic
+afsm [d_clk d_rst_n d_start d_en d_cmp] [d_cal d_sel d_stb d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0
 + d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0 d_busy d_fail] fsm
 aout [d_cal d_sel d_stb d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0 d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0 d_busy d_fail]
 + [cal_o sel_o stb_o ta5_o ta4_o ta3_o ta2_o ta1_o ta0_o tb5_o tb4_o tb3_o tb2_o tb1_o tb0_o busy fail] to_volts
@@ -73,7 +76,7 @@ rtb2 tb2_o trim_b2 1k
 rtb1 tb1_o trim_b1 1k
 rtb0 tb0_o trim_b0 1k
 
-xdut vrefh vrefl ibias vout code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+xdut vrefh vrefl ibias vout code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 en
 + cal sel_b strobe trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 cmp vdda vddd 0 dobbin_dac
 cload vout 0 50p
@@ -82,31 +85,33 @@ rload vout 0 10k
 .control
 let vddd_half = 0
 save vout vddd busy fail trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
-tran 10n 64.0u 0 50n
+tran 10n 77.5u 0 50n
 let vddd_half = v(vddd)[length(v(vddd)) - 1] / 2
-meas tran probe0 find v(vout) at = 49.8u
-meas tran probe1 find v(vout) at = 51.8u
-meas tran probe2 find v(vout) at = 53.8u
-meas tran probe3 find v(vout) at = 55.8u
-meas tran probe4 find v(vout) at = 57.8u
-meas tran probe5 find v(vout) at = 59.8u
-meas tran probe6 find v(vout) at = 61.8u
-meas tran probe7 find v(vout) at = 63.8u
-meas tran busy_end find v(busy) at = 63.8u
-meas tran fail_end find v(fail) at = 63.8u
-meas tran fail_peak max v(fail) from = 0 to = 64.0u
-meas tran ta0 find v(trim_a0) at = 63.8u
-meas tran ta1 find v(trim_a1) at = 63.8u
-meas tran ta2 find v(trim_a2) at = 63.8u
-meas tran ta3 find v(trim_a3) at = 63.8u
-meas tran ta4 find v(trim_a4) at = 63.8u
-meas tran ta5 find v(trim_a5) at = 63.8u
-meas tran tb0 find v(trim_b0) at = 63.8u
-meas tran tb1 find v(trim_b1) at = 63.8u
-meas tran tb2 find v(trim_b2) at = 63.8u
-meas tran tb3 find v(trim_b3) at = 63.8u
-meas tran tb4 find v(trim_b4) at = 63.8u
-meas tran tb5 find v(trim_b5) at = 63.8u
+meas tran busy_waiting find v(busy) at = 5.8u
+meas tran fail_waiting find v(fail) at = 5.8u
+meas tran probe0 find v(vout) at = 63.3u
+meas tran probe1 find v(vout) at = 65.3u
+meas tran probe2 find v(vout) at = 67.3u
+meas tran probe3 find v(vout) at = 69.3u
+meas tran probe4 find v(vout) at = 71.3u
+meas tran probe5 find v(vout) at = 73.3u
+meas tran probe6 find v(vout) at = 75.3u
+meas tran probe7 find v(vout) at = 77.3u
+meas tran busy_end find v(busy) at = 77.3u
+meas tran fail_end find v(fail) at = 77.3u
+meas tran fail_peak max v(fail) from = 0 to = 77.5u
+meas tran ta0 find v(trim_a0) at = 77.3u
+meas tran ta1 find v(trim_a1) at = 77.3u
+meas tran ta2 find v(trim_a2) at = 77.3u
+meas tran ta3 find v(trim_a3) at = 77.3u
+meas tran ta4 find v(trim_a4) at = 77.3u
+meas tran ta5 find v(trim_a5) at = 77.3u
+meas tran tb0 find v(trim_b0) at = 77.3u
+meas tran tb1 find v(trim_b1) at = 77.3u
+meas tran tb2 find v(trim_b2) at = 77.3u
+meas tran tb3 find v(trim_b3) at = 77.3u
+meas tran tb4 find v(trim_b4) at = 77.3u
+meas tran tb5 find v(trim_b5) at = 77.3u
 let lsb = (probe7 - probe0) / 1023
 let worst = 0
 let error = abs(probe0 - probe0 - 0 * lsb) / lsb
@@ -156,10 +161,12 @@ let fail_left = fail_end gt vddd_half
 let fail_seen = fail_peak gt vddd_half
 echo "code_error_lsb = $&worst"
 echo "lsb_mv = $&lsb"
+let pending = (busy_waiting gt vddd_half) * (fail_waiting lt vddd_half)
 echo "trim_a = $&trim_a"
 echo "trim_b = $&trim_b"
 echo "busy_left = $&busy_left"
 echo "fail_left = $&fail_left"
 echo "fail_seen = $&fail_seen"
+echo "pending = $&pending"
 .endc
 .end

@@ -25,35 +25,37 @@ rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 5.0u 0 5.002u {vddd})
 rrst rst_s rst_n 1k
 rstart cal_start 0 1k
+* EN high with VDDD
+ren vddd en 1k
 
 * probe codes once the calibration has ended
-vcode0 code0_s 0 pwl(0 0 84.0u 0 84.002u {vddd} 86.0u {vddd} 86.002u 0 88.0u 0 88.002u {vddd} 90.0u {vddd} 90.002u 0 96.0u 0 96.002u {vddd})
+vcode0 code0_s 0 pwl(0 0 93.5u 0 93.502u {vddd} 95.5u {vddd} 95.502u 0 97.5u 0 97.502u {vddd} 99.5u {vddd} 99.502u 0 105.5u 0 105.502u {vddd})
 rcode0 code0_s code0 1k
-vcode1 code1_s 0 pwl(0 0 84.0u 0 84.002u {vddd} 86.0u {vddd} 86.002u 0 88.0u 0 88.002u {vddd} 90.0u {vddd} 90.002u 0 96.0u 0 96.002u {vddd})
+vcode1 code1_s 0 pwl(0 0 93.5u 0 93.502u {vddd} 95.5u {vddd} 95.502u 0 97.5u 0 97.502u {vddd} 99.5u {vddd} 99.502u 0 105.5u 0 105.502u {vddd})
 rcode1 code1_s code1 1k
-vcode2 code2_s 0 pwl(0 0 84.0u 0 84.002u {vddd} 86.0u {vddd} 86.002u 0 88.0u 0 88.002u {vddd} 90.0u {vddd} 90.002u 0 96.0u 0 96.002u {vddd})
+vcode2 code2_s 0 pwl(0 0 93.5u 0 93.502u {vddd} 95.5u {vddd} 95.502u 0 97.5u 0 97.502u {vddd} 99.5u {vddd} 99.502u 0 105.5u 0 105.502u {vddd})
 rcode2 code2_s code2 1k
-vcode3 code3_s 0 pwl(0 0 84.0u 0 84.002u {vddd} 86.0u {vddd} 86.002u 0 88.0u 0 88.002u {vddd} 90.0u {vddd} 90.002u 0 96.0u 0 96.002u {vddd})
+vcode3 code3_s 0 pwl(0 0 93.5u 0 93.502u {vddd} 95.5u {vddd} 95.502u 0 97.5u 0 97.502u {vddd} 99.5u {vddd} 99.502u 0 105.5u 0 105.502u {vddd})
 rcode3 code3_s code3 1k
-vcode4 code4_s 0 pwl(0 0 84.0u 0 84.002u {vddd} 86.0u {vddd} 86.002u 0 88.0u 0 88.002u {vddd} 90.0u {vddd} 90.002u 0 92.0u 0 92.002u {vddd} 94.0u {vddd} 94.002u 0 96.0u 0 96.002u {vddd})
+vcode4 code4_s 0 pwl(0 0 93.5u 0 93.502u {vddd} 95.5u {vddd} 95.502u 0 97.5u 0 97.502u {vddd} 99.5u {vddd} 99.502u 0 101.5u 0 101.502u {vddd} 103.5u {vddd} 103.502u 0 105.5u 0 105.502u {vddd})
 rcode4 code4_s code4 1k
-vcode5 code5_s 0 pwl(0 0 86.0u 0 86.002u {vddd} 90.0u {vddd} 90.002u 0 94.0u 0 94.002u {vddd})
+vcode5 code5_s 0 pwl(0 0 95.5u 0 95.502u {vddd} 99.5u {vddd} 99.502u 0 103.5u 0 103.502u {vddd})
 rcode5 code5_s code5 1k
-vcode6 code6_s 0 pwl(0 0 88.0u 0 88.002u {vddd} 90.0u {vddd} 90.002u 0 94.0u 0 94.002u {vddd})
+vcode6 code6_s 0 pwl(0 0 97.5u 0 97.502u {vddd} 99.5u {vddd} 99.502u 0 103.5u 0 103.502u {vddd})
 rcode6 code6_s code6 1k
-vcode7 code7_s 0 pwl(0 0 88.0u 0 88.002u {vddd} 90.0u {vddd} 90.002u 0 94.0u 0 94.002u {vddd})
+vcode7 code7_s 0 pwl(0 0 97.5u 0 97.502u {vddd} 99.5u {vddd} 99.502u 0 103.5u 0 103.502u {vddd})
 rcode7 code7_s code7 1k
-vcode8 code8_s 0 pwl(0 0 88.0u 0 88.002u {vddd} 90.0u {vddd} 90.002u 0 94.0u 0 94.002u {vddd})
+vcode8 code8_s 0 pwl(0 0 97.5u 0 97.502u {vddd} 99.5u {vddd} 99.502u 0 103.5u 0 103.502u {vddd})
 rcode8 code8_s code8 1k
-vcode9 code9_s 0 pwl(0 0 90.0u 0 90.002u {vddd})
+vcode9 code9_s 0 pwl(0 0 99.5u 0 99.502u {vddd})
 rcode9 code9_s code9 1k
 
 * dac_cal through d_cosim
 .model to_logic adc_bridge(in_low = {0.3 * vddd} in_high = {0.7 * vddd})
 .model to_volts dac_bridge(out_low = 0 out_high = {vddd} t_rise = 1n t_fall = 1n)
 .model fsm d_cosim simulation = "$ROOT/build/cosim/dac_cal_cosim.so"
-ain [clk rst_n cal_start cmp] [d_clk d_rst_n d_start d_cmp] to_logic
-afsm [d_clk d_rst_n d_start d_cmp] [d_cal d_sel d_stb d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0
+ain [clk rst_n cal_start en cmp] [d_clk d_rst_n d_start d_en d_cmp] to_logic
+afsm [d_clk d_rst_n d_start d_en d_cmp] [d_cal d_sel d_stb d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0
 + d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0 d_busy d_fail] fsm
 aout [d_cal d_sel d_stb d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0 d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0 d_busy d_fail]
 + [cal_o sel_o stb_o ta5_o ta4_o ta3_o ta2_o ta1_o ta0_o tb5_o tb4_o tb3_o tb2_o tb1_o tb0_o busy fail] to_volts
@@ -73,7 +75,7 @@ rtb2 tb2_o trim_b2 1k
 rtb1 tb1_o trim_b1 1k
 rtb0 tb0_o trim_b0 1k
 
-xdut vrefh vrefl ibias vout code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+xdut vrefh vrefl ibias vout code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 en
 + cal sel_b strobe trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 cmp vdda vddd 0 dobbin_dac
 cload vout 0 50p
@@ -82,31 +84,31 @@ rload vout 0 10k
 .control
 let vddd_half = 0
 save vout vddd busy fail trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
-tran 10n 98.0u 0 50n
+tran 10n 107.5u 0 50n
 let vddd_half = v(vddd)[length(v(vddd)) - 1] / 2
-meas tran probe0 find v(vout) at = 83.8u
-meas tran probe1 find v(vout) at = 85.8u
-meas tran probe2 find v(vout) at = 87.8u
-meas tran probe3 find v(vout) at = 89.8u
-meas tran probe4 find v(vout) at = 91.8u
-meas tran probe5 find v(vout) at = 93.8u
-meas tran probe6 find v(vout) at = 95.8u
-meas tran probe7 find v(vout) at = 97.8u
-meas tran busy_end find v(busy) at = 97.8u
-meas tran fail_end find v(fail) at = 97.8u
-meas tran fail_peak max v(fail) from = 0 to = 98.0u
-meas tran ta0 find v(trim_a0) at = 97.8u
-meas tran ta1 find v(trim_a1) at = 97.8u
-meas tran ta2 find v(trim_a2) at = 97.8u
-meas tran ta3 find v(trim_a3) at = 97.8u
-meas tran ta4 find v(trim_a4) at = 97.8u
-meas tran ta5 find v(trim_a5) at = 97.8u
-meas tran tb0 find v(trim_b0) at = 97.8u
-meas tran tb1 find v(trim_b1) at = 97.8u
-meas tran tb2 find v(trim_b2) at = 97.8u
-meas tran tb3 find v(trim_b3) at = 97.8u
-meas tran tb4 find v(trim_b4) at = 97.8u
-meas tran tb5 find v(trim_b5) at = 97.8u
+meas tran probe0 find v(vout) at = 93.3u
+meas tran probe1 find v(vout) at = 95.3u
+meas tran probe2 find v(vout) at = 97.3u
+meas tran probe3 find v(vout) at = 99.3u
+meas tran probe4 find v(vout) at = 101.3u
+meas tran probe5 find v(vout) at = 103.3u
+meas tran probe6 find v(vout) at = 105.3u
+meas tran probe7 find v(vout) at = 107.3u
+meas tran busy_end find v(busy) at = 107.3u
+meas tran fail_end find v(fail) at = 107.3u
+meas tran fail_peak max v(fail) from = 0 to = 107.5u
+meas tran ta0 find v(trim_a0) at = 107.3u
+meas tran ta1 find v(trim_a1) at = 107.3u
+meas tran ta2 find v(trim_a2) at = 107.3u
+meas tran ta3 find v(trim_a3) at = 107.3u
+meas tran ta4 find v(trim_a4) at = 107.3u
+meas tran ta5 find v(trim_a5) at = 107.3u
+meas tran tb0 find v(trim_b0) at = 107.3u
+meas tran tb1 find v(trim_b1) at = 107.3u
+meas tran tb2 find v(trim_b2) at = 107.3u
+meas tran tb3 find v(trim_b3) at = 107.3u
+meas tran tb4 find v(trim_b4) at = 107.3u
+meas tran tb5 find v(trim_b5) at = 107.3u
 let lsb = (probe7 - probe0) / 1023
 let worst = 0
 let error = abs(probe0 - probe0 - 0 * lsb) / lsb

@@ -13,13 +13,13 @@ rrefl vrefl_s vrefl 10
 ibias vdda ibias 10u
 rbias vdda ibias 10meg
 
-* code 512, calibration idle, trims at mid-code
+* code 512, EN high, calibration idle, trims at mid-code
 vhigh hi_s 0 {vddd}
 rhi hi_s hi 1k
 rlo lo 0 1k
 rstb strobe 0 1k
 
-xdut vrefh vrefl ibias vout hi lo lo lo lo lo lo lo lo lo lo lo strobe
+xdut vrefh vrefl ibias vout hi lo lo lo lo lo lo lo lo lo hi lo lo strobe
 + hi lo lo lo lo lo hi lo lo lo lo lo
 + cmp vdda vddd 0 dobbin_dac
 cload vout 0 50p

@@ -41,8 +41,10 @@ def read_waveform(path):
 
 
 def settle_time(times, values, edge, end, band, final_span=0.1e-6):
-    """Time from edge until the waveform last enters final +- band, final being its mean over the
-    last final_span before end. A waveform still outside the band in that span reports the whole window."""
+    """Time from edge to the first point from which the waveform stays within final +- band, final
+    being its mean over the last final_span before end. On the simulator's own time points, whose
+    steps grow where nothing moves, this errs late by at most one step and never early. A waveform
+    still outside the band in that span reports the whole window."""
     if not times[0] <= edge < end <= times[-1]:
         raise WaveformError(f"window {edge}..{end} lies outside the waveform {times[0]}..{times[-1]}")
     tail = [v for t, v in zip(times, values) if end - final_span <= t <= end]
@@ -50,6 +52,7 @@ def settle_time(times, values, edge, end, band, final_span=0.1e-6):
         raise WaveformError("no points in the final span")
     final = sum(tail) / len(tail)
     last_outside = None
+    settled_from = None
     for time, value in zip(times, values):
         if time < edge:
             continue
@@ -57,11 +60,14 @@ def settle_time(times, values, edge, end, band, final_span=0.1e-6):
             break
         if abs(value - final) > band:
             last_outside = time
+            settled_from = None
+        elif settled_from is None:
+            settled_from = time
     if last_outside is None:
         return 0.0, final
     if last_outside >= end - final_span:
         return end - edge, final
-    return last_outside - edge, final
+    return settled_from - edge, final
 
 
 def check_swing(high_final, low_final, high_code, low_code, tolerance=0.01):

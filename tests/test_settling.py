@@ -29,6 +29,15 @@ def test_ringing_counts_last_exit():
     assert seconds == pytest.approx(2.1e-6 - (5e-6 / 20000), rel=0.01)
 
 
+def test_sparse_points_never_early():
+    # raw simulator points 20 ns apart: the figure is the first point inside the band, at most one
+    # step after the true entry and never before it
+    times, values = step(0.2, 1.7, points=251)
+    seconds, _ = settle_time(times, values, 1e-6, 5e-6, BAND)
+    true = TAU * math.log(1.5 / BAND)
+    assert true <= seconds <= true + 20e-9
+
+
 def test_unsettled_reports_window():
     times, values = step(0.2, 1.7)
     values = [v + 3 * BAND * math.sin(2 * math.pi * 50e6 * t) for t, v in zip(times, values)]

@@ -9,8 +9,9 @@ C {devices/ipin.sym} -700 0 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -700 40 0 0 {name=p2 lab=FB}
 C {devices/opin.sym} -700 80 0 0 {name=p3 lab=OUT}
 C {devices/ipin.sym} -700 120 0 0 {name=p4 lab=IB}
-C {devices/iopin.sym} -700 160 0 0 {name=p5 lab=VDDA}
-C {devices/iopin.sym} -700 200 0 0 {name=p6 lab=VSS}
+C {devices/ipin.sym} -700 160 0 0 {name=p5 lab=EN}
+C {devices/iopin.sym} -700 200 0 0 {name=p6 lab=VDDA}
+C {devices/iopin.sym} -700 240 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=2u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=IB}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=IB}
@@ -180,3 +181,10 @@ C {devices/lab_pin.sym} 6920 230 0 1 {name=l108 lab=NCASC_LOW}
 C {devices/lab_pin.sym} 6920 290 0 1 {name=l109 lab=VSS}
 C {devices/lab_pin.sym} 6920 260 0 1 {name=l110 lab=VSS}
 T {copy of MN3, puts NCASC under MN9} 6840 310 0 0 0.20 0.20 {}
+T {power-down} 7540 -150 0 0 0.30 0.30 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7540 50 0 0 {name=MPE l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 7520 50 0 0 {name=l111 lab=EN}
+C {devices/lab_pin.sym} 7560 20 0 1 {name=l112 lab=VDDA}
+C {devices/lab_pin.sym} 7560 80 0 1 {name=l113 lab=GATE}
+C {devices/lab_pin.sym} 7560 50 0 1 {name=l114 lab=VDDA}
+T {EN low holds the output device off, so VOUT is high impedance; minimum size, GATE is a slow node} 7480 100 0 0 0.20 0.20 {}

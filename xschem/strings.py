@@ -38,20 +38,20 @@ class Schematic:
         self.name_count[prefix] = self.name_count.get(prefix, 0) + 1
         return "%s%d" % (prefix, self.name_count[prefix])
 
-    def mos(self, kind, name, d, g, s, b, w, l, at):
+    def mos(self, kind, name, d, g, s, b, w, l, at, ng=1):
         x, y = at
         model = "sg13_hv_%smos" % kind
         self.lines.append(
-            "C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s l=%s w=%s ng=1 m=1 model=%s spiceprefix=X}"
-            % (model, x, y, name, l, w, model))
+            "C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s l=%s w=%s ng=%d m=1 model=%s spiceprefix=X}"
+            % (model, x, y, name, l, w, ng, model))
         top, bottom = (d, s) if kind == "n" else (s, d)
         self.label(g, x - 20, y, False)
         self.label(top, x + 20, y - 30, True)
         self.label(bottom, x + 20, y + 30, True)
         self.label(b, x + 20, y, True)
 
-    def nmos(self, name, d, g, s, w, l, at):
-        self.mos("n", name, d, g, s, "VSS", w, l, at)
+    def nmos(self, name, d, g, s, w, l, at, ng=1):
+        self.mos("n", name, d, g, s, "VSS", w, l, at, ng)
 
     def pmos(self, name, d, g, s, w, l, at):
         self.mos("p", name, d, g, s, "VDDA", w, l, at)
@@ -88,6 +88,10 @@ FINE_L = 55.6e-6
 # transmission gates: NMOS and PMOS of about equal on-resistance at mid-rail
 TG_NW, TG_NL = "1u", "0.45u"
 TG_PW, TG_PL = "2.5u", "0.4u"
+
+# power-down switch at the VREFL end: 2177 ohm um at ss_hot with VREFL at 0.2 V, so 300 um gives
+# 7.3 ohm against the 10 ohm budget; L above the minimum as in the tree switches
+EN_W, EN_L, EN_NG = "300u", "0.45u", 30
 
 
 def rppd_ohm(w, l):
@@ -131,12 +135,12 @@ def tree(sheet, x0, y0, leaves, bits, prefix, out):
 
 def coarse_string():
     sheet = Schematic("coarse_string", __file__)
-    taps = ["VREFL"] + [f"T{k}" for k in range(1, 32)] + ["VREFH"]
+    taps = [f"T{k}" for k in range(32)] + ["VREFH"]
     taps[16] = "TAP_MID"
-    ports = ["VREFH", "VREFL"] + [tap for tap in taps[1:32] if tap != "TAP_MID"]
-    ports += ["ROOT_A", "ROOT_B", "CAL", "CALB", "TAP_A", "TAP_B", "TAP_MID", "TAP_MIDH", "VDDA", "VSS"]
+    ports = ["VREFH", "VREFL"] + [tap for tap in taps[:32] if tap != "TAP_MID"]
+    ports += ["ROOT_A", "ROOT_B", "CAL", "CALB", "EN", "TAP_A", "TAP_B", "TAP_MID", "TAP_MIDH", "VDDA", "VSS"]
     for net in ports:
-        kind = "out" if net.startswith("TAP") else "in" if net.startswith("CAL") else "io"
+        kind = "out" if net.startswith("TAP") else "in" if net.startswith(("CAL", "EN")) else "io"
         sheet.port(kind, net)
 
     coarse_l = length_for(COARSE_OHM, COARSE_W)
@@ -159,6 +163,11 @@ def coarse_string():
     tgate(sheet, 800, 0, "ROOT_B", "TAP_B", "CALB", "CAL")
     tgate(sheet, 1100, 0, "TAP_MID", "TAP_B", "CAL", "CALB")
     sheet.text("cal: roots open, both buffers on T16", 200, -60)
+
+    # Placed last, so the units, T16 and the cal switches keep their mismatch draws. T0 and every tree
+    # leaf sit on the string side, so the switch's resistance is an offset and never INL.
+    sheet.nmos("MEN", "T0", "EN", "VREFL", EN_W, EN_L, at=(1400, 0), ng=EN_NG)
+    sheet.text("EN low: string open at VREFL, 7.3 ohm on at ss_hot", 1400, -60)
     sheet.write()
 
 

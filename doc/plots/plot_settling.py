@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Full-scale steps of the settling bench at the slow corners: plot_settling.py --run NAME OUT.png RUN_FOLDER..."""
+"""Full-scale steps and the wake from EN of the settling bench at the slow corners:
+plot_settling.py --run NAME OUT.png RUN_FOLDER..."""
 
 import argparse
 import sys
@@ -16,7 +17,9 @@ from plot_sources import netlist_source  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from dobbin.settling import LSB, WaveformError, read_waveform, settle_time  # noqa: E402
 
-STEPS = (("code 0 to 1023", 2e-6, 6e-6), ("code 1023 to 0", 6e-6, 10e-6))
+# title, edge, end of the window, as in benches/settling_post.py
+STEPS = (("code 0 to 1023", 19e-6, 23e-6), ("code 1023 to 0", 15e-6, 19e-6),
+         ("EN rising at code 1023", 3e-6, 15e-6))
 BAND_LSB = 0.5
 
 
@@ -51,7 +54,7 @@ def main():
     if len(sources) != 1:
         raise SystemExit(f"the runs differ in their netlists: {sorted(sources)}")
 
-    figure, axes = plt.subplots(2, 2, figsize=(7.7, 5.4), sharex=True)
+    figure, axes = plt.subplots(2, 3, figsize=(10.5, 5.4), sharex="col")
     for column, (title, edge, end) in enumerate(STEPS):
         step_axis, error_axis = axes[0, column], axes[1, column]
         for index, (corner, (times, values)) in enumerate(waveforms):
@@ -69,7 +72,7 @@ def main():
         error_axis.set_xlim(-0.2, (end - edge) * 1e6)
         step_axis.set_title(title, fontsize=9)
         step_axis.legend(title="settles within 0.5 LSB in", title_fontsize=7, fontsize=7, loc="center right")
-        error_axis.set_xlabel("time after the code step (us)", fontsize=9)
+        error_axis.set_xlabel("time after the edge (us)", fontsize=9)
     axes[0, 0].set_ylabel("VOUT (V)", fontsize=9)
     axes[1, 0].set_ylabel("error to final value (LSB)", fontsize=9)
     axes[1, 0].legend(fontsize=7, loc="lower right")
@@ -77,7 +80,7 @@ def main():
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=8)
 
-    figure.suptitle("dobbin-taps full-scale steps into 50 pF || 10 kOhm, settling bench", fontsize=9)
+    figure.suptitle("dobbin-taps full-scale steps and wake from EN into 50 pF || 10 kOhm, settling bench", fontsize=9)
     figure.text(0.01, 0.01, f"Run: {args.run}\nNetlists: {sources.pop()}", fontsize=7, color="0.3")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(args.out, dpi=100)
