@@ -50,6 +50,11 @@ swing from VSS to VDDD.
      - input, logic
      - VDDD
      - a rising edge starts a calibration (synchronised inside)
+   * - EN
+     - input, logic
+     - VDDD, active high
+     - turns the analog core on; low is power-down with the trim words kept (synchronised inside for
+       dac_cal, through a level shifter for the core)
    * - CODE[9:0]
      - input, logic
      - VDDD
@@ -61,7 +66,8 @@ swing from VSS to VDDD.
    * - CAL_FAIL
      - output, logic
      - VDDD
-     - high after a range check failed, until a calibration completes
+     - high after a range check failed or EN fell during a calibration, until a calibration
+       completes
    * - VOUT
      - output, analog
      - 0.2 to 1.7 V
@@ -144,9 +150,16 @@ strobed every second clock, and dac_cal samples its latched output two clocks af
    * - One buffer: 2 range checks and 6 bits
      - 104
      - 20.8 us
-   * - Whole calibration, RST_N release to CAL_BUSY low
+   * - Wake interval: EN seen high (two-flop synchroniser), 64 counted clocks, then the first settle
+       clock; it follows RST_N release with EN high too, since the synchroniser resets low
+     - 67
+     - 13.4 us
+   * - One calibration run, first settle clock to CAL_BUSY low
      - 208
      - 41.6 us
+   * - Whole calibration, RST_N release with EN high to CAL_BUSY low (wake and run)
+     - 275
+     - 55.0 us
    * - Range check failed to the next attempt
      - 128
      - 25.6 us
@@ -155,6 +168,47 @@ If a range check fails, both words go to mid-code (100000), CAL_FAIL rises, CAL_
 starts again 128 clocks later. CAL_FAIL falls when a run completes. A failed range check means that an
 input had not settled, which a longer wait would not change, so the retry interval is short. With VDDA
 coming up 20 us after reset the calibration ends after one retry (``startup_late`` bench).
+
+Power-down
+----------
+
+EN low turns every static current of the analog core off and keeps the trim words, so the macro comes
+back without a new calibration. EN crosses to VDDA in one more ``lsup``, and ``dac_cal`` synchronises
+it with two flops like CAL_START. With EN low:
+
+- ``bias`` pulls each gate line to its off rail: the PMOS line to VDDA, which turns off every PMOS
+  mirror and the trim replica's tail, and each NMOS line (both buffers' sinks, cascodes and trim
+  units, the replica diodes, the output buffer's sinks and tails and the comparator's own bias
+  branch) to VSS. The IBIAS pin is held at VSS through a switch, so a bias source that is left on
+  sinks its 10 uA there and the pin never floats.
+- ``coarse_string`` is opened at its VREFL end by an NMOS switch (300 um / 0.45 um, 7.3 Ohm at
+  ss_hot), so VREFH and VREFL carry no current. Both pin nets stay outside the switch, and every tree
+  leaf and tap sits on the string side of it: its resistance, at most 0.34 mV at 47 uA, is an offset
+  of the whole transfer function and never INL.
+- Both ``ibuf`` copies and ``obuf`` have no bias. ``obuf``'s output device has its gate pulled to
+  VDDA and its sink is off, so VOUT is high impedance and the rated 10 kOhm load pulls it to VSS.
+- ``comp`` is enabled by ``cal`` and EN together, so it draws nothing outside a calibration either.
+- ``dac_cal`` keeps both trim words and CAL_FAIL. A calibration request (RST_N release or a CAL_START
+  edge) made while EN is low raises CAL_BUSY and waits. EN falling during a calibration ends it with
+  both words at mid-code and CAL_FAIL high, and nothing restarts it. During the retry wait after a
+  failed range check the count goes on, and the retry then waits for EN.
+
+After EN rises, ``dac_cal`` counts a wake interval of 67 clocks (13.4 us at 5 MHz) before its first
+decision, so a pending request never judges a buffer that is still biasing. The analog wake, from EN
+rising to VOUT within 0.5 LSB of its final level with VOUT starting at 0 V, is a row of the ``settling``
+bench at every corner, as is VOUT at code 528 after a power-down cycle against before it.
+
+The currents with EN low come from the ``power_down`` bench, a 34 us transient of the whole macro at
+code 528 with the trims at mid-code: EN falls at 2 us, the IBIAS source stays on until 8 us (the pin
+level is read from 6 to 8 us) and is then off, and VOUT is held through 10 kOhm at 0.2 V and from 24
+us at 1.7 V. The VDDA current is the larger of the two holds, each taken as the maximum over the last
+4 us before the hold changes or the run ends.
+
+Start-up with EN: bring up the supplies, references and bias source with RST_N low; release RST_N
+with EN low or high, which requests a calibration; raise EN. The calibration starts 67 clocks after
+EN rises (or after RST_N is released with EN high) and ends 208 clocks later with CAL_BUSY falling.
+The ``startup`` bench runs this sequence at tt: RST_N released at 5 us with EN low, EN rising at 6 us
+with the request pending.
 
 Integration
 -----------
@@ -173,6 +227,16 @@ Integration
   disturbs VOUT for 42 us.
 - CAL_FAIL high with CAL_BUSY low means the last attempt failed. The macro retries on its own every
   128 clocks, and the words stay at mid-code until an attempt succeeds.
+- Turn the IBIAS source off with EN. The pin is held at VSS while EN is low, so a source left on
+  sinks its 10 uA there from the system's supply (the pin stays within 0 to 0.1 V).
+- Keep CODE held while CAL_BUSY is high, the wake wait included, and keep EN high from the request
+  until CAL_BUSY falls. EN falling in a calibration leaves both words at mid-code and CAL_FAIL high;
+  raise CAL_START after EN rises again to calibrate anew.
+- The clock must run while EN rises with a request pending: the wake interval is counted in clocks,
+  64 of them after the synchroniser, so it is 12.8 us at the rated 5 MHz and shorter at a faster
+  clock. With EN already high for the wake, a CAL_START edge starts a run at once.
+- VOUT is not driven with EN low, and it is valid again once the wake time given under Power-down
+  has passed after EN rises.
 - VOUT is rated for 50 pF in parallel with 10 kOhm to VSS. VSS also taps the substrate.
 
 Performance
@@ -372,8 +436,10 @@ Calibration logic
 ``dac_cal`` is checked three ways. The ``logic`` bench wraps it around the model in Icarus with
 injected comparator decisions (2:2 ties, 3:1 both ways, alternating decisions, a comparator stuck
 high and stuck low with the retry and recovery, buffer B failing its range at either end after A
-passed, CAL_START during and after a run, CAL_START held high through a run, and reset in a run) and
-checks each against its own reference. The same run counts the outputs that are X or Z after reset.
+passed, CAL_START during and after a run, CAL_START held high through a run, reset in a run, EN low
+at reset, a request pending at EN rising, EN falling in a run, EN toggled in the retry wait, and
+CAL_START and EN rising together) and checks each against its own reference. It also measures the
+shortest time from EN rising, or reset released with EN high, to the next strobe. The same run counts the outputs that are X or Z after reset.
 The linearity, boundaries, model and start-up benches run it through d_cosim (Verilator) against
 the transistors. ``flow/run_flow.py`` takes it through the kit's stock OpenROAD flow at 5 MHz and
 times the routed netlist with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries

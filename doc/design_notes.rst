@@ -175,6 +175,37 @@ Operating point with the comparator enabled did not converge
    every trim decision transient of the search failed at its first point. The comparator delivered
    for the macro converges in 6 s at tt with KLU.
 
+Power-down
+----------
+
+No operating point with EN low
+   With EN low from the start, the operating point of the settling deck failed: dynamic gmin
+   stepping, true gmin stepping, source stepping and the transient operating point all gave up
+   (``signoff sim ... settling --corner tt`` on a copy with EN held at 0 V, ``op`` only). With every
+   bias line at its rail, the ibuf and obuf internal nodes connect only to gates and to the junctions
+   of devices that are off. The settling and power-down decks find their operating point with EN high
+   and drop EN in the transient, 0.1 us and 2 us after it starts.
+
+Interpolated output that did not follow the run
+   The power-down deck first wrote interpolated rows (``.option interp``) with steps of up to
+   100 ns, and the settling deck did the same with steps of up to 10 ns: the settling waveform at tt
+   read 21.9 V at 4 us and -2.8 V at 5 us, where VOUT was waking towards 1.7 V. Both decks now write
+   the simulator's own points.
+
+Settling transient capped at its print step
+   With ``tran 2n 41u`` ngspice holds every step to the 2 ns print step, and the settling deck with
+   its wake windows and power-down cycle took 10.4 CPU-minutes at tt, against about 3 for the steps
+   alone before. With steps of at most 10 ns and the simulator's own points it took 3.3 minutes
+   (``signoff sim ... settling --corner tt``). ``settle_time`` took the last point outside the band,
+   which on points up to 10 ns apart can fall before the true entry, so it now takes the first point
+   from which the waveform stays inside, late by at most one step. At tt the full-scale figure went
+   from 0.982 us (2 ns grid) to 0.986 us, and the wake from 2.584 to 2.587 us.
+
+Leakage read as a unit slip
+   At tt the current into VOUT held at 0.2 V with EN low is 29 fA, and the sign-off command judged
+   the row not measured, taking so small a figure for one printed in the wrong unit. The
+   ``power_down`` bench names its four currents as printed in uA.
+
 Benches
 -------
 

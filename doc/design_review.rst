@@ -374,9 +374,10 @@ Review of releases 0.2 and 0.3
      - ``comp_off_current`` leaves out the comparator's bias branch, which stays on while EN gates
        only MB3.
      - Minor
-     - Open: the power-down mode, the second part of release 0.4, gates that branch, and its row then
-       measures the macro's pin.
-     - None yet.
+     - Done in the power-down mode: MXC in ``bias`` pulls the comparator's bias line to VSS with EN
+       low, and ``comp`` is enabled by ``cal`` and EN together. With EN high and ``cal`` low the
+       branch still carries its current, which the supply row at mid-scale includes.
+     - ``power_down``, row ``pd_vdda_current``, which reads the macro's VDDA pin; ``supply``.
    * - Minor
      - ``ibuf`` is not mirror-symmetric outside its matched core (clamps on either side of the NMOS
        ring, a one-sided booster row, fold nodes of 216 and 232 fF).
@@ -418,8 +419,53 @@ Review of the plan for releases 0.4 and 0.5
        difference at 5 uV at every corner and seed. A copy with ``bias`` after the fine string read
        129.7 and 200.1 uV at tt.
      - ``boundaries`` bench, row ``boundaries_alignment``.
-   * - P1, P4
-     - IBIAS with nowhere to go in power-down, and the FSM deciding while the macro wakes.
+   * - P1
+     - IBIAS has nowhere to go in power-down: pulled to VSS with the source on, 10 uA flows from
+       VDDA; left open, the node floats above VDDA in simulation and the row passes on a node that
+       cannot exist.
      - Serious
-     - Open: power-down is the second part of release 0.4.
-     - None yet.
+     - ``bias`` holds the pin at VSS through MXI with EN low, and the datasheet's integration rules
+       ask for the source to be turned off with EN. The VDDA row reads the pin with the source off,
+       and two rows hold the pin within 0 to 0.1 V with the source left on. A copy whose MXI gate was
+       tied to VSS left the pin at 0.777 V and failed ``pd_ibias_high`` (``signoff sim ... power_down
+       --corner tt``).
+     - ``power_down`` at every corner, rows ``pd_vdda_current``, ``pd_ibias_high``,
+       ``pd_ibias_low``.
+   * - P4
+     - A request pending at EN rising would start two clocks later and judge buffers whose bias
+       lines take about 2.7 us to come up at ss_cold.
+     - Serious
+     - ``dac_cal`` counts 64 clocks after its EN synchroniser before a run's first settle clock
+       (67 clocks, 13.4 us at 5 MHz), after reset with EN high too. The logic bench measures the
+       shortest time from EN rising (or reset released with EN high) to the next strobe, 14.063 us,
+       and runs five EN scenarios. Copies of ``dac_cal`` each failed it at tt: WAKE_CYCLES of 8 (40 failed checks, wake 2.863 us),
+       the EN-falling branch removed (27 failed checks), a request in IDLE going to SETTLE without the
+       wake (24, 1.263 us) and a retry going to SETTLE without it (14, 6.263 us). The start-up
+       bench runs the microcontroller's sequence, reset released with EN low and EN rising with the
+       request pending.
+     - ``logic`` (rows ``logic_bench``, ``logic_wake``); ``startup`` (rows ``startup_pending``,
+       ``startup_tt``, ``startup_done``, ``startup_no_fail``).
+   * - P4, minor
+     - The power-down switch in the coarse string could put its resistance inside the string, where it
+       would be INL, or leave a tree leaf or tap outside it.
+     - Minor
+     - One NMOS switch, MEN (300 um / 0.45 um), between the VREFL pin net and T0, the string's
+       bottom node. Both pin nets stay outside it, and T0, every tap, every tree leaf (tree A's leaf
+       for tap 0 is T0) and the replica taps lie on the string side, so its drop is a shift of the
+       whole transfer function. A project row holds its resistance, from the drop between T0 and the
+       VREFL net over the string's current with EN high, at 10 Ohm at every corner. A copy at 100 um read
+       14.66 Ohm at tt and failed the row, and one with MEN's gate on VDDA drew 46.57 uA from VREFH
+       with EN low and failed ``pd_vrefh_current``.
+     - ``power_down``, row ``pd_switch``; ``pd_vrefh_current`` for the open string.
+   * - P1, P4, tries
+     - Each new power-down row was tried on a copy with the slip it guards and on its neighbours.
+     - Minor
+     - All at tt (``signoff sim``), each on a copy: the planted fault ``obuf_gate_not_pulled`` (the
+       output device's gate left to float) fails ``pd_vout_low`` at all four corners (80.6 to 82.3
+       uA). Trim bit A0 rising while EN is low fails ``pd_cycle`` (0.124 LSB). 200 pF on ibuf A's
+       bias line fails the settling bench, VOUT at 0.99 V at the end of the wake window at code 1023.
+       Listed miss: MXO's gate tied to VSS (the output buffer's bias line left floating rather than
+       pulled down) is not caught. It raises the current into VOUT at 1.7 V from 0.0045 to 0.067 uA
+       at tt and 0.087 uA at ff_hot, under the 0.1 uA row, and the VDDA current from 0.17 to 0.21
+       uA at tt.
+     - ``power_down``, ``settling``; the miss stays listed here.

@@ -20,6 +20,7 @@ VREFL -+                      TRIM_B[5:0]
        +- T16 (mid tap) --------+----------- comp -- cmp -- dac_cal (FSM, VDDD) -- trims, cal, sel_b, strobe
                     FA or FB ---+  (sel_b)
 CODE[9:0], trims and controls cross from VDDD to VDDA in level shifters (lsup); cmp returns through lsdn.
+EN crosses in one more lsup and turns every static current of the core off; dac_cal keeps the trim words.
 ```
 
 The design is described in `doc/`: the datasheet (`doc/datasheet.rst`), the review of the plan
@@ -31,7 +32,12 @@ the crossings of the operating ranges (`doc/crossings.rst`).
 Release 0.4 keeps every row of release 0.3 and adds the repairs of its review. The boundaries bench
 now calibrates on `cal_core`, the blocks that act in calibration, and sweeps the whole core in a
 second ngspice process, which cut a mismatch sample from about 7.6 to about 2 CPU-minutes. A project
-row checks that both processes draw the same mismatch. Every figure below comes from one whole run of
+row checks that both processes draw the same mismatch. Release 0.4 part 2 adds the power-down mode. A pin EN turns the analog core off with the trim
+words kept in `dac_cal`, which waits a wake interval of 67 clocks after EN rises before its first
+decision. The `power_down` bench holds the pin currents with EN low and the power-down switch at
+every corner, the settling bench adds the wake from EN and a power-down cycle to its transient, the
+start-up bench runs a microcontroller's sequence with EN raised after reset, and the logic bench
+adds five EN scenarios. Every figure below comes from one whole run of
 `make test` in `.ci/run` on a clean clone. `doc/performance.py` writes this table and the
 datasheet's table of every row (`doc/performance.rst`) from that run. "Macro" is the whole core with
 `ibuf` and `comp` extracted (Magic, capacitance only, fingers merged, no well capacitance) and every
