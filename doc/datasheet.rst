@@ -181,13 +181,14 @@ it with two flops like CAL_START. With EN low:
   units, the replica diodes, the output buffer's sinks and tails and the comparator's own bias
   branch) to VSS. The IBIAS pin is held at VSS through a switch, so a bias source that is left on
   sinks its 10 uA there and the pin never floats.
-- ``coarse_string`` is opened at its VREFL end by an NMOS switch (300 um / 0.45 um, 7.3 Ohm at
-  ss_hot), so VREFH and VREFL carry no current. Both pin nets stay outside the switch, and every tree
-  leaf and tap sits on the string side of it: its resistance, at most 0.34 mV at 47 uA, is an offset
-  of the whole transfer function and never INL.
+- ``coarse_string`` is opened at its VREFL end by an NMOS switch (300 um / 0.45 um, at most 7.26
+  Ohm with EN high, at ss_hot, in the table below), so VREFH and VREFL carry no current. Both pin
+  nets stay outside the switch, and every tree leaf and tap sits on the string side of it: its drop,
+  0.34 mV at 47 uA, is an offset of the whole transfer function and never INL.
 - Both ``ibuf`` copies and ``obuf`` have no bias. ``obuf``'s output device has its gate pulled to
   VDDA and its sink is off, so VOUT is high impedance and the rated 10 kOhm load pulls it to VSS.
-- ``comp`` is enabled by ``cal`` and EN together, so it draws nothing outside a calibration either.
+- ``comp`` is enabled by ``cal`` and EN together. With EN high and no calibration running, its
+  own bias branch in ``bias`` still carries its current; with EN low that branch is off too.
 - ``dac_cal`` keeps both trim words and CAL_FAIL. A calibration request (RST_N release or a CAL_START
   edge) made while EN is low raises CAL_BUSY and waits. EN falling during a calibration ends it with
   both words at mid-code and CAL_FAIL high, and nothing restarts it. During the retry wait after a
@@ -197,6 +198,56 @@ After EN rises, ``dac_cal`` counts a wake interval of 67 clocks (13.4 us at 5 MH
 decision, so a pending request never judges a buffer that is still biasing. The analog wake, from EN
 rising to VOUT within 0.5 LSB of its final level with VOUT starting at 0 V, is a row of the ``settling``
 bench at every corner, as is VOUT at code 528 after a power-down cycle against before it.
+
+.. list-table:: Power-down figures, whole macro (ibuf and comp extracted, other blocks schematic), from
+   the ``power_down`` and ``settling`` benches of the clean-clone sign-off run of commit ``f1d2e91``
+   :header-rows: 1
+
+   * - Figure (limit)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - VDDA current with EN low, IBIAS source off (at most 1 uA)
+     - 0.167 uA
+     - 0.124 uA
+     - 0.228 uA
+     - 0.274 uA
+   * - IBIAS pin with EN low, source left on (0 to 0.1 V)
+     - 7.5 mV
+     - 6.5 mV
+     - 10.9 mV
+     - 8.6 mV
+   * - Current out of VREFH with EN low (at most 0.1 uA)
+     - 0.0040 uA
+     - 0.0027 uA
+     - 0.0055 uA
+     - 0.0056 uA
+   * - Current into VOUT held at 0.2 V with EN low (at most 0.1 uA)
+     - 0.00003 uA
+     - below 0.000001 uA
+     - 0.0007 uA
+     - 0.0067 uA
+   * - Current into VOUT held at 1.7 V with EN low (at most 0.1 uA)
+     - 0.0045 uA
+     - 0.0044 uA
+     - 0.0045 uA
+     - 0.0034 uA
+   * - Power-down switch with EN high (at most 10 Ohm)
+     - 4.89 Ohm
+     - 4.31 Ohm
+     - 7.26 Ohm
+     - 5.54 Ohm
+   * - Wake, EN rising to VOUT within 0.5 LSB, worse of codes 528 and 1023 (at most 10 us)
+     - 2.59 us
+     - 2.83 us
+     - 2.83 us
+     - 2.35 us
+   * - Code 528 after a power-down cycle against before it (at most 0.1 LSB)
+     - 0.000001 LSB
+     - below 0.000001 LSB
+     - 0.000013 LSB
+     - 0.000013 LSB
 
 The currents with EN low come from the ``power_down`` bench, a 34 us transient of the whole macro at
 code 528 with the trims at mid-code: EN falls at 2 us, the IBIAS source stays on until 8 us (the pin
@@ -229,12 +280,13 @@ Integration
   128 clocks, and the words stay at mid-code until an attempt succeeds.
 - Turn the IBIAS source off with EN. The pin is held at VSS while EN is low, so a source left on
   sinks its 10 uA there from the system's supply (the pin stays within 0 to 0.1 V).
-- Keep CODE held while CAL_BUSY is high, the wake wait included, and keep EN high from the request
-  until CAL_BUSY falls. EN falling in a calibration leaves both words at mid-code and CAL_FAIL high;
+- Keep CODE held while CAL_BUSY is high, the wake wait included, and once EN has risen on a
+  pending request keep it high until CAL_BUSY falls. EN falling in a calibration leaves both words at mid-code and CAL_FAIL high;
   raise CAL_START after EN rises again to calibrate anew.
 - The clock must run while EN rises with a request pending: the wake interval is counted in clocks,
   64 of them after the synchroniser, so it is 12.8 us at the rated 5 MHz and shorter at a faster
-  clock. With EN already high for the wake, a CAL_START edge starts a run at once.
+  clock. Once EN has been high for the whole wake interval, a CAL_START edge starts a run three
+  clocks later, as before.
 - VOUT is not driven with EN low, and it is valid again once the wake time given under Power-down
   has passed after EN rises.
 - VOUT is rated for 50 pF in parallel with 10 kOhm to VSS. VSS also taps the substrate.
@@ -292,9 +344,11 @@ calibrates the transistors with ``dac_cal`` through d_cosim, sweeps all 1024 cod
 and with forced unequal words (A 0 with B 63, the reverse, and 20 with 44), and compares the INL of
 model and transistors code by code.
 
-The figures in this section come from the ``model`` and ``comparator`` benches of the sign-off run
-that the performance table names (commit ``e232b65``), with ``ibuf`` and ``comp`` extracted. At tt
-the model and the transistors both calibrate to words 31 and 31.
+The figures in this section come from the ``model`` and ``comparator`` benches of release 0.4 part
+1's sign-off run (commit ``e232b65``), with ``ibuf`` and ``comp`` extracted, and were not taken again
+from the run that the performance table names, where the model follows EN and its rows read 0.04649
+LSB (INL) and 0.00435 LSB (DNL) against the transistors. At tt the model and the transistors both
+calibrate to words 31 and 31.
 
 .. list-table::
    :header-rows: 1
@@ -444,8 +498,9 @@ The linearity, boundaries, model and start-up benches run it through d_cosim (Ve
 the transistors. ``flow/run_flow.py`` takes it through the kit's stock OpenROAD flow at 5 MHz and
 times the routed netlist with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries
 on their own, with a 5% derate. Their figures (failed checks, unknown outputs, violations, setup and
-hold slack) are rows of the performance table above. In that run the routed FSM had 335 cells
-and 5,226 um2 of standard cells on a die of 15,635 um2 (about 125 x 125 um).
+hold slack) are rows of the performance table above. In that run the routed FSM, with its EN
+synchroniser and wake counter, had 415 cells and 6,457 um2 of standard cells on a die of 18,229 um2
+(about 135 x 135 um).
 
 The planted fault ``dac_cal_tie_sets_bit``, in which a 2:2 tie keeps the bit, must fail the logic
 bench, and four slips in buffer B's range handling, each tried on a copy, fail it too (design
@@ -486,7 +541,7 @@ mirrored about the clock's axis. Every N+ area outside a well lies within 20 um 
      - 82 x 74 um, 6,068 um2 (the same run)
      - ``layout/comp.tcl``, Magic
    * - ``dac_cal``
-     - 15,635 um2 die (about 125 x 125 um), 5,226 um2 of standard cells (335 cells, run above)
+     - 18,229 um2 die (about 135 x 135 um), 6,457 um2 of standard cells (415 cells, run above)
      - ``flow/run_flow.py``, OpenROAD flow scripts
 
 The coarse and fine strings, the output buffer, the bias block and the level shifters are not drawn

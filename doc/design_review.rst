@@ -458,14 +458,19 @@ Review of the plan for releases 0.4 and 0.5
        with EN low and failed ``pd_vrefh_current``.
      - ``power_down``, row ``pd_switch``; ``pd_vrefh_current`` for the open string.
    * - P1, P4, tries
-     - Each new power-down row was tried on a copy with the slip it guards and on its neighbours.
+     - The power-down rows tried on copies with the slips they guard, and what they did not see.
      - Minor
-     - All at tt (``signoff sim``), each on a copy: the planted fault ``obuf_gate_not_pulled`` (the
-       output device's gate left to float) fails ``pd_vout_low`` at all four corners (80.6 to 82.3
-       uA). Trim bit A0 rising while EN is low fails ``pd_cycle`` (0.124 LSB). 200 pF on ibuf A's
-       bias line fails the settling bench, VOUT at 0.99 V at the end of the wake window at code 1023.
-       Listed miss: MXO's gate tied to VSS (the output buffer's bias line left floating rather than
-       pulled down) is not caught. It raises the current into VOUT at 1.7 V from 0.0045 to 0.067 uA
-       at tt and 0.087 uA at ff_hot, under the 0.1 uA row, and the VDDA current from 0.17 to 0.21
-       uA at tt.
+     - The planted fault ``obuf_gate_not_pulled`` (the output device's gate left to float) fails
+       ``pd_vout_low`` at all four corners (80.6 to 82.3 uA, in the sign-off run of commit
+       ``f1d2e91``) and ``pd_vdda_current`` with it (80.8 to 82.5 uA), while the current into VOUT
+       held at 1.7 V stays at 0.0004 to 0.026 uA. The rest ran on copies at tt (``signoff sim``): trim bit A0 rising while EN is
+       low fails ``pd_cycle`` (0.124 LSB), and bit B0 likewise (0.132 LSB). 200 pF on ibuf A's bias
+       line fails the settling bench, VOUT at 0.99 V at the end of the wake window at code 1023, and
+       the same on ibuf B's line fails it with VOUT 7.7 LSB short of its level there. Listed miss: MXO's gate tied
+       to VSS (the output buffer's bias line left floating rather than pulled down) is not caught. It
+       raises the current into VOUT at 1.7 V from 0.0045 to 0.067 uA at tt and to 0.087 uA at ff_hot
+       (a copy run there too), under the 0.1 uA row, and the VDDA current from 0.17 to 0.21 uA at tt.
+       MXO pulling that line to VDDA, the wrong off rail, fails ``pd_vout_high`` (169.4 uA),
+       ``pd_vout_low`` (19.9 uA) and ``pd_vdda_current`` (1,500 uA) at tt. No slip was found that
+       pulls the IBIAS pin below VSS, so ``pd_ibias_low`` was not tried on a copy.
      - ``power_down``, ``settling``; the miss stays listed here.

@@ -54,6 +54,7 @@ README_ROWS = [
     ("dobbin_taps", "pd_vrefh_current", "Current out of VREFH with EN low"),
     ("dobbin_taps", "pd_vout_low", "Current into VOUT at 0.2 V with EN low"),
     ("dobbin_taps", "pd_vout_high", "Current into VOUT at 1.7 V with EN low"),
+    ("dobbin_taps", "pd_switch", "Power-down switch at VREFL, EN high"),
     ("dobbin_taps", "wake", "EN rising to VOUT within 0.5 LSB, codes 528 and 1023"),
     ("dobbin_taps", "pd_cycle", "Code 528 after a power-down cycle against before"),
     ("dobbin_taps", "startup_tt", "Start-up with dac_cal in the loop, probe codes"),
@@ -165,7 +166,8 @@ def performance_rst(table, commit):
 
 # short names of the netlists for the README, which explains them
 README_SOURCES = {"boundaries": "macro", "linearity": "macro", "settling": "macro", "stability": "macro",
-                  "supply": "macro", "startup": "macro", "startup_late": "macro", "model": "model and macro",
+                  "supply": "macro", "startup": "macro", "startup_late": "macro", "power_down": "macro",
+                  "model": "model and macro",
                   "comparator": "comp extracted", "ibuf_range": "ibuf extracted", "logic": "RTL in Icarus",
                   "flow": "routed netlist"}
 

@@ -1,6 +1,6 @@
 .. Written by doc/performance.py from one whole sign-off run; do not edit.
 
-Figures from ``signoff run --release`` of commit ``e232b65`` in ``.ci/run``. Where gives the
+Figures from ``signoff run --release`` of commit ``f1d2e91`` in ``.ci/run``. Where gives the
 corner and, for rows with mismatch, the sample. Extracted cells come from Magic with capacitance
 only, and Magic gives no well capacitance with the kit's technology.
 
@@ -15,8 +15,8 @@ only, and Magic gives no well capacitance with the kit's technology.
      - Source, bench
    * - DNL at every coarse boundary after calibration, trim words from a calibration run of that sample
      - at most 0.5 LSB
-     - 0.1925 LSB
-     - ss_hot sample 6
+     - 0.1906 LSB
+     - tt sample 2
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``boundaries``
    * - INL after calibration, all 1024 codes
      - at most 1 LSB
@@ -25,12 +25,12 @@ only, and Magic gives no well capacitance with the kit's technology.
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``linearity``
    * - Offset between the two interpolation buffers at the calibration tap after a whole calibration run
      - at most 0.5 mV
-     - 0.2863 mV
-     - tt sample 2
+     - 0.293 mV
+     - tt sample 3
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``boundaries``
    * - Full-scale step, both directions, to within 0.5 LSB, into 50 pF in parallel with 10 kOhm, with the extracted core
      - at most 2 us
-     - 1.128 us
+     - 1.132 us
      - ss_hot
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``settling``
    * - Phase margin of the output buffer into 50 pF in parallel with 10 kOhm
@@ -40,7 +40,7 @@ only, and Magic gives no well capacitance with the kit's technology.
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``stability``
    * - Phase margin of interpolation buffer A loaded by the fine string
      - at least 55 deg
-     - 75.26 deg
+     - 75.25 deg
      - ss_cold
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``stability``
    * - Phase margin of interpolation buffer B loaded by the fine string
@@ -55,7 +55,7 @@ only, and Magic gives no well capacitance with the kit's technology.
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``supply``
    * - Real-number model INL against transistor INL, largest difference over all codes
      - at most 0.15 LSB
-     - 0.04651 LSB
+     - 0.04649 LSB
      - tt
      - model against the macro, ``model``
    * - DNL over all 1024 codes after calibration
@@ -65,7 +65,7 @@ only, and Magic gives no well capacitance with the kit's technology.
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``linearity``
    * - Whole macro from power-up: the calibration FSM trims both buffers, then probe codes convert within 1 LSB of the endpoint line
      - at most 1 LSB
-     - 0.099 LSB
+     - 0.09897 LSB
      - tt
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``startup``
    * - Self-checking bench of the calibration FSM around the real-number model
@@ -85,17 +85,17 @@ only, and Magic gives no well capacitance with the kit's technology.
      - routed netlist, OpenSTA, ``flow``
    * - Worst setup slack of the routed FSM at the slow and fast corners, 5% derate
      - at least 0 ns
-     - 7.946 ns
+     - 7.759 ns
      - tt
      - routed netlist, OpenSTA, ``flow``
    * - Worst hold slack of the routed FSM at the slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.116 ns
+     - 0.117 ns
      - tt
      - routed netlist, OpenSTA, ``flow``
    * - Full-scale settling to within 0.5 LSB in 1 us
      - at most 1 us (stretch)
-     - 1.128 us
+     - 1.132 us
      - ss_hot
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``settling``
    * - Comparator input-referred noise, an estimate from .noise
@@ -105,23 +105,23 @@ only, and Magic gives no well capacitance with the kit's technology.
      - comp extracted (Magic, capacitance only, no well capacitance), lsdn schematic, ``comparator``
    * - DNL at every coarse boundary with both trim words at mid-code, reported beside the trimmed row
      - reported
-     - 0.1947 LSB
-     - tt sample 3
+     - 0.2178 LSB
+     - ff_hot sample 2
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``boundaries``
    * - Endpoint INL at the 64 boundary codes after calibration, trim words from a calibration run of that sample
      - at most 1 LSB
-     - 0.876 LSB
+     - 0.7986 LSB
      - tt sample 6
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``boundaries``
    * - Endpoint INL at the 64 boundary codes with both trim words at mid-code, reported beside the trimmed row
      - reported
-     - 2.22 LSB
-     - ff_hot sample 5
+     - 2.945 LSB
+     - ff_hot sample 2
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``boundaries``
    * - FA - T16 and FB - T16 at words 000000 and 111111, calibration deck against the whole deck, largest difference
      - at most 5 uV
      - 0.9 uV
-     - ff_hot sample 1
+     - ff_hot sample 2
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``boundaries``
    * - CAL_BUSY low at the end of the calibration transient of the linearity bench
      - at most 0
@@ -135,8 +135,18 @@ only, and Magic gives no well capacitance with the kit's technology.
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``linearity``
    * - Full-scale step of the whole macro to within 0.5 LSB at the fast corner, every level shifter in the path
      - at most 2 us
-     - 0.874 us
+     - 0.8814 us
      - ff_hot
+     - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``settling``
+   * - EN rising to VOUT within 0.5 LSB of its final level, VOUT from 0 V, worse of codes 528 and 1023
+     - at most 10 us
+     - 2.834 us
+     - ss_hot
+     - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``settling``
+   * - VOUT at code 528 after a power-down cycle against before it, the same trim words
+     - at most 0.1 LSB
+     - 1.3e-05 LSB
+     - ss_hot
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``settling``
    * - Trim words of the model's calibration against the transistors' in the model bench, buffers that differ
      - at most 0
@@ -150,12 +160,12 @@ only, and Magic gives no well capacitance with the kit's technology.
      - model against the macro, ``model``
    * - Mean trim step at T16 that the model took from its block runs, both buffers, input-referred
      - at least 0.35 mV
-     - 0.3736 mV
+     - 0.3735 mV
      - ss_cold
      - model against the macro, ``model``
    * - Mean trim step at T16 that the model took from its block runs, both buffers, input-referred
      - at most 0.4 mV
-     - 0.3839 mV
+     - 0.3838 mV
      - ff_hot
      - model against the macro, ``model``
    * - CAL_FAIL at the end of the model's calibration by dac_cal on the block runs of each corner
@@ -180,7 +190,7 @@ only, and Magic gives no well capacitance with the kit's technology.
      - model on sigmas of repeated blocks, ``model_mc``
    * - Model Monte Carlo: parts within every limit with both trim words at mid-code
      - reported
-     - 0.21
+     - 0.18
      - tt sample 1
      - model on sigmas of repeated blocks, ``model_mc``
    * - Model Monte Carlo: parts within the residual-offset limit, comparator noise from .noise
@@ -198,6 +208,11 @@ only, and Magic gives no well capacitance with the kit's technology.
      - 0
      - tt
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``startup``
+   * - Reset released with EN low: the request waits, CAL_BUSY high and CAL_FAIL low just before EN rises
+     - at least 1
+     - 1
+     - tt
+     - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``startup``
    * - VDDA 20 us after reset: the range check raises CAL_FAIL
      - at least 1
      - 1
@@ -205,7 +220,7 @@ only, and Magic gives no well capacitance with the kit's technology.
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``startup_late``
    * - VDDA 20 us after reset: after the retry, probe codes within 1 LSB of the endpoint line
      - at most 1 LSB
-     - 0.09893 LSB
+     - 0.09897 LSB
      - tt
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``startup_late``
    * - VDDA 20 us after reset: CAL_FAIL low again after the retry
@@ -250,7 +265,7 @@ only, and Magic gives no well capacitance with the kit's technology.
      - ibuf extracted (Magic, capacitance only, no well capacitance), bias and coarse string schematic, ``ibuf_range``
    * - Mean trim step, input-referred
      - at most 0.4 mV
-     - 0.3824 mV
+     - 0.3823 mV
      - ff_hot
      - ibuf extracted (Magic, capacitance only, no well capacitance), bias and coarse string schematic, ``ibuf_range``
    * - Trim step from word 31 to 32, the carry that the search crosses first, at least half a step
@@ -260,7 +275,7 @@ only, and Magic gives no well capacitance with the kit's technology.
      - ibuf extracted (Magic, capacitance only, no well capacitance), bias and coarse string schematic, ``ibuf_range``
    * - Trim span each way, enough for 6 sigma of buffer less comparator offset
      - at least 10.8 mV
-     - 11.71 mV
+     - 11.7 mV
      - ss_cold
      - ibuf extracted (Magic, capacitance only, no well capacitance), bias and coarse string schematic, ``ibuf_range``
    * - ibuf phase margin with 28 kOhm at its input, the most that the tap tree presents, and the fine string load
@@ -280,7 +295,7 @@ only, and Magic gives no well capacitance with the kit's technology.
      - schematic, ``obuf_step``
    * - Output buffer open-loop gain at 0.2 V out into 10 kOhm
      - at least 80 dB
-     - 95.7 dB
+     - 95.69 dB
      - ff_hot
      - schematic, ``obuf_step``
    * - Output buffer open-loop gain at 0.95 V out into 10 kOhm
@@ -308,6 +323,46 @@ only, and Magic gives no well capacitance with the kit's technology.
      - 0.004743 uA
      - ff_hot
      - comp extracted (Magic, capacitance only, no well capacitance), lsdn schematic, ``comparator``
+   * - VDDA pin current with EN low and the IBIAS source off, VOUT held at 0.2 V and at 1.7 V, from a transient
+     - at most 1 uA
+     - 0.274 uA
+     - ff_hot
+     - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``power_down``
+   * - IBIAS pin with EN low and the 10 uA source left on, highest level
+     - at most 0.1 V
+     - 0.01091 V
+     - ss_hot
+     - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``power_down``
+   * - IBIAS pin with EN low and the 10 uA source left on, lowest level
+     - at least 0 V
+     - 0.006459 V
+     - ss_cold
+     - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``power_down``
+   * - Current out of VREFH with EN low
+     - at most 0.1 uA
+     - 0.005553 uA
+     - ff_hot
+     - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``power_down``
+   * - Current into VOUT held at 0.2 V with EN low
+     - at most 0.1 uA
+     - 0.006701 uA
+     - ff_hot
+     - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``power_down``
+   * - Current into VOUT held at 1.7 V with EN low
+     - at most 0.1 uA
+     - 0.004533 uA
+     - tt
+     - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``power_down``
+   * - On-resistance of the power-down switch at the VREFL end of the coarse string, EN high, from the string's current
+     - at most 10 Ohm
+     - 7.26 Ohm
+     - ss_hot
+     - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``power_down``
+   * - Shortest time from EN rising (or reset released with EN high) to the first comparator strobe, Icarus at 5 MHz
+     - at least 10 us
+     - 14.06 us
+     - tt
+     - RTL in Icarus, ``logic``
    * - lsup delay, worst edge
      - at most 10 ns
      - 1.851 ns
@@ -376,13 +431,13 @@ The rows that run at several corners without mismatch, corner by corner:
      - ff_hot
    * - ``inl`` (LSB)
      - 0.09901
-     - 0.09495
+     - 0.09493
      - 0.1104
      - 0.133
    * - ``settling`` (us)
      - 
-     - 1.094
-     - 1.128
+     - 1.099
+     - 1.132
      - 
    * - ``pm_output`` (deg)
      - 73
@@ -391,23 +446,23 @@ The rows that run at several corners without mismatch, corner by corner:
      - 66.26
    * - ``pm_buffer_a`` (deg)
      - 83.87
-     - 75.26
+     - 75.25
      - 94.49
      - 90.01
    * - ``pm_buffer_b`` (deg)
      - 84.45
      - 76.95
      - 95.87
-     - 90.42
+     - 90.43
    * - ``dnl`` (LSB)
      - 0.1018
-     - 0.08563
+     - 0.08561
      - 0.1153
      - 0.1349
    * - ``settling_1us`` (us)
      - 
-     - 1.094
-     - 1.128
+     - 1.099
+     - 1.132
      - 
    * - ``comparator_noise`` (mV)
      - 0.03601
@@ -424,16 +479,26 @@ The rows that run at several corners without mismatch, corner by corner:
      - 0
      - 0
      - 0
+   * - ``wake`` (us)
+     - 2.587
+     - 2.828
+     - 2.834
+     - 2.35
+   * - ``pd_cycle`` (LSB)
+     - 1e-06
+     - 0
+     - 1.3e-05
+     - 1.3e-05
    * - ``model_trim_step_low`` (mV)
-     - 0.3785
-     - 0.3736
-     - 0.3751
-     - 0.3839
+     - 0.3784
+     - 0.3735
+     - 0.375
+     - 0.3838
    * - ``model_trim_step_high`` (mV)
-     - 0.3785
-     - 0.3736
-     - 0.3751
-     - 0.3839
+     - 0.3784
+     - 0.3735
+     - 0.375
+     - 0.3838
    * - ``model_cal_fail`` (figure)
      - 0
      - 0
@@ -456,7 +521,7 @@ The rows that run at several corners without mismatch, corner by corner:
      - 89.31
    * - ``ibuf_error_delta`` (mV)
      - 0.002813
-     - 0.001368
+     - 0.001369
      - 0.006816
      - 0.007685
    * - ``ibuf_gain_1v7`` (dB)
@@ -475,30 +540,30 @@ The rows that run at several corners without mismatch, corner by corner:
      - 1.887
      - 1.804
    * - ``trim_step_low`` (mV)
-     - 0.3768
+     - 0.3767
      - 0.3716
-     - 0.3736
-     - 0.3824
+     - 0.3735
+     - 0.3823
    * - ``trim_step_high`` (mV)
-     - 0.3768
+     - 0.3767
      - 0.3716
-     - 0.3736
-     - 0.3824
+     - 0.3735
+     - 0.3823
    * - ``trim_step_carry`` (mV)
-     - 0.3745
+     - 0.3744
      - 0.3692
      - 0.3727
      - 0.3813
    * - ``trim_span`` (mV)
      - 11.87
-     - 11.71
+     - 11.7
      - 11.77
-     - 12.05
+     - 12.04
    * - ``ibuf_pm_alone`` (deg)
      - 78.46
      - 72.07
      - 90.4
-     - 81
+     - 81.01
    * - ``obuf_slew_rise`` (V/us)
      - 4.882
      - 4.391
@@ -513,7 +578,7 @@ The rows that run at several corners without mismatch, corner by corner:
      - 114
      - 120.3
      - 103.6
-     - 95.7
+     - 95.69
    * - ``obuf_gain`` (dB)
      - 119.6
      - 124.9
@@ -539,6 +604,31 @@ The rows that run at several corners without mismatch, corner by corner:
      - 0.00128
      - 0.002994
      - 0.004743
+   * - ``pd_vdda_current`` (uA)
+     - 0.1668
+     - 0.124
+     - 0.2283
+     - 0.274
+   * - ``pd_vrefh_current`` (uA)
+     - 0.003963
+     - 0.00274
+     - 0.005451
+     - 0.005553
+   * - ``pd_vout_low`` (uA)
+     - 2.94e-05
+     - 9.852e-08
+     - 0.0006816
+     - 0.006701
+   * - ``pd_vout_high`` (uA)
+     - 0.004533
+     - 0.004402
+     - 0.004458
+     - 0.003358
+   * - ``pd_switch`` (Ohm)
+     - 4.888
+     - 4.31
+     - 7.26
+     - 5.541
    * - ``ls_delay_up`` (ns)
      - 1.225
      - 1.474

@@ -45,63 +45,82 @@ other block as its schematic, and "extracted" a drawn cell alone in its own conf
 
 <!-- results: written by doc/performance.py from one sign-off run, do not edit -->
 
-From `signoff run --release` of commit `e232b65` in `.ci/run`, worst over the corners and samples.
+From `signoff run --release` of commit `f1d2e91` in `.ci/run`, worst over the corners and samples.
 
 | Row | Limit | Worst figure, where | Source, bench |
 |---|---|---|---|
 | INL after calibration | at most 1 LSB | 0.133 LSB, ff_hot | macro, `linearity` |
 | DNL after calibration | at most 0.5 LSB | 0.1349 LSB, ff_hot | macro, `linearity` |
-| DNL at coarse boundaries after calibration | at most 0.5 LSB | 0.1925 LSB, ss_hot sample 6 | macro, `boundaries` |
-| DNL at coarse boundaries, trims at mid-code | reported | 0.1947 LSB, tt sample 3 | macro, `boundaries` |
-| Endpoint INL at the boundary codes after calibration | at most 1 LSB | 0.876 LSB, tt sample 6 | macro, `boundaries` |
-| Endpoint INL at the boundary codes, trims at mid-code | reported | 2.22 LSB, ff_hot sample 5 | macro, `boundaries` |
-| Residual offset between buffers after calibration | at most 0.5 mV | 0.2863 mV, tt sample 2 | macro, `boundaries` |
-| Calibration deck against whole deck, FA and FB at T16 | at most 5 uV | 0.9 uV, ff_hot sample 1 | macro, `boundaries` |
-| Full-scale settling to 0.5 LSB | at most 2 us | 1.128 us, ss_hot | macro, `settling` |
-| Full-scale settling, stretch | at most 1 us (stretch) | 1.128 us, ss_hot | macro, `settling` |
+| DNL at coarse boundaries after calibration | at most 0.5 LSB | 0.1906 LSB, tt sample 2 | macro, `boundaries` |
+| DNL at coarse boundaries, trims at mid-code | reported | 0.2178 LSB, ff_hot sample 2 | macro, `boundaries` |
+| Endpoint INL at the boundary codes after calibration | at most 1 LSB | 0.7986 LSB, tt sample 6 | macro, `boundaries` |
+| Endpoint INL at the boundary codes, trims at mid-code | reported | 2.945 LSB, ff_hot sample 2 | macro, `boundaries` |
+| Residual offset between buffers after calibration | at most 0.5 mV | 0.293 mV, tt sample 3 | macro, `boundaries` |
+| Calibration deck against whole deck, FA and FB at T16 | at most 5 uV | 0.9 uV, ff_hot sample 2 | macro, `boundaries` |
+| Full-scale settling to 0.5 LSB | at most 2 us | 1.132 us, ss_hot | macro, `settling` |
+| Full-scale settling, stretch | at most 1 us (stretch) | 1.132 us, ss_hot | macro, `settling` |
 | Phase margin, output buffer | at least 55 deg | 66.26 deg, ff_hot | macro, `stability` |
-| Phase margin, interpolation buffer A | at least 55 deg | 75.26 deg, ss_cold | macro, `stability` |
+| Phase margin, interpolation buffer A | at least 55 deg | 75.25 deg, ss_cold | macro, `stability` |
 | Phase margin, interpolation buffer B | at least 55 deg | 76.95 deg, ss_cold | macro, `stability` |
 | Supply current at mid-scale, load excluded | at most 600 uA | 518.9 uA, tt | macro, `supply` |
-| Model against transistor INL | at most 0.15 LSB | 0.04651 LSB, tt | model and macro, `model` |
+| Model against transistor INL | at most 0.15 LSB | 0.04649 LSB, tt | model and macro, `model` |
 | Model against transistor DNL | at most 0.05 LSB | 0.00435 LSB, tt | model and macro, `model` |
 | Comparator input noise, estimate from .noise | at most 0.3 mV (stretch) | 0.04744 mV, ff_hot | comp extracted, `comparator` |
 | CAL_FAIL at the end of the macro's calibration | at most 0 | 0, tt | macro, `linearity` |
-| Start-up with dac_cal in the loop, probe codes | at most 1 LSB | 0.099 LSB, tt | macro, `startup` |
-| VDDA 20 us after reset, probe codes after the retry | at most 1 LSB | 0.09893 LSB, tt | macro, `startup_late` |
+| VDDA current with EN low, IBIAS source off | at most 1 uA | 0.274 uA, ff_hot | macro, `power_down` |
+| IBIAS pin with EN low, source left on | at most 0.1 V | 0.01091 V, ss_hot | macro, `power_down` |
+| Current out of VREFH with EN low | at most 0.1 uA | 0.005553 uA, ff_hot | macro, `power_down` |
+| Current into VOUT at 0.2 V with EN low | at most 0.1 uA | 0.006701 uA, ff_hot | macro, `power_down` |
+| Current into VOUT at 1.7 V with EN low | at most 0.1 uA | 0.004533 uA, tt | macro, `power_down` |
+| Power-down switch at VREFL, EN high | at most 10 Ohm | 7.26 Ohm, ss_hot | macro, `power_down` |
+| EN rising to VOUT within 0.5 LSB, codes 528 and 1023 | at most 10 us | 2.834 us, ss_hot | macro, `settling` |
+| Code 528 after a power-down cycle against before | at most 0.1 LSB | 1.3e-05 LSB, ss_hot | macro, `settling` |
+| Start-up with dac_cal in the loop, probe codes | at most 1 LSB | 0.09897 LSB, tt | macro, `startup` |
+| Reset with EN low: request pending until EN rises | at least 1 | 1, tt | macro, `startup` |
+| VDDA 20 us after reset, probe codes after the retry | at most 1 LSB | 0.09897 LSB, tt | macro, `startup_late` |
 | Self-checking bench of dac_cal, failed checks | at most 0 | 0, tt | RTL in Icarus, `logic` |
-| Routed dac_cal, setup slack at slow and fast corners | at least 0 ns | 7.946 ns, tt | routed netlist, `flow` |
-| Routed dac_cal, hold slack at slow and fast corners | at least 0 ns | 0.116 ns, tt | routed netlist, `flow` |
+| dac_cal's wait from EN rising to its first strobe | at least 10 us | 14.06 us, tt | RTL in Icarus, `logic` |
+| Routed dac_cal, setup slack at slow and fast corners | at least 0 ns | 7.759 ns, tt | routed netlist, `flow` |
+| Routed dac_cal, hold slack at slow and fast corners | at least 0 ns | 0.117 ns, tt | routed netlist, `flow` |
 | Drawn ibuf alone, phase margin | at least 55 deg | 72.35 deg, ss_cold | ibuf extracted, `ibuf_range` |
 | Drawn comp alone, decision time | at most 100 ns | 2.048 ns, ss_hot | comp extracted, `comparator` |
 
 <!-- end of results -->
 
-The clean-clone run of `.ci/run` at commit `e232b65`, with an empty HOME and `../shared` beside it,
-took 1,563 s (26 minutes) on 8 cores and 142.8 minutes of CPU time (142.3 user, 0.5 system, as
-`.ci/run` prints it), within the architecture's budget of about 180 core-minutes. By the run
-folders' file times the boundaries bench took 45 of those minutes (24 samples of at most 2.3 minutes),
-linearity 26, the two start-up runs 20, the model bench 12, the Monte Carlo 10, settling 9 and
-stability 8. Spread over 2 cores the same CPU time comes to about 75 minutes, within CI's 120. `signoff run --release` ended in
-`SIGNOFF PASS` on `signoff/ibuf.toml`, `signoff/comp.toml` and `signoff/dobbin_taps.toml`, and
-`signoff/pending` is empty now that the CPU time is within its aim (the run itself still printed the
-row that stood until it measured this).
+The clean-clone run of `.ci/run` at commit `f1d2e91`, with an empty HOME and `../shared` beside it,
+took 2,939 s (49 minutes) on 8 cores and 298.2 minutes of CPU time (297.0 user, 1.2 system, as
+`.ci/run` prints it). `signoff run --release` ended in `SIGNOFF PASS` on `signoff/ibuf.toml`,
+`signoff/comp.toml` and `signoff/dobbin_taps.toml`. By the run folders' file times the boundaries
+bench took 114 of those minutes (24 samples, each about 2.5 minutes of calibration deck and 2 of
+whole deck), linearity 51, the model bench 22, settling 20, the Monte Carlo 16, stability 16, the two
+start-up runs 31 and power-down 4. That is over the architecture's aim of about 180 core-minutes, and
+spread over 2 cores it would take about 150 minutes, over CI's 120, so the row `ci_cpu_time` stands
+in `signoff/pending` again with its next lever. Much of the rise is the machine: benches that this
+release does not touch ran 1.6 to 2.3 times as long as in release 0.4 part 1's run of `e232b65`
+(stability 16 minutes against 8, the Monte Carlo 16 against 10, a boundaries whole-deck sweep about
+125 s against 55 s at ss_cold). What this release adds is the wake interval in every calibration
+transient (67 clocks, 13.4 us more in each), the settling bench's longer transient at a fourth
+corner, and the power-down bench.
 
-The only figure not met is the stretch row on 1 us settling (1.128 us at ss_hot, 1.094 us at
-ss_cold), which gates nothing. The Miller capacitor of `ibuf` is 14.4 pF for its phase margin at the
-ss_cold crossing with low-value passives (`doc/crossings.rst`), which costs that settling time.
+The only figures not met are that CPU time and the stretch row on 1 us settling (1.132 us at
+ss_hot, 1.099 us at ss_cold), which gates nothing. The Miller capacitor of `ibuf` is 14.4 pF for its
+phase margin at the ss_cold crossing with low-value passives (`doc/crossings.rst`), which costs that
+settling time.
 
-The new netlist order gives every seed a new mismatch draw. Seed 6 now puts the endpoint INL at the
-boundary codes at 0.876 LSB after calibration (tt, code 288, tap T9) against 1 LSB, where release
-0.3's six seeds reached 0.436 LSB. That is the coarse string's own mismatch, which calibration does
-not touch (1.08 LSB untrimmed at the same seed), and lies inside the worst of the model Monte Carlo's
-4000 parts (0.93 LSB, `make monte-carlo` at the same commit).
+The power-down switch in `coarse_string` is expanded ahead of the buffers, so it shifts the mismatch
+draws of everything after the string's units, and every seed's words changed (the tt words of seeds 1
+and 2 from 33/30 and 34/31 to 31/30 and 33/23). Seed 6 puts the endpoint INL at the boundary codes at
+0.799 LSB after calibration (tt, code 288), against 0.876 LSB in the run of `e232b65` and 1 LSB
+allowed; untrimmed it reads 1.099 LSB at the same seed. That is the coarse string's own mismatch,
+which calibration does not touch, and it lies inside the worst of the model Monte Carlo's 4000 parts
+(0.93 LSB, `make monte-carlo` at commit `e232b65`).
 
-The planted faults are all caught in that run: `bias_full_width_reference` (supply current 1059 uA),
-`coarse_mid_tap_off_centre` (trim step 0.535 to 0.556 mV against 0.40 mV), `dac_cal_tie_sets_bit`
-(21 failed checks of the logic bench) and, in `signoff/ibuf.toml`, the layout fault
-`sink_tie_strip_dropped` (LU.b in `make rules`). The model's long Monte Carlo (`make monte-carlo`)
-and its yields are in the datasheet. The drawn cells have configurations of their own,
+The planted faults are all caught in the run of `f1d2e91`: `bias_full_width_reference` (supply
+current 1059 uA), `coarse_mid_tap_off_centre` (trim step 0.535 to 0.556 mV against 0.40 mV),
+`dac_cal_tie_sets_bit` (21 failed checks of the logic bench), `obuf_gate_not_pulled` (80.6 to 82.3 uA
+into VOUT held at 0.2 V with EN low, at all four corners) and, in `signoff/ibuf.toml`, the layout
+fault `sink_tie_strip_dropped` (LU.b in `make rules`). The model's long Monte Carlo (`make
+monte-carlo`) and its yields are in the datasheet. The drawn cells have configurations of their own,
 `signoff/ibuf.toml` and `signoff/comp.toml`, which check DRC, LVS and extraction and hold the locked
 row of each cell on its extracted netlist. Pictures of both layouts are in `doc/plots/`.
 
