@@ -35,8 +35,9 @@ from dobbin import linearity  # noqa: E402
 LSB_MV = 1500.0 / 1024
 
 # reset released at 1 us with EN already high; dac_cal's EN synchroniser resets low, so it first
-# counts the wake interval (two synchroniser clocks and 64 counted, 66 clocks of 200 ns), then the
-# range checks and six bits for each buffer take 208 clocks, so CAL_BUSY falls near 55.9 us
+# waits the wake interval (two synchroniser clocks, 64 counted and the clock that leaves WAIT, 67
+# clocks of 200 ns), then the range checks and six bits for each buffer take 208 clocks, so CAL_BUSY
+# falls near 55.9 us
 RESET_US = 1.0
 CAL_STOP_US = 56.5
 

@@ -293,7 +293,7 @@ module logic_tb;
     int fall = -1;
     int first_strobe;
     int changes = 0;
-    int busy_rises = 0;
+    int busy_clocks = 0;
     drop_en();
     while (fall < 0 && clocks < 2 * STOP_CLOCKS) begin
       @(negedge clk);
@@ -309,10 +309,10 @@ module logic_tb;
     first_strobe = strobes;
     repeat (2 * RETRY_CLOCKS) begin
       @(negedge clk);
-      if (dut.fsm.busy === 1'b1) busy_rises++;
+      if (dut.fsm.busy === 1'b1) busy_clocks++;
       if ({dut.fsm.cal, dut.fsm.fail, dut.fsm.trim_a, dut.fsm.trim_b} !== {2'b01, MID_CODE, MID_CODE}) changes++;
     end
-    check("clocks with busy high after the stop", busy_rises, 0);
+    check("clocks with busy high after the stop", busy_clocks, 0);
     check("clocks with a change after the stop", changes, 0);
     check("strobes after the stop", strobes - first_strobe, 0);
   endtask

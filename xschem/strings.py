@@ -164,8 +164,9 @@ def coarse_string():
     tgate(sheet, 1100, 0, "TAP_MID", "TAP_B", "CAL", "CALB")
     sheet.text("cal: roots open, both buffers on T16", 200, -60)
 
-    # Placed last, so the units, T16 and the cal switches keep their mismatch draws. T0 and every tree
-    # leaf sit on the string side, so the switch's resistance is an offset and never INL.
+    # Placed last, so the units, T16 and the cal switches keep their mismatch draws; every block expanded
+    # after coarse_string draws anew. T0 and every tree leaf sit on the string side, so the switch's
+    # resistance is an offset and never INL.
     sheet.nmos("MEN", "T0", "EN", "VREFL", EN_W, EN_L, at=(1400, 0), ng=EN_NG)
     sheet.text("EN low: string open at VREFL, 7.3 ohm on at ss_hot", 1400, -60)
     sheet.write()
