@@ -49,6 +49,9 @@ def measures(probe_us, en_us):
         # the request made by reset waits with CAL_BUSY high and CAL_FAIL low until EN rises
         lines.append(f"meas tran busy_waiting find v(busy) at = {en_us - 0.2:.1f}u")
         lines.append(f"meas tran fail_waiting find v(fail) at = {en_us - 0.2:.1f}u")
+        # and its first strobe comes a whole wake after EN rises, not soon after reset; 0.5 V lies
+        # between the logic thresholds at every VDDD
+        lines.append("meas tran strobe_first when v(strobe) = 0.5 rise = 1")
     for index, code in enumerate(PROBES):
         at = probe_us + (index + 1) * PROBE_US - 0.2
         lines.append(f"meas tran probe{index} find v(vout) at = {at:.1f}u")
@@ -79,7 +82,8 @@ def measures(probe_us, en_us):
     names = ["trim_a", "trim_b", "busy_left", "fail_left", "fail_seen"]
     if en_us is not None:
         lines.append("let pending = (busy_waiting gt vddd_half) * (fail_waiting lt vddd_half)")
-        names.append("pending")
+        lines.append(f"let strobe_after_en_us = strobe_first * 1e6 - {en_us}")
+        names += ["pending", "strobe_after_en_us"]
     for name in names:
         lines.append(f"echo \"{name} = $&{name}\"")
     return "\n".join(lines), end
@@ -161,7 +165,7 @@ rload vout 0 10k
 
 .control
 let vddd_half = 0
-save vout vddd busy fail {saved}
+save vout vddd busy fail strobe {saved}
 tran 10n {end:.1f}u 0 50n
 let vddd_half = v(vddd)[length(v(vddd)) - 1] / 2
 {measure_lines}

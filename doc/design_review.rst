@@ -444,7 +444,11 @@ Review of the plan for releases 0.4 and 0.5
        bench runs the microcontroller's sequence, reset released with EN low and EN rising with the
        request pending.
      - ``logic`` (rows ``logic_bench``, ``logic_wake``); ``startup`` (rows ``startup_pending``,
-       ``startup_tt``, ``startup_done``, ``startup_no_fail``).
+       ``startup_wake``, ``startup_tt``, ``startup_done``, ``startup_no_fail``). In the whole macro
+       the first strobe came 14.10 us after EN rose (``signoff sim ... startup --corner tt``); a copy
+       with WAKE_CYCLES of 8 read 2.90 us and failed ``startup_wake``, and one whose WAIT state
+       ignored the wake stopped at once on EN low with CAL_FAIL high and no strobe, which fails the
+       bench.
    * - P4, minor
      - The power-down switch in the coarse string could put its resistance inside the string, where it
        would be INL, or leave a tree leaf or tap outside it.

@@ -59,6 +59,7 @@ README_ROWS = [
     ("dobbin_taps", "pd_cycle", "Code 528 after a power-down cycle against before"),
     ("dobbin_taps", "startup_tt", "Start-up with dac_cal in the loop, probe codes"),
     ("dobbin_taps", "startup_pending", "Reset with EN low: request pending until EN rises"),
+    ("dobbin_taps", "startup_wake", "Reset with EN low: EN rising to the first strobe"),
     ("dobbin_taps", "late_vdda_recovered", "VDDA 20 us after reset, probe codes after the retry"),
     ("dobbin_taps", "logic_bench", "Self-checking bench of dac_cal, failed checks"),
     ("dobbin_taps", "logic_wake", "dac_cal's wait from EN rising to its first strobe"),
