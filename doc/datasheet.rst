@@ -200,7 +200,7 @@ rising to VOUT within 0.5 LSB of its final level with VOUT starting at 0 V, is a
 bench at every corner, as is VOUT at code 528 after a power-down cycle against before it.
 
 .. list-table:: Power-down figures, whole macro (ibuf and comp extracted, other blocks schematic), from
-   the ``power_down`` and ``settling`` benches of the clean-clone sign-off run of commit ``f1d2e91``
+   the ``power_down`` and ``settling`` benches of the clean-clone sign-off run of commit ``e0e2fcf``
    :header-rows: 1
 
    * - Figure (limit)
@@ -259,7 +259,8 @@ Start-up with EN: bring up the supplies, references and bias source with RST_N l
 with EN low or high, which requests a calibration; raise EN. The calibration starts 67 clocks after
 EN rises (or after RST_N is released with EN high) and ends 208 clocks later with CAL_BUSY falling.
 The ``startup`` bench runs this sequence at tt: RST_N released at 5 us with EN low, EN rising at 6 us
-with the request pending.
+with the request pending. In the run of ``e0e2fcf`` the first strobe came 14.1 us after EN rose, and
+the probe codes lay within 0.099 LSB of the endpoint line.
 
 Integration
 -----------

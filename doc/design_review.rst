@@ -466,7 +466,7 @@ Review of the plan for releases 0.4 and 0.5
      - Minor
      - The planted fault ``obuf_gate_not_pulled`` (the output device's gate left to float) fails
        ``pd_vout_low`` at all four corners (80.6 to 82.3 uA, in the sign-off run of commit
-       ``f1d2e91``) and ``pd_vdda_current`` with it (80.8 to 82.5 uA), while the current into VOUT
+       ``e0e2fcf``) and ``pd_vdda_current`` with it (80.8 to 82.5 uA), while the current into VOUT
        held at 1.7 V stays at 0.0004 to 0.026 uA. The rest ran on copies at tt (``signoff sim``): trim bit A0 rising while EN is
        low fails ``pd_cycle`` (0.124 LSB), and bit B0 likewise (0.132 LSB). 200 pF on ibuf A's bias
        line fails the settling bench, VOUT at 0.99 V at the end of the wake window at code 1023, and

@@ -1,6 +1,6 @@
 .. Written by doc/performance.py from one whole sign-off run; do not edit.
 
-Figures from ``signoff run --release`` of commit ``f1d2e91`` in ``.ci/run``. Where gives the
+Figures from ``signoff run --release`` of commit ``e0e2fcf`` in ``.ci/run``. Where gives the
 corner and, for rows with mismatch, the sample. Extracted cells come from Magic with capacitance
 only, and Magic gives no well capacitance with the kit's technology.
 
@@ -211,6 +211,11 @@ only, and Magic gives no well capacitance with the kit's technology.
    * - Reset released with EN low: the request waits, CAL_BUSY high and CAL_FAIL low just before EN rises
      - at least 1
      - 1
+     - tt
+     - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``startup``
+   * - Reset released with EN low, then EN rising: time from EN rising to dac_cal's first strobe in the whole macro
+     - at least 10 us
+     - 14.1 us
      - tt
      - macro: ibuf and comp extracted (Magic, capacitance only, no well capacitance), other blocks schematic, ``startup``
    * - VDDA 20 us after reset: the range check raises CAL_FAIL

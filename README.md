@@ -45,7 +45,7 @@ other block as its schematic, and "extracted" a drawn cell alone in its own conf
 
 <!-- results: written by doc/performance.py from one sign-off run, do not edit -->
 
-From `signoff run --release` of commit `f1d2e91` in `.ci/run`, worst over the corners and samples.
+From `signoff run --release` of commit `e0e2fcf` in `.ci/run`, worst over the corners and samples.
 
 | Row | Limit | Worst figure, where | Source, bench |
 |---|---|---|---|
@@ -77,6 +77,7 @@ From `signoff run --release` of commit `f1d2e91` in `.ci/run`, worst over the co
 | Code 528 after a power-down cycle against before | at most 0.1 LSB | 1.3e-05 LSB, ss_hot | macro, `settling` |
 | Start-up with dac_cal in the loop, probe codes | at most 1 LSB | 0.09897 LSB, tt | macro, `startup` |
 | Reset with EN low: request pending until EN rises | at least 1 | 1, tt | macro, `startup` |
+| Reset with EN low: EN rising to the first strobe | at least 10 us | 14.1 us, tt | macro, `startup` |
 | VDDA 20 us after reset, probe codes after the retry | at most 1 LSB | 0.09897 LSB, tt | macro, `startup_late` |
 | Self-checking bench of dac_cal, failed checks | at most 0 | 0, tt | RTL in Icarus, `logic` |
 | dac_cal's wait from EN rising to its first strobe | at least 10 us | 14.06 us, tt | RTL in Icarus, `logic` |
@@ -87,20 +88,23 @@ From `signoff run --release` of commit `f1d2e91` in `.ci/run`, worst over the co
 
 <!-- end of results -->
 
-The clean-clone run of `.ci/run` at commit `f1d2e91`, with an empty HOME and `../shared` beside it,
-took 2,939 s (49 minutes) on 8 cores and 298.2 minutes of CPU time (297.0 user, 1.2 system, as
+The clean-clone run of `.ci/run` at commit `e0e2fcf`, with an empty HOME and `../shared` beside it,
+took 2,798 s (47 minutes) on 8 cores and 278.7 minutes of CPU time (277.4 user, 1.2 system, as
 `.ci/run` prints it). `signoff run --release` ended in `SIGNOFF PASS` on `signoff/ibuf.toml`,
 `signoff/comp.toml` and `signoff/dobbin_taps.toml`. By the run folders' file times the boundaries
-bench took 114 of those minutes (24 samples, each about 2.5 minutes of calibration deck and 2 of
-whole deck), linearity 51, the model bench 22, settling 20, the Monte Carlo 16, stability 16, the two
-start-up runs 31 and power-down 4. That is over the architecture's aim of about 180 core-minutes, and
-spread over 2 cores it would take about 150 minutes, over CI's 120, so the row `ci_cpu_time` stands
-in `signoff/pending` again with its next lever. Much of the rise is the machine: benches that this
-release does not touch ran 1.6 to 2.3 times as long as in release 0.4 part 1's run of `e232b65`
-(stability 16 minutes against 8, the Monte Carlo 16 against 10, a boundaries whole-deck sweep about
-125 s against 55 s at ss_cold). What this release adds is the wake interval in every calibration
-transient (67 clocks, 13.4 us more in each), the settling bench's longer transient at a fourth
-corner, and the power-down bench.
+bench took 100 of those minutes (24 samples, each about 2.5 minutes of calibration deck and 1.5 to
+2 of whole deck), linearity 48, the model bench 23, settling 19, the Monte Carlo 15, stability 15,
+the two start-up runs 31 and power-down 4. That is over the architecture's aim of about 180
+core-minutes, and spread over 2 cores it would take about 140 minutes, over CI's 120, so the row
+`ci_cpu_time` stands in `signoff/pending` again with its next lever. Much of the rise is the
+machine: benches that this release does not touch ran 1.5 to 2.4 times as long as in release 0.4
+part 1's run of `e232b65` (stability 15 minutes against 8, the Monte Carlo 15 against 10, a
+boundaries whole-deck sweep 85 to 133 s against 55 s). That comparison is an estimate from those
+benches; part 1's commit was not run again on this machine. What this release adds is the wake
+interval in every calibration transient (67 clocks, 13.4 us more in each), the settling bench's
+longer transient at a fourth corner, and the power-down bench. An earlier clean-clone run, of
+`f1d2e91` before the `startup_wake` row, took 298.2 core-minutes and 2,939 s with the same figures
+in every other row.
 
 The only figures not met are that CPU time and the stretch row on 1 us settling (1.132 us at
 ss_hot, 1.099 us at ss_cold), which gates nothing. The Miller capacitor of `ibuf` is 14.4 pF for its
@@ -115,7 +119,7 @@ allowed; untrimmed it reads 1.099 LSB at the same seed. That is the coarse strin
 which calibration does not touch, and it lies inside the worst of the model Monte Carlo's 4000 parts
 (0.93 LSB, `make monte-carlo` at commit `e232b65`).
 
-The planted faults are all caught in the run of `f1d2e91`: `bias_full_width_reference` (supply
+The planted faults are all caught in the run of `e0e2fcf`: `bias_full_width_reference` (supply
 current 1059 uA), `coarse_mid_tap_off_centre` (trim step 0.535 to 0.556 mV against 0.40 mV),
 `dac_cal_tie_sets_bit` (21 failed checks of the logic bench), `obuf_gate_not_pulled` (80.6 to 82.3 uA
 into VOUT held at 0.2 V with EN low, at all four corners) and, in `signoff/ibuf.toml`, the layout
