@@ -77,9 +77,11 @@ RPPD_SHEET = 260.0
 RPPD_CONTACTS = 70e-6
 RPPD_DW = 6e-9
 
-# coarse unit: 32 units carry about 47 uA from the 1.5 V reference. 4 um wide and about 61 um2, so
-# the unit sigma stays near 0.2% with the kit's 1.5% um sheet mismatch; same resistance as a 2u/7.5u
-COARSE_W = 4.0e-6
+# coarse unit: 32 units carry about 47 uA from the 1.5 V reference. 8 um wide and about 246 um2 (at
+# least 225 um2), so the unit sigma is about 0.1% with the kit's 1.5% um sheet mismatch and its width
+# and length terms (0.2% at 4 um by 15.25 um, which left 12% margin on the INL at the boundary codes);
+# same resistance as before. The replica's half units of unit 16 take the same width.
+COARSE_W = 8.0e-6
 COARSE_OHM = 1007.0
 # fine unit: 32 R is about 0.92 MOhm at typical, so at least 0.83 MOhm at bcs
 FINE_W = 0.5e-6
@@ -150,10 +152,10 @@ def coarse_string():
         x = 200 + k * 120
         if k == 16:
             resistor(sheet, x, -400, "TAP_MID", "TAP_MIDH", COARSE_W, half,
-                     "unit 16 in halves for the trim replica")
+                     "unit 16 in halves for the trim replica, 8 um wide as the units")
             resistor(sheet, x, -300, "TAP_MIDH", "T17", COARSE_W, half)
         else:
-            note = f"unit {unit:.0f} ohm, 4 um wide for 0.2% matching" if k == 0 else ""
+            note = f"unit {unit:.0f} ohm, 8 um wide for 0.1% matching" if k == 0 else ""
             resistor(sheet, x, -400, taps[k], taps[k + 1], COARSE_W, coarse_l, note)
     resistor(sheet, 80, -400, "VREFL", "VREFL", COARSE_W, coarse_l, "end dummy")
     resistor(sheet, 200 + 32 * 120, -400, "VREFH", "VREFH", COARSE_W, coarse_l, "end dummy")
