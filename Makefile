@@ -75,7 +75,7 @@ test: netlists cosim extracted $(VENV_DONE)
 	exit $$status
 
 # the datasheet's plots, each naming its run:
-# $(call datasheet_plots,LINEARITY_TT,SETTLING_SS_COLD,SETTLING_SS_HOT,STABILITY_TT,OUT_FOLDER,RUN_NAME)
+# $(call datasheet_plots,LINEARITY_TT,SETTLING_SS_COLD,SETTLING_SS_HOT,STABILITY_TT,OUT_FOLDER,RUN_NAME,GDS_FOLDER)
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 define datasheet_plots
 	@mkdir -p $(5)
@@ -84,7 +84,7 @@ define datasheet_plots
 	$(PY) doc/plots/plot_loop.py --run "$(strip $(6))" $(4) $(5)/obuf_loop_tt.png
 	for cell in $(DRAWN); do \
 	  $(PY) doc/plots/plot_layout.py --run "$(strip $(6))" --layer-properties $(LAYER_PROPERTIES) \
-	    $(BUILD)/layout/$$cell.gds $$cell $(5)/$${cell}_layout.png || exit 1; \
+	    $(7)/$$cell.gds $$cell $(5)/$${cell}_layout.png || exit 1; \
 	done
 endef
 
@@ -99,19 +99,23 @@ sweep: netlists cosim extracted $(VENV_DONE)
 	signoff sim $(CONFIG) stability --corner tt --out $(SIM).stability
 	$(call datasheet_plots,$(SIM).linearity/spec/linearity/tt,$(SIM).settling_ss_cold/spec/settling/ss_cold,\
 	  $(SIM).settling_ss_hot/spec/settling/ss_hot,$(SIM).stability/spec/stability/tt,$(SWEEP_PLOTS),\
-	  signoff sim by make at commit $(HEAD_COMMIT))
+	  signoff sim by make at commit $(HEAD_COMMIT),$(BUILD)/layout)
 
 # committed plots of doc/plots from a whole sign-off run and the drawn cells beside it, for example
-# make plots RUN=build/signoff/dobbin_taps COMMIT=1a2b3c4 (OUT=folder writes elsewhere)
+# make plots RUN=build/signoff/dobbin_taps COMMIT=1a2b3c4 (OUT=folder writes elsewhere). The layout
+# plots take the GDS of the run's own checkout (build/layout beside build/signoff), not this one's.
+PLOT_GDS = $(abspath $(RUN)/../../layout)
 plots: RUN := $(BUILD)/signoff/dobbin_taps
 plots: COMMIT :=
 plots: RUN_NAME = signoff run --release at commit $(COMMIT)
 plots: OUT := doc/plots
-plots: $(GDS) $(VENV_DONE)
+plots: $(VENV_DONE)
 	@test -n "$(COMMIT)" || { echo "plots: COMMIT must name the commit of the sign-off run in $(RUN)"; exit 1; }
 	@test -d $(RUN)/spec || { echo "plots: no sign-off run in $(RUN)"; exit 1; }
+	@for cell in $(DRAWN); do test -f $(PLOT_GDS)/$$cell.gds || { echo "plots: no $$cell.gds beside the run in $(PLOT_GDS)"; exit 1; }; done
 	$(call datasheet_plots,$(RUN)/spec/linearity/tt,$(RUN)/spec/settling/ss_cold,$(RUN)/spec/settling/ss_hot,\
-	  $(RUN)/spec/stability/tt,$(OUT),$(RUN_NAME))
+	  $(RUN)/spec/stability/tt,$(OUT),$(RUN_NAME),$(PLOT_GDS))
+	$(PY) doc/plots/plot_boundaries.py --run "$(RUN_NAME)" $(RUN)/spec/boundaries $(OUT)/boundaries_trim.png
 
 # the model's long Monte Carlo, recorded in the datasheet with its histograms
 MC_PARTS ?= 1000

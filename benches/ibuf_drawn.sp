@@ -29,8 +29,8 @@ XMNDO VTR RA 0 0 sg13_hv_nmos w=28u l=10u ng=7 m=1
 XMPTR VTR VTR VDDA VDDA sg13_hv_pmos w=4u l=10u ng=1 m=1
 XMPTA ITRIM_A VTR VDDA VDDA sg13_hv_pmos w=4u l=10u ng=1 m=1
 
-* buffer behind the tap tree, trim word at mid-scale; 28 kOhm: the tree presents 8 to 28 kOhm
-* (28.4 kOhm at code 16, ss_cold)
+* buffer behind the tap tree, trim word at mid-scale. ibuf_range measures 21 to 34 kOhm at the buffer's
+* input over the corners (tree, cal switch and string) and runs its margin at each corner's own figure.
 VIN INS 0 {vin}
 RIN INS INP 28k
 VHIGH HIGH 0 {vdd}

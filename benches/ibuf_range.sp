@@ -36,9 +36,11 @@ XLO IB_O IB_O 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1
 XLC IB_C IB_C 0 0 sg13_hv_nmos w=200u l=4u ng=5 m=1
 XLT ITRIM_B ITRIM_B 0 0 sg13_hv_nmos w=8u l=4u ng=1 m=1
 
-* buffer A behind the tap tree, 28 kOhm: the tree presents 8 to 28 kOhm (28.4 kOhm at code 16, ss_cold)
+* buffer A behind the largest source resistance of the signal path at this corner, measured below on a
+* copy of the string and its trees and set before the margin run; 28k only until then
+.param rsource=28k
 VIN INS 0 {vin}
-RIN INS INP 28k
+RIN INS INP {rsource}
 XBUF INP FB OUT T5 T4 T3 T2 T1 T0 TB5 TB4 TB3 TB2 TB1 TB0 IB_A ITRIM_A VBUF 0 ibuf
 
 * FB is tied to OUT through the injection source of the loop gain
@@ -51,6 +53,35 @@ LFAR FARS FAR 1e12
 CBOOT OUT FAR 1
 VFAR FARS 0 {vin+dfar}
 CL OUT 0 250f
+
+* copy of the coarse string and its trees on their own references, for the source resistance. One DC
+* sweep of an index: its low five bits are the coarse code, and the next two pick a probe of +1 uA or
+* -1 uA into the cal switch's far side of A (TAP_A, where the buffer's input sits), then of B. The
+* difference of the two probes, over 2 uA, cancels the switches' first-order nonlinearity.
+VMREFH MREFH_S 0 1.7
+RMREFH MREFH_S MREFH 10
+VMREFL MREFL_S 0 0.2
+RMREFL MREFL_S MREFL 10
+XMSTRING MREFH MREFL
++ M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15
++ M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31
++ MROOT_A MROOT_B 0 VDDA VDDA MTAP_A MTAP_B M16 M16H VDDA 0 coarse_string
+XMTREES M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16
++ M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31 MREFH
++ MC0 MC1 MC2 MC3 MC4 MCB0 MCB1 MCB2 MCB3 MCB4 MROOT_A MROOT_B VDDA 0 coarse_trees
+VMINDEX MINDEX 0 0
+BMA 0 MTAP_A I = (v(mindex) < 31.5) ? 1e-6 : ((v(mindex) < 63.5) ? -1e-6 : 0)
+BMB 0 MTAP_B I = (v(mindex) < 63.5) ? 0 : ((v(mindex) < 95.5) ? 1e-6 : -1e-6)
+BMC0 MC0 0 V = {vdd}*(floor((v(mindex)+0.5)/1)-2*floor((v(mindex)+0.5)/2))
+BMC1 MC1 0 V = {vdd}*(floor((v(mindex)+0.5)/2)-2*floor((v(mindex)+0.5)/4))
+BMC2 MC2 0 V = {vdd}*(floor((v(mindex)+0.5)/4)-2*floor((v(mindex)+0.5)/8))
+BMC3 MC3 0 V = {vdd}*(floor((v(mindex)+0.5)/8)-2*floor((v(mindex)+0.5)/16))
+BMC4 MC4 0 V = {vdd}*(floor((v(mindex)+0.5)/16)-2*floor((v(mindex)+0.5)/32))
+BMCB0 MCB0 0 V = {vdd}-v(mc0)
+BMCB1 MCB1 0 V = {vdd}-v(mc1)
+BMCB2 MCB2 0 V = {vdd}-v(mc2)
+BMCB3 MCB3 0 V = {vdd}-v(mc3)
+BMCB4 MCB4 0 V = {vdd}-v(mc4)
 
 * trim word
 VT5 T5S 0 {vdd*b5}
@@ -79,6 +110,36 @@ RTB1 TB1S TB1 1k
 RTB0 TB0S TB0 1k
 
 .control
+* largest source resistance of either buffer over the 32 coarse codes, the string in place
+dc vmindex 0 127 1
+let ra = abs(v(mtap_a)[0,31] - v(mtap_a)[32,63]) / 2e-6
+let rb = abs(v(mtap_b)[64,95] - v(mtap_b)[96,127]) / 2e-6
+let rra = abs(v(mroot_a)[0,31] - v(mroot_a)[32,63]) / 2e-6
+let rrb = abs(v(mroot_b)[64,95] - v(mroot_b)[96,127]) / 2e-6
+let rfeed = vecmax(ra)
+let worst = 0
+let k = 0
+while k lt 32
+  if ra[k] ge rfeed
+    let worst = k
+  end
+  if rb[k] gt rfeed
+    let rfeed = rb[k]
+    let worst = k + 32
+  end
+  let k = k + 1
+end
+let feed_kohm = rfeed / 1e3
+let root_kohm = vecmax(rra) / 1e3
+if vecmax(rrb) gt vecmax(rra)
+  let root_kohm = vecmax(rrb) / 1e3
+end
+echo "# largest source resistance $&feed_kohm kOhm, coarse code $&worst (32 and up: buffer B at code - 32)"
+echo "source_kohm = $&feed_kohm"
+echo "root_kohm = $&root_kohm"
+set rsource = $&rfeed
+destroy all
+
 save v(out) v(inp) v(fb) i(vsup)
 
 * supply current and error at mid-scale
@@ -168,7 +229,8 @@ ac lin 1 1 1
 let rout = mag(v(out))/1e3
 echo "rout_kohm = $&rout"
 
-* phase margin in place, far end of the string held by its source
+* phase margin in place behind the largest source resistance, far end of the string held by its source
+alterparam rsource = $rsource
 reset
 alter lfar=1e-9
 alter cboot=1e-18

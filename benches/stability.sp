@@ -85,6 +85,7 @@ let pm_a = 360
 let pm_b = 360
 let pm_o = 360
 let pm = 0
+let worst_code = 0
 
 * obuf at code 0 (lowest output current), 16 (both) and 528 (mid fine tap)
 alter vinjo acmag = 1
@@ -100,12 +101,14 @@ foreach code 0 16 528
   echo "# obuf code $code crossover $&fc Hz margin $&pm deg"
   if pm lt pm_o
     let pm_o = pm
+    let worst_code = $code
   end
   destroy
 end
 
-* loop gain at the mid fine tap for the datasheet's plot
-alter vcode dc = 528
+* loop gain at the code of least margin for the datasheet's plot
+echo "# obuf loop plot at code $&worst_code"
+alter vcode dc = $&worst_code
 ac dec 20 10 1g
 let loop = -v(vout) / v(fbo)
 let loop_db = db(loop)
@@ -114,9 +117,10 @@ wrdata loop_obuf.txt loop_db loop_deg
 destroy
 alter vinjo acmag = 0
 
-* interpolation buffers at both ends, at T16 through the tree, and on the calibration switch
-* code -1 stands for calibration mode
-foreach code 0 512 1023 -1
+* interpolation buffers at both ends, at T16 through the tree, buffer A on T22 (code 672), where
+* ibuf_range finds the largest source resistance, and on the calibration switch; code -1 stands for
+* calibration mode
+foreach code 0 512 672 1023 -1
   if $code lt 0
     alter vcalon dc = 1
     alter vcode dc = 0

@@ -154,3 +154,57 @@ def test_monte_carlo_sample_without_parts_fails(tmp_path):
     (tmp_path / "parts.csv").write_text("inl_trimmed,dnl_trimmed\n")
     with pytest.raises(SystemExit, match="no parts"):
         monte_carlo_plot.read_parts(tmp_path)
+
+
+def test_loop_code_reads_the_plotted_code(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("# obuf code 16 crossover 1.5E+06 Hz margin 74.7 deg\n# obuf loop plot at code 16\n")
+    assert loop_plot.loop_code(log) == 16
+
+
+@pytest.mark.parametrize("text", ["", "# obuf loop plot at code 16\n# obuf loop plot at code 0\n"])
+def test_loop_code_needs_exactly_one_line(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(SystemExit):
+        loop_plot.loop_code(log)
+
+
+def test_loop_code_needs_the_log(tmp_path):
+    with pytest.raises(SystemExit):
+        loop_plot.loop_code(tmp_path / "run.log")
+
+
+# boundaries plot: the sample where the trims move the INL most
+def write_sample(folder, bow_untrimmed):
+    from dobbin import linearity
+    folder.mkdir(parents=True)
+    for tag, bow in (("trimmed", 0.1), ("untrimmed", bow_untrimmed)):
+        lines = []
+        for code in linearity.boundary_codes():
+            error = bow * math.sin(math.pi * code / 1023)
+            lines.append(f"{code} {0.2 + (code + error) * LSB:.9e}\n")
+        (folder / f"sweep_{tag}.txt").write_text("".join(lines))
+
+
+def test_boundaries_plot_picks_the_largest_trim_effect(tmp_path):
+    sys.path.insert(0, str(ROOT))
+    boundaries_plot = load("plot_boundaries")
+    write_sample(tmp_path / "tt_sample_1", 0.5)
+    write_sample(tmp_path / "ss_hot_sample_2", 2.0)
+    write_sample(tmp_path / "ff_hot_sample_1", 1.0)
+    assert boundaries_plot.pick_sample(tmp_path).name == "ss_hot_sample_2"
+
+
+def test_boundaries_plot_needs_both_sweeps(tmp_path):
+    boundaries_plot = load("plot_boundaries")
+    write_sample(tmp_path / "tt_sample_1", 0.5)
+    (tmp_path / "tt_sample_1" / "sweep_untrimmed.txt").unlink()
+    with pytest.raises(SystemExit):
+        boundaries_plot.pick_sample(tmp_path)
+
+
+def test_boundaries_plot_needs_a_sample(tmp_path):
+    boundaries_plot = load("plot_boundaries")
+    with pytest.raises(SystemExit):
+        boundaries_plot.pick_sample(tmp_path)

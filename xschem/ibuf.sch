@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 2980 3600 0 0 {name=l153 lab=VTP}
 C {devices/lab_pin.sym} 3020 3570 0 1 {name=l154 lab=VDDA}
 C {devices/lab_pin.sym} 3020 3630 0 1 {name=l155 lab=TD0}
 C {devices/lab_pin.sym} 3020 3600 0 1 {name=l156 lab=VDDA}
-T {1 units of 1u/10u, Vov 0.25 V for 1.5% per unit} 2940 3650 0 0 0.20 0.20 {}
+T {1 unit of 1u/10u, Vov 0.25 V for 1.5% per unit} 2940 3650 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4000 3600 0 0 {name=MSH0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3980 3600 0 0 {name=l157 lab=TRIM0}
 C {devices/lab_pin.sym} 4020 3570 0 1 {name=l158 lab=TD0}
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 4980 3600 0 0 {name=l161 lab=TRIMB0}
 C {devices/lab_pin.sym} 5020 3570 0 1 {name=l162 lab=TD0}
 C {devices/lab_pin.sym} 5020 3630 0 1 {name=l163 lab=X1}
 C {devices/lab_pin.sym} 5020 3600 0 1 {name=l164 lab=VSS}
-T {switch to X1, 4 uA at most} 4940 3650 0 0 0.20 0.20 {}
+T {switch to X1, 0.125 uA at most} 4940 3650 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3900 0 0 {name=MU1 l=10u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 3900 0 0 {name=l165 lab=VTP}
 C {devices/lab_pin.sym} 20 3870 0 1 {name=l166 lab=VDDA}
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 1980 3900 0 0 {name=l173 lab=TRIMB1}
 C {devices/lab_pin.sym} 2020 3870 0 1 {name=l174 lab=TD1}
 C {devices/lab_pin.sym} 2020 3930 0 1 {name=l175 lab=X1}
 C {devices/lab_pin.sym} 2020 3900 0 1 {name=l176 lab=VSS}
-T {switch to X1, 4 uA at most} 1940 3950 0 0 0.20 0.20 {}
+T {switch to X1, 0.25 uA at most} 1940 3950 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 3900 0 0 {name=MU2 l=10u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 3900 0 0 {name=l177 lab=VTP}
 C {devices/lab_pin.sym} 3020 3870 0 1 {name=l178 lab=VDDA}
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 4980 3900 0 0 {name=l185 lab=TRIMB2}
 C {devices/lab_pin.sym} 5020 3870 0 1 {name=l186 lab=TD2}
 C {devices/lab_pin.sym} 5020 3930 0 1 {name=l187 lab=X1}
 C {devices/lab_pin.sym} 5020 3900 0 1 {name=l188 lab=VSS}
-T {switch to X1, 4 uA at most} 4940 3950 0 0 0.20 0.20 {}
+T {switch to X1, 0.5 uA at most} 4940 3950 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4200 0 0 {name=MU3 l=10u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 4200 0 0 {name=l189 lab=VTP}
 C {devices/lab_pin.sym} 20 4170 0 1 {name=l190 lab=VDDA}
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 1980 4200 0 0 {name=l197 lab=TRIMB3}
 C {devices/lab_pin.sym} 2020 4170 0 1 {name=l198 lab=TD3}
 C {devices/lab_pin.sym} 2020 4230 0 1 {name=l199 lab=X1}
 C {devices/lab_pin.sym} 2020 4200 0 1 {name=l200 lab=VSS}
-T {switch to X1, 4 uA at most} 1940 4250 0 0 0.20 0.20 {}
+T {switch to X1, 1 uA at most} 1940 4250 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 4200 0 0 {name=MU4 l=10u w=16u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 4200 0 0 {name=l201 lab=VTP}
 C {devices/lab_pin.sym} 3020 4170 0 1 {name=l202 lab=VDDA}
@@ -353,7 +353,7 @@ C {devices/lab_pin.sym} 4980 4200 0 0 {name=l209 lab=TRIMB4}
 C {devices/lab_pin.sym} 5020 4170 0 1 {name=l210 lab=TD4}
 C {devices/lab_pin.sym} 5020 4230 0 1 {name=l211 lab=X1}
 C {devices/lab_pin.sym} 5020 4200 0 1 {name=l212 lab=VSS}
-T {switch to X1, 4 uA at most} 4940 4250 0 0 0.20 0.20 {}
+T {switch to X1, 2 uA at most} 4940 4250 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4500 0 0 {name=MU5 l=10u w=32u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 4500 0 0 {name=l213 lab=VTP}
 C {devices/lab_pin.sym} 20 4470 0 1 {name=l214 lab=VDDA}

@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 2080 780 0 0 {name=l45 lab=IB}
 C {devices/lab_pin.sym} 2120 750 0 1 {name=l46 lab=FOLD_P}
 C {devices/lab_pin.sym} 2120 810 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 2120 780 0 1 {name=l48 lab=VSS}
-T {sink 30 uA, 15 uA left in the cascode at full steering, L=4u for matching} 2040 830 0 0 0.20 0.20 {}
+T {sink 30 uA, at full steering both 15 uA tails land on it and its cascode carries none, L=4u for matching} 2040 830 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 780 0 0 {name=MN5 l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 780 0 0 {name=l49 lab=IB}
 C {devices/lab_pin.sym} 2820 750 0 1 {name=l50 lab=FOLD_N}

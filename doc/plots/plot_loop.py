@@ -2,6 +2,7 @@
 """Output buffer loop gain from the stability bench: plot_loop.py --run NAME RUN_FOLDER OUT.png"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -29,6 +30,16 @@ def read_loop(path):
     return rows
 
 
+def loop_code(log):
+    """The code that the stability bench plotted, from its '# obuf loop plot at code N' line."""
+    if not log.is_file():
+        raise SystemExit(f"{log}: no such file")
+    found = re.findall(r"^# obuf loop plot at code (\d+)$", log.read_text(), re.M)
+    if len(found) != 1:
+        raise SystemExit(f"{log}: expected one line naming the plotted code, found {len(found)}")
+    return int(found[0])
+
+
 def main():
     parser = argparse.ArgumentParser(description="Output buffer loop gain of a stability run")
     parser.add_argument("--run", required=True, help="name of the run shown on the plot")
@@ -40,6 +51,7 @@ def main():
     if not path.is_file():
         raise SystemExit(f"{path}: no such file")
     rows = read_loop(path)
+    code = loop_code(args.folder / "run.log")
     source = netlist_source(args.folder)
 
     frequency = [row[0] for row in rows]
@@ -55,7 +67,7 @@ def main():
         axis.grid(alpha=0.3, which="both")
         axis.tick_params(labelsize=8)
 
-    gain_axis.set_title(f"dobbin-taps obuf loop gain in place at code 528, 50 pF || 10 kOhm, "
+    gain_axis.set_title(f"dobbin-taps obuf loop gain in place at code {code} (least margin), 50 pF || 10 kOhm, "
                         f"stability bench at {args.folder.name}", fontsize=9)
     figure.text(0.01, 0.01, f"Run: {args.run}\nNetlists: {source}", fontsize=7, color="0.3")
     figure.tight_layout(rect=(0, 0.06, 1, 1))
