@@ -52,6 +52,12 @@ def measures(probe_us, en_us):
         # and its first strobe comes a whole wake after EN rises, not soon after reset; 0.5 V lies
         # between the logic thresholds at every VDDD
         lines.append("meas tran strobe_first when v(strobe) = 0.5 rise = 1")
+        # VDDA current and VOUT while the run strobes, from the end of the wake to just before
+        # CAL_BUSY falls; the load's share comes off so the figure compares with the supply row
+        lines.append(f"meas tran idda_cal avg i(vdda) from = {en_us + 15:.1f}u to = {en_us + 53:.1f}u")
+        lines.append(f"meas tran vout_cal avg v(vout) from = {en_us + 15:.1f}u to = {en_us + 53:.1f}u")
+        lines.append(f"meas tran vout_cal_min min v(vout) from = {en_us + 15:.1f}u to = {en_us + 53:.1f}u")
+        lines.append(f"meas tran vout_cal_max max v(vout) from = {en_us + 15:.1f}u to = {en_us + 53:.1f}u")
     for index, code in enumerate(PROBES):
         at = probe_us + (index + 1) * PROBE_US - 0.2
         lines.append(f"meas tran probe{index} find v(vout) at = {at:.1f}u")
@@ -83,7 +89,9 @@ def measures(probe_us, en_us):
     if en_us is not None:
         lines.append("let pending = (busy_waiting gt vddd_half) * (fail_waiting lt vddd_half)")
         lines.append(f"let strobe_after_en_us = strobe_first * 1e6 - {en_us}")
-        names += ["pending", "strobe_after_en_us"]
+        lines.append("let idda_cal_ua = (-idda_cal - vout_cal / 10k) * 1e6")
+        lines.append("echo \"# VOUT while calibrating: $&vout_cal_min V to $&vout_cal_max V\"")
+        names += ["pending", "strobe_after_en_us", "idda_cal_ua", "vout_cal"]
     for name in names:
         lines.append(f"echo \"{name} = $&{name}\"")
     return "\n".join(lines), end
@@ -165,7 +173,7 @@ rload vout 0 10k
 
 .control
 let vddd_half = 0
-save vout vddd busy fail strobe {saved}
+save vout vddd busy fail strobe i(vdda) {saved}
 tran 10n {end:.1f}u 0 50n
 let vddd_half = v(vddd)[length(v(vddd)) - 1] / 2
 {measure_lines}

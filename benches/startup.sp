@@ -84,12 +84,16 @@ rload vout 0 10k
 
 .control
 let vddd_half = 0
-save vout vddd busy fail strobe trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
+save vout vddd busy fail strobe i(vdda) trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
 tran 10n 77.5u 0 50n
 let vddd_half = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran busy_waiting find v(busy) at = 5.8u
 meas tran fail_waiting find v(fail) at = 5.8u
 meas tran strobe_first when v(strobe) = 0.5 rise = 1
+meas tran idda_cal avg i(vdda) from = 21.0u to = 59.0u
+meas tran vout_cal avg v(vout) from = 21.0u to = 59.0u
+meas tran vout_cal_min min v(vout) from = 21.0u to = 59.0u
+meas tran vout_cal_max max v(vout) from = 21.0u to = 59.0u
 meas tran probe0 find v(vout) at = 63.3u
 meas tran probe1 find v(vout) at = 65.3u
 meas tran probe2 find v(vout) at = 67.3u
@@ -164,6 +168,8 @@ echo "code_error_lsb = $&worst"
 echo "lsb_mv = $&lsb"
 let pending = (busy_waiting gt vddd_half) * (fail_waiting lt vddd_half)
 let strobe_after_en_us = strobe_first * 1e6 - 6.0
+let idda_cal_ua = (-idda_cal - vout_cal / 10k) * 1e6
+echo "# VOUT while calibrating: $&vout_cal_min V to $&vout_cal_max V"
 echo "trim_a = $&trim_a"
 echo "trim_b = $&trim_b"
 echo "busy_left = $&busy_left"
@@ -171,5 +177,7 @@ echo "fail_left = $&fail_left"
 echo "fail_seen = $&fail_seen"
 echo "pending = $&pending"
 echo "strobe_after_en_us = $&strobe_after_en_us"
+echo "idda_cal_ua = $&idda_cal_ua"
+echo "vout_cal = $&vout_cal"
 .endc
 .end

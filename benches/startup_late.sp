@@ -83,7 +83,7 @@ rload vout 0 10k
 
 .control
 let vddd_half = 0
-save vout vddd busy fail strobe trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
+save vout vddd busy fail strobe i(vdda) trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
 tran 10n 107.5u 0 50n
 let vddd_half = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran probe0 find v(vout) at = 93.3u

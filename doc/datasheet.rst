@@ -1,6 +1,8 @@
 dobbin-taps datasheet
 =====================
 
+.. include:: figures.rst
+
 dobbin-taps is a 10-bit voltage-output DAC macro for IHP SG13G2, built from 3.3 V sg13_hv devices. It
 converts CODE[9:0] to VOUT = VREFL + (CODE + 0.5) x LSB, with VREFL = 0.2 V, VREFH = 1.7 V and an LSB of
 1.465 mV, and drives 50 pF in parallel with 10 kOhm. A start-up calibration trims the offsets of its
@@ -122,8 +124,9 @@ Two-stage Miller output buffer
 
 Comparator
    A resistively loaded PMOS preamplifier with a gain above 20 feeds a StrongARM latch and an SR latch.
-   It compares each buffer in turn with T16, so its own offset cancels in the buffers' difference. It is
-   powered only while calibrating.
+   It compares each buffer in turn with T16, so its own offset cancels in the buffers' difference. Its
+   preamplifier and latch are enabled only while a calibration runs with EN high. Its bias branch in
+   ``bias`` stays on whenever EN is high and goes off with EN low.
 
 Calibration
 -----------
@@ -164,10 +167,66 @@ strobed every second clock, and dac_cal samples its latched output two clocks af
      - 128
      - 25.6 us
 
+The lines between ``dac_cal`` and the analog core all change on rising CLK edges. Every line into the
+core crosses from VDDD to VDDA in its own ``lsup`` (at most 10 ns, row ``ls_delay_up``), and the
+comparator's output comes back through one ``lsdn``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Direction
+     - Level
+     - Timing
+   * - ``cal``
+     - dac_cal to core
+     - VDDD, then VDDA (``cal_hv``, ``calb_hv``)
+     - equal to CAL_BUSY; while high, both buffer inputs sit on T16, the tree roots are open and the
+       comparator is enabled (with EN)
+   * - ``sel_b``
+     - dac_cal to core
+     - VDDD, then VDDA
+     - low for buffer A's steps, high from the clock that ends buffer A's last bit; it stays high
+       after the run, so the comparator then looks at FB, until the next run starts
+   * - ``strobe``
+     - dac_cal to core
+     - VDDD, then VDDA
+     - high for one clock period, four times a step, on every second clock after the four settle
+       clocks
+   * - ``trim_a[5:0]``, ``trim_b[5:0]``
+     - dac_cal to core
+     - VDDD, then VDDA, one shifter a bit
+     - the trial word is written on the first of the four settle clocks and the result on the
+       step's judging clock; both words go to 100000 on a failure. At least three clock periods
+       (600 ns at 5 MHz) pass between any change of a word or of ``sel_b`` and the next strobe
+   * - ``cmp``
+     - core to dac_cal
+     - VDDA, then VDDD
+     - the comparator's SR-latch output, settled within 120 ns of the clock edge that raised the
+       strobe (100 ns to decide, row ``comp_decision``, and one shifter each way). dac_cal samples it
+       without a synchroniser on the second rising edge after that edge, a two-cycle path in
+       ``flow/constraint.sdc``
+   * - EN
+     - pin to core and to dac_cal
+     - VDDD; to the core through one more ``lsup``
+     - asynchronous; dac_cal sees it through two flops and waits 67 clocks after it rises
+
 If a range check fails, both words go to mid-code (100000), CAL_FAIL rises, CAL_BUSY falls and the run
 starts again 128 clocks later. CAL_FAIL falls when a run completes. A failed range check means that an
 input had not settled, which a longer wait would not change, so the retry interval is short. With VDDA
 coming up 20 us after reset the calibration ends after one retry (``startup_late`` bench).
+
+VOUT does not follow CODE while ``cal`` is high. Both buffers then sit on T16, so every fine tap, and
+VOUT with it, sits near the mid-scale level of T16 (|startup_cal_vout| on average while dac_cal
+strobes in the ``startup`` bench at tt, against 0.9500 V for T16 from the ideal references), with
+small steps as the trim words change. When CAL_BUSY falls, VOUT moves to the level of CODE and
+settles as after any full-scale step. While attempts keep failing, VOUT alternates: each attempt
+holds it near T16 from CAL_BUSY rising until the failed range check (26 clocks, 5.2 us, when buffer
+A's range fails, 130 clocks, 26 us, when buffer B's does), and for the 128-clock retry wait in
+between it follows CODE with both words at mid-code, that is untrimmed. During calibration the
+analog core draws |startup_cal_current| from VDDA at tt (``startup`` bench, the load's share taken
+off), against |supply_current| at mid-scale with the calibration idle (``supply`` bench, worst
+corner).
 
 Power-down
 ----------
@@ -277,6 +336,12 @@ Integration
   starts nothing more than the calibration that reset starts. Firmware can therefore hold CAL_START
   high until it sees CAL_BUSY fall. A new calibration, for example after a large temperature change,
   disturbs VOUT for 42 us.
+- CAL_START is sampled two clocks late by its synchroniser. A rise that reaches the pin one or two
+  clocks before CAL_BUSY falls is therefore seen after the run has ended and starts a second run. A
+  rise during the retry wait after a failed attempt is ignored, although CAL_BUSY is low then; the
+  retry starts on its own.
+- ``sel_b`` stays high after a run, so the idle comparator input sits on FB. The benches that
+  sweep the codes hold it low; it does not reach VOUT either way.
 - CAL_FAIL high with CAL_BUSY low means the last attempt failed. The macro retries on its own every
   128 clocks, and the words stay at mid-code until an attempt succeeds.
 - Turn the IBIAS source off with EN. The pin is held at VSS while EN is low, so a source left on
@@ -291,6 +356,38 @@ Integration
 - VOUT is not driven with EN low, and it is valid again once the wake time given under Power-down
   has passed after EN rises.
 - VOUT is rated for 50 pF in parallel with 10 kOhm to VSS. VSS also taps the substrate.
+
+Electrical limits
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - Set by, and what was run
+   * - CLK frequency
+     - 5 MHz rated, at most 6.4 MHz
+     - the wake interval of 64 clocks must last at least 10 us (row ``logic_wake``, |logic_wake| at
+       5 MHz); the trial word gets three clock periods to settle before the first strobe (600 ns at
+       5 MHz) and the comparator one whole period to decide. No lower limit is set by the circuits,
+       whose logic and latches are static, and a slower clock lengthens the wake and the run in
+       proportion. Every bench runs CLK at 5 MHz only
+   * - Settle time of a trial word before its first strobe
+     - three CLK periods
+     - ``dac_cal``, checked at every strobe by the ``logic`` bench
+   * - Supplies, references and IBIAS settled before RST_N rises
+     - no further wait
+     - dac_cal waits 67 clocks (13.4 us at 5 MHz) after RST_N rises with EN high, against an analog
+       wake of at most |wake| (``settling`` bench, |wake where|); the ``startup`` bench releases RST_N
+       2 us after the references have settled
+   * - VDDD current
+     - |flow_vddd_current|
+     - the routed ``dac_cal`` at 5 MHz, OpenSTA's power estimate with its default activity (``flow``
+       bench), plus the level shifters' static current, at most |ls_static| (``level_shift`` bench)
+   * - VDDA current while calibrating
+     - |startup_cal_current| at tt
+     - ``startup`` bench, the load's share taken off; |supply_current| with the calibration idle
 
 Performance
 -----------
@@ -547,3 +644,19 @@ mirrored about the clock's axis. Every N+ area outside a well lies within 20 um 
 
 The coarse and fine strings, the output buffer, the bias block and the level shifters are not drawn
 in this release, so no area of the whole macro is given.
+
+What this release does not guarantee
+------------------------------------
+
+Only ``ibuf`` and ``comp`` are drawn. The strings, their trees, the output buffer, the bias block, the
+level shifters and ``dac_cal`` placed in the macro are simulated as schematics or as a routed block on
+its own, with estimated wire loads between cells, and the extracted cells carry capacitance only, so
+no wiring resistance of the signal path enters any figure. Mismatch is drawn in six fixed samples at
+each of the four corners in CI, and the yields come from the model's Monte Carlo, which is only as
+good as its agreement with those samples (see Monte Carlo). The corners pair slow devices with the
+low supply and fast devices with the high one; the other pairings were run once outside CI
+(document Crossings). CLK was simulated only at 5 MHz. Comparator noise is an estimate from
+``.noise``, since ngspice devices are silent in a transient. Offset error and gain error are
+reported, not limited, and the stretch row on 1 us settling is missed (see the performance table).
+Nothing here covers ESD, the pads, the reference buffers, supply ramps other than those of the
+``startup`` and ``startup_late`` benches, drift after calibration, or ageing.

@@ -113,6 +113,16 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") and parts else "")
 
 
+def status_text(row, value):
+    """met, missed or reported; a stretch row's miss gates nothing, so it says so."""
+    if "min" not in row and "max" not in row:
+        return "reported"
+    met = row.get("min", value) <= value <= row.get("max", value)
+    if met:
+        return "met"
+    return "missed (stretch, gates nothing)" if row.get("stretch") else "missed"
+
+
 def figure_text(row, value):
     unit = f" {row['unit']}" if row.get("unit") else ""
     return f"{value:.4g}{unit}"
@@ -123,6 +133,15 @@ def source_text(row):
     if bench not in SOURCES:
         raise SystemExit(f"no source named for bench {bench}")
     return f"{SOURCES[bench]}, ``{bench}``"
+
+
+# benches that run once, outside the analog corners, and what stands in the table's where column
+NO_CORNER = {"flow": "slow and fast corners of one flow run", "logic": "logic simulation, no analog corner"}
+
+
+def where_text(row, where):
+    bench = row["figure"].split(".")[0]
+    return NO_CORNER.get(bench, where)
 
 
 def corner_of(where):
@@ -146,12 +165,14 @@ def performance_rst(table, commit):
              f"Figures from ``signoff run --release`` of commit ``{commit}`` in ``.ci/run``. Where gives the",
              "corner and, for rows with mismatch, the sample. Extracted cells come from Magic with capacitance",
              "only, and Magic gives no well capacitance with the kit's technology.", "",
-             ".. list-table::", "   :header-rows: 1", "   :widths: 36 14 12 14 24", "",
-             "   * - Row", "     - Limit", "     - Worst figure", "     - Where", "     - Source, bench"]
+             ".. list-table::", "   :header-rows: 1", "   :widths: 34 13 11 9 12 21", "",
+             "   * - Row", "     - Limit", "     - Worst figure", "     - Status", "     - Where",
+             "     - Source, bench"]
     for config, row, (where, value, _), _ in table:
         about = row["about"] if config == "dobbin_taps" else f"{config}: {row['about']}"
         lines += [f"   * - {about}", f"     - {limit_text(row)}", f"     - {figure_text(row, value)}",
-                  f"     - {where}", f"     - {source_text(row)}"]
+                  f"     - {status_text(row, value)}", f"     - {where_text(row, where)}",
+                  f"     - {source_text(row)}"]
 
     # rows that run at more than one corner without samples, corner by corner
     lines += ["", "The rows that run at several corners without mismatch, corner by corner:", "",
@@ -162,6 +183,22 @@ def performance_rst(table, commit):
             continue
         lines.append(f"   * - ``{row['name']}`` ({row.get('unit', 'figure')})")
         lines += [f"     - {by_corner[corner]:.4g}" if corner in by_corner else "     - " for corner in CORNERS]
+    return "\n".join(lines) + "\n"
+
+
+def figures_rst(table, commit):
+    """Substitutions for the datasheet, so that a figure it shares with the tables comes from the same run:
+    |ROW| is the worst figure, |ROW where| its corner and sample, |ROW, WHERE| one entry."""
+    lines = [".. Written by doc/performance.py from one whole sign-off run; do not edit.",
+             f".. Every substitution below comes from ``signoff run --release`` of commit ``{commit}``.", "",
+             f".. |run| replace:: the clean-clone sign-off run of commit ``{commit}``"]
+    for config, row, (where, value, _), entries in table:
+        prefix = "" if config == "dobbin_taps" else f"{config} "
+        name = f"{prefix}{row['name']}"
+        lines.append(f".. |{name}| replace:: {figure_text(row, value)}")
+        lines.append(f".. |{name} where| replace:: {where_text(row, where)}")
+        for entry_where, entry_value, _ in entries:
+            lines.append(f".. |{name}, {entry_where}| replace:: {figure_text(row, entry_value)}")
     return "\n".join(lines) + "\n"
 
 
@@ -183,7 +220,7 @@ def readme_table(table, commit):
             raise SystemExit(f"README row {config}:{name} is not a row of the run")
         row, (where, value, _) = found[config, name]
         bench = row["figure"].split(".")[0]
-        lines.append(f"| {label} | {limit_text(row)} | {figure_text(row, value)}, {where} | "
+        lines.append(f"| {label} | {limit_text(row)} | {figure_text(row, value)}, {where_text(row, where)} | "
                      f"{README_SOURCES[bench]}, `{bench}` |")
     return "\n".join(lines + ["", README_END])
 
@@ -196,6 +233,7 @@ def main():
         raise SystemExit(f"not a commit: {commit}")
     table = collect(signoff)
     (ROOT / "doc" / "performance.rst").write_text(performance_rst(table, commit))
+    (ROOT / "doc" / "figures.rst").write_text(figures_rst(table, commit))
 
     readme = ROOT / "README.md"
     text = readme.read_text()

@@ -16,6 +16,7 @@ SDC = ROOT / "flow" / "constraint.sdc"
 DESIGN = "dac_cal"
 PLATFORM = "ihp-sg13g2"
 CORES = 2
+SUPPLY = {"slow": 1.08, "fast": 1.32}
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -60,6 +61,7 @@ report_checks -path_delay max -fields {{slew cap fanout}} -digits 3
 report_checks -path_delay min -fields {{slew cap fanout}} -digits 3
 puts "RESULT setup [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
 puts "RESULT hold [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
+report_power -digits 9
 """
 
 # Signal nets with two or more terminals and no routed wire
@@ -137,6 +139,14 @@ def count_opens(results, scratch):
     return opens
 
 
+def total_power(text, log):
+    """Total power in W from report_power's 'Total' row (internal, switching, leakage, total, percent)."""
+    found = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%?$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"no Total row of report_power in {log}")
+    return float(found[0][3])
+
+
 def time_corner(corner, flow_home, results, scratch):
     script = scratch / f"sta_{corner}.tcl"
     script.write_text(STA.format(
@@ -154,7 +164,7 @@ def time_corner(corner, flow_home, results, scratch):
         raise FlowError(f"OpenSTA reported an error at {corner}, see {log}")
     if re.search(r"unconstrained endpoint|missing set_input_delay|unclocked", text):
         raise FlowError(f"check_setup finds paths left out at {corner}, see {log}")
-    slacks = {}
+    slacks = {"power": total_power(text, log)}
     for kind in ("setup", "hold"):
         value = float(result(text, kind, log))
         if abs(value) > 1e6:
@@ -225,7 +235,11 @@ def main():
     print(f"# die area {die_area:.1f} um2, standard-cell area {cell_area:.1f} um2, {int(cells)} cells")
     print(f"# drc {drc}, antenna {antenna}, open nets {opens}")
     for corner, values in slacks.items():
-        print(f"# {corner}: setup slack {values['setup']:.3f} ns, hold slack {values['hold']:.3f} ns")
+        print(f"# {corner}: setup slack {values['setup']:.3f} ns, hold slack {values['hold']:.3f} ns, "
+              f"power {values['power'] * 1e6:.3f} uW")
+    # OpenSTA's default activity (inputs toggling in a tenth of the cycles), the clock at 5 MHz
+    current = max(slacks[corner]["power"] / SUPPLY[corner] for corner in LIBERTY)
+    print(f"vddd_ua = {current * 1e6:.4f}")
     print(f"# ORFS took {flow_seconds:.0f} s")
 
 
