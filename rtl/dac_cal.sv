@@ -153,8 +153,9 @@ module dac_cal #(
           end
         end
 
-        // the comparator decides within 100 ns, so one whole clock after the strobe
-        // edge its latched output is settled and is sampled without a synchroniser
+        // The strobe falls on the next edge and SAMPLE reads cmp on the one after, two clock
+        // edges after the strobe rose. The comparator decides within 100 ns, so its latched
+        // output has settled by then and is sampled without a synchroniser.
         STROBE: state <= SAMPLE;
 
         SAMPLE: begin
