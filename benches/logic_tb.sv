@@ -17,6 +17,8 @@ module logic_tb;
   localparam int WAKE_CLOCKS = 67;
   localparam int STOP_CLOCKS = 3;
   localparam int MID_TAP = 16;
+  localparam int CLOCK_NS = 200;
+  localparam int SETTLE_MIN_CLOCKS = 3;
   localparam logic [5:0] MID_CODE = 6'b100000;
 
   logic clk = 1'b0;
@@ -38,7 +40,7 @@ module logic_tb;
       .cal_fail(cal_fail)
   );
 
-  always #100 clk = ~clk;
+  always #(CLOCK_NS / 2) clk = ~clk;
 
   // tallies
   int checks = 0;
@@ -74,6 +76,40 @@ module logic_tb;
     if (wake_from >= 0.0 && (wake_shortest < 0.0 || $realtime - wake_from < wake_shortest))
       wake_shortest = $realtime - wake_from;
     wake_from = -1.0;
+  end
+
+  // settle interval before each strobe
+  // Every change counts, in a run or not, because the edge that starts a run raises busy and can
+  // lower sel_b at the same time. The check waits 1 ns after the strobe rises, so that a change on
+  // the same clock edge is seen whichever of the two events runs first.
+  realtime last_change = -1.0e9;
+  string last_changed = "nothing";
+  realtime settle_shortest = -1.0;
+  int settle_strobes = 0;
+
+  task automatic note_change(input string name);
+    last_change = $realtime;
+    last_changed = name;
+  endtask
+
+  always @(dut.fsm.trim_a) note_change("trim_a");
+  always @(dut.fsm.trim_b) note_change("trim_b");
+  always @(dut.fsm.sel_b) note_change("sel_b");
+
+  always @(posedge dut.fsm.strobe) begin
+    realtime rise_time;
+    realtime interval;
+    rise_time = $realtime;
+    #1;
+    interval = rise_time - last_change;
+    settle_strobes++;
+    if (settle_shortest < 0.0 || interval < settle_shortest) settle_shortest = interval;
+    if (interval < SETTLE_MIN_CLOCKS * CLOCK_NS) begin
+      failures++;
+      scenario_failures++;
+      $display("FAIL %s: strobe at %.0f ns only %.1f clocks after %s changed, at least %0d needed", scenario,
+               rise_time, interval / CLOCK_NS, last_changed, SETTLE_MIN_CLOCKS);
+    end
   end
 
   // watchdog
@@ -678,6 +714,13 @@ module logic_tb;
     check_run(ideal_word(1'b0), ideal_word(1'b1), WAKE_CLOCKS - START_CLOCKS);
     end_scenario();
 
+    if (settle_strobes == 0) begin
+      failures++;
+      $display("FAIL settle interval: no strobe seen");
+    end else begin
+      $display("# settle interval: %0d strobes, shortest %.1f clocks after a change of trim_a, trim_b or sel_b",
+               settle_strobes, settle_shortest / CLOCK_NS);
+    end
     $display("# all scenarios: %0d checks, %0d failed", checks, failures);
     $display("logic_tb: end of scenarios at %0d ns", $time);
     $display("failures = %0d", failures);
