@@ -1,4 +1,4 @@
-* dobbin-taps settling into 50 pF || 10 kOhm: wake from EN, full-scale and mid-tap steps, a power-down cycle
+* dobbin-taps settling into 50 pF || 10 kOhm: wake from EN, full-scale, mid-tap and carry steps, a power-down cycle
 .include $ROOT/spice/cal_core.spice
 .include $ROOT/spice/dac_core.spice
 .include $ROOT/spice/dac_trimmed.spice
@@ -19,9 +19,13 @@ ven en_s 0 pwl(0 {vddd} 0.1u {vddd} 0.101u 0 3u 0 3.001u {vddd} 27u {vddd} 27.00
 ren en_s en 1k
 
 * codes: 0 for the operating point, 1023 from 2 us while EN is low (the wake), 0 at 15 us (fall), 1023
-* at 19 us (rise), 528 from 23 us (mid, then the power-down cycle and the wake at 528)
-vfull full_s 0 pwl(0 0 2u 0 2.001u {vddd} 15u {vddd} 15.001u 0 19u 0 19.001u {vddd} 23u {vddd} 23.001u 0)
-vpart part_s 0 pwl(0 0 2u 0 2.001u {vddd} 15u {vddd} 15.001u 0 19u 0 19.001u {vddd})
+* at 19 us (rise), 528 from 23 us (mid, then the power-down cycle and the wake at 528), 495 at 41 us
+* (carry). 495 is the complement of 528, so the two mid-scale finals hold every code bit at both levels,
+* and the carry switches all ten code shifters at once. The 33 LSB step settles in under 0.5 us at every
+* corner, well inside its 1.5 us.
+vfull full_s 0 pwl(0 0 2u 0 2.001u {vddd} 15u {vddd} 15.001u 0 19u 0 19.001u {vddd} 23u {vddd} 23.001u 0
++ 41u 0 41.001u {vddd})
+vpart part_s 0 pwl(0 0 2u 0 2.001u {vddd} 15u {vddd} 15.001u 0 19u 0 19.001u {vddd} 41u {vddd} 41.001u 0)
 rc9 part_s code9 1k
 rc8 full_s code8 1k
 rc7 full_s code7 1k
@@ -50,7 +54,9 @@ ccmp cmp 0 5f
 * steps of at most 10 ns and the simulator's own points: a print step alone caps every step at it
 * (10.4 CPU-minutes at tt against 3.6), and interpolated output with longer steps wrote rows that did
 * not follow the run. settle_time takes the first point inside the band, at most a step late.
-tran 2n 41u 0 10n
-wrdata settle.txt v(vout)
+tran 2n 42.5u 0 10n
+* the pin voltages beside VOUT, since each reference comes through 10 Ohm (0.47 mV at 47 uA)
+set wr_singlescale
+wrdata settle.txt v(vout) v(vrefh) v(vrefl)
 .endc
 .end

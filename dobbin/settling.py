@@ -1,4 +1,5 @@
-"""Settling time of a step: from the input edge to the last entry into the error band."""
+"""Settling time of a step, from the input edge to the last entry into the error band, and its final
+level against the transfer function."""
 
 import math
 from pathlib import Path
@@ -12,32 +13,45 @@ class StepError(ValueError):
     """A step that did not happen, or ended at the wrong level."""
 
 
-VREFL = 0.2
 LSB = 1.5 / 1024
+# Healthy finals of the settling bench reach +0.44 LSB (code 0 at ff_hot), and bit 0 stuck low
+# leaves the carry's final at 495 only 0.68 LSB off there, so the limit sits between the two.
+LEVEL_TOLERANCE_LSB = 0.55
 
 
-def read_waveform(path):
-    """(times, values) from 'time value' lines (ngspice wrdata)."""
-    times, values = [], []
+def read_columns(path, count):
+    """(times, [values, ...]) from lines of a time and count values (ngspice wrdata with
+    wr_singlescale)."""
+    times = []
+    columns = [[] for _ in range(count)]
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2:
-            raise WaveformError(f"{path}:{number}: expected 'time value', got {line!r}")
+        if len(fields) != count + 1:
+            raise WaveformError(f"{path}:{number}: expected a time and {count} values, got {line!r}")
         try:
-            time, value = float(fields[0]), float(fields[1])
+            point = [float(field) for field in fields]
         except ValueError as error:
             raise WaveformError(f"{path}:{number}: {error}") from None
-        if not (math.isfinite(time) and math.isfinite(value)):
+        if not all(math.isfinite(value) for value in point):
             raise WaveformError(f"{path}:{number}: bad point {line!r}")
-        if times and time <= times[-1]:
+        if times and point[0] <= times[-1]:
             raise WaveformError(f"{path}:{number}: time does not increase")
-        times.append(time)
-        values.append(value)
+        times.append(point[0])
+        for column, value in zip(columns, point[1:]):
+            column.append(value)
     if len(times) < 2:
         raise WaveformError(f"{path}: no waveform")
-    return times, values
+    return times, columns
+
+
+def final_value(times, values, end, final_span=0.1e-6):
+    """Mean of the waveform over the last final_span before end."""
+    tail = [v for t, v in zip(times, values) if end - final_span <= t <= end]
+    if not tail:
+        raise WaveformError("no points in the final span")
+    return sum(tail) / len(tail)
 
 
 def settle_time(times, values, edge, end, band, final_span=0.1e-6):
@@ -47,10 +61,7 @@ def settle_time(times, values, edge, end, band, final_span=0.1e-6):
     still outside the band in that span reports the whole window."""
     if not times[0] <= edge < end <= times[-1]:
         raise WaveformError(f"window {edge}..{end} lies outside the waveform {times[0]}..{times[-1]}")
-    tail = [v for t, v in zip(times, values) if end - final_span <= t <= end]
-    if not tail:
-        raise WaveformError("no points in the final span")
-    final = sum(tail) / len(tail)
+    final = final_value(times, values, end, final_span)
     last_outside = None
     settled_from = None
     for time, value in zip(times, values):
@@ -70,22 +81,21 @@ def settle_time(times, values, edge, end, band, final_span=0.1e-6):
     return settled_from - edge, final
 
 
-def check_swing(high_final, low_final, high_code, low_code, tolerance=0.01):
-    """The finals of a step up and a step down lie (high_code - low_code) LSB apart within tolerance, a share
-    of that distance. A step that never happened settles at once and would pass settle_time."""
-    want = (high_code - low_code) * LSB
-    swing = high_final - low_final
-    if abs(swing - want) > tolerance * want:
-        raise StepError(f"finals {high_final:.5f} V and {low_final:.5f} V are {swing * 1e3:.2f} mV apart, "
-                        f"expected {want * 1e3:.2f} mV within {tolerance:.0%}")
-    return swing
+def ideal_level(code, vrefh, vrefl):
+    """VOUT of code on the datasheet's transfer function, VREFL + (code + 0.5) LSB, from the
+    reference voltages at the pins."""
+    return vrefl + (code + 0.5) * (vrefh - vrefl) / 1024
 
 
-def check_level(final, code, tolerance_lsb=2.0):
-    """A final within tolerance_lsb of the ideal level of code, VREFL + (code + 0.5) LSB."""
-    want = VREFL + (code + 0.5) * LSB
-    error = (final - want) / LSB
-    if abs(error) > tolerance_lsb:
-        raise StepError(f"final {final:.5f} V is {error:+.2f} LSB from code {code}'s {want:.5f} V, "
-                        f"allowed {tolerance_lsb} LSB")
+def level_error(final, code, vrefh, vrefl):
+    """Error of a final against the ideal level of code, in LSB of the pin voltages."""
+    return (final - ideal_level(code, vrefh, vrefl)) / ((vrefh - vrefl) / 1024)
+
+
+def check_level(final, code, vrefh, vrefl, tolerance_lsb=LEVEL_TOLERANCE_LSB):
+    """level_error, or a StepError beyond tolerance_lsb."""
+    error = level_error(final, code, vrefh, vrefl)
+    if not abs(error) <= tolerance_lsb:
+        raise StepError(f"final {final:.5f} V is {error:+.2f} LSB from code {code}'s "
+                        f"{ideal_level(code, vrefh, vrefl):.5f} V, allowed {tolerance_lsb} LSB")
     return error

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from dobbin.settling import LSB, VREFL, StepError, WaveformError, check_level, check_swing, read_waveform, settle_time
+from dobbin.settling import LSB, StepError, WaveformError, check_level, ideal_level, read_columns, settle_time
 
 TAU = 100e-9
 BAND = 0.5 * 1.5 / 1024
@@ -55,82 +55,58 @@ def test_garbled_and_missing_files_fail(tmp_path):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("0 0.2\n1e-9 x\n")
     with pytest.raises(WaveformError):
-        read_waveform(garbled)
+        read_columns(garbled, 1)
+    short = tmp_path / "short.txt"
+    short.write_text("0 0.2 1.7 0.2\n1e-9 0.2 1.7\n")
+    with pytest.raises(WaveformError):
+        read_columns(short, 3)
+    with pytest.raises(WaveformError):
+        read_columns(garbled, 3)
     backwards = tmp_path / "backwards.txt"
     backwards.write_text("0 0.2\n2e-9 0.3\n1e-9 0.4\n")
     with pytest.raises(WaveformError):
-        read_waveform(backwards)
+        read_columns(backwards, 1)
     with pytest.raises(FileNotFoundError):
-        read_waveform(tmp_path / "absent.txt")
+        read_columns(tmp_path / "absent.txt", 1)
+
+
+def test_columns_with_pins(tmp_path):
+    path = tmp_path / "settle.txt"
+    path.write_text(" 0.000000e+00  2.007e-01  1.69953e+00  2.00465e-01\n 1.0e-08  2.008e-01  1.69953e+00  2.00465e-01\n")
+    times, (vout, vrefh, vrefl) = read_columns(path, 3)
+    assert times == [0.0, 1e-8]
+    assert vout == [0.2007, 0.2008]
+    assert vrefh == [1.69953, 1.69953]
+    assert vrefl == [0.200465, 0.200465]
 
 
 def level(code):
-    return VREFL + (code + 0.5) * LSB
+    return 0.2 + (code + 0.5) * LSB
 
 
-def full_scale_finals(times, values):
-    rise = settle_time(times, values, 1e-6, 5e-6, BAND)[1]
-    fall = settle_time(times, values, 5e-6, 9e-6, BAND)[1]
-    return rise, fall
-
-
-def up_and_down(low, high, points=40001):
-    end = 9e-6
-    times = [end * index / (points - 1) for index in range(points)]
-    values = []
-    for t in times:
-        if t < 1e-6:
-            values.append(low)
-        elif t < 5e-6:
-            values.append(high + (low - high) * math.exp(-(t - 1e-6) / TAU))
-        else:
-            values.append(low + (high - low) * math.exp(-(t - 5e-6) / TAU))
-    return times, values
-
-
-def test_full_scale_steps_pass():
-    rise, fall = full_scale_finals(*up_and_down(level(0), level(1023)))
-    assert check_swing(rise, fall, 1023, 0) == pytest.approx(1023 * LSB, rel=1e-6)
-
-
-def test_flat_output_fails():
-    # settles at once, so settle_time alone reports 0 us on both edges
-    times, values = up_and_down(0.2007, 0.2007)
-    rise, fall = full_scale_finals(times, values)
-    assert settle_time(times, values, 1e-6, 5e-6, BAND)[0] == 0.0
+def test_level_against_nominal_pins():
+    assert check_level(level(528), 528, 1.7, 0.2) == pytest.approx(0.0, abs=1e-9)
+    assert check_level(level(528) + 0.5 * LSB, 528, 1.7, 0.2) == pytest.approx(0.5)
+    assert check_level(level(528) - 0.5 * LSB, 528, 1.7, 0.2) == pytest.approx(-0.5)
+    for error in (0.6, -0.6, 1.0, -1.0):
+        with pytest.raises(StepError):
+            check_level(level(528) + error * LSB, 528, 1.7, 0.2)
     with pytest.raises(StepError):
-        check_swing(rise, fall, 1023, 0)
+        check_level(math.nan, 528, 1.7, 0.2)
 
 
-def test_half_height_step_fails():
-    rise, fall = full_scale_finals(*up_and_down(level(0), level(512)))
+def test_level_from_pin_voltages():
+    # 47 uA through each 10 Ohm feed: the ideal level follows the pins, not the sources
+    vrefh, vrefl = 1.7 - 0.47e-3, 0.2 + 0.47e-3
+    assert ideal_level(0, vrefh, vrefl) == pytest.approx(vrefl + 0.5 * (vrefh - vrefl) / 1024)
+    assert check_level(ideal_level(0, vrefh, vrefl), 0, vrefh, vrefl) == pytest.approx(0.0, abs=1e-9)
+    # on the sources' levels the pins' offset at code 0 is 0.32 LSB
+    assert check_level(ideal_level(0, vrefh, vrefl), 0, 1.7, 0.2) == pytest.approx(0.47e-3 / LSB, rel=0.01)
+
+
+def test_stuck_low_bit_0_fails_at_full_scale():
+    vrefh, vrefl = 1.7 - 0.47e-3, 0.2 + 0.47e-3
     with pytest.raises(StepError):
-        check_swing(rise, fall, 1023, 0)
-
-
-def test_swapped_finals_fail():
-    rise, fall = full_scale_finals(*up_and_down(level(0), level(1023)))
+        check_level(ideal_level(1022, vrefh, vrefl), 1023, vrefh, vrefl)
     with pytest.raises(StepError):
-        check_swing(fall, rise, 1023, 0)
-
-
-def test_swing_tolerance_edges():
-    want = 1023 * LSB
-    check_swing(0.2 + 0.995 * want, 0.2, 1023, 0)
-    with pytest.raises(StepError):
-        check_swing(0.2 + 0.985 * want, 0.2, 1023, 0)
-    with pytest.raises(StepError):
-        check_swing(0.2 + 1.015 * want, 0.2, 1023, 0)
-
-
-def test_mid_level():
-    assert check_level(level(528), 528) == pytest.approx(0.0, abs=1e-9)
-    assert check_level(level(528) + 1.5 * LSB, 528) == pytest.approx(1.5)
-    assert check_level(level(528) - 1.5 * LSB, 528) == pytest.approx(-1.5)
-    with pytest.raises(StepError):
-        check_level(level(528) + 2.5 * LSB, 528)
-    with pytest.raises(StepError):
-        check_level(level(528) - 2.5 * LSB, 528)
-    # the half-height step of a stuck code bit: 512 where 528 was asked
-    with pytest.raises(StepError):
-        check_level(level(512), 528)
+        check_level(ideal_level(1, vrefh, vrefl), 0, vrefh, vrefl)

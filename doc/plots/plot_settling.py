@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plot_sources import netlist_source  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from dobbin.settling import LSB, WaveformError, read_waveform, settle_time  # noqa: E402
+from dobbin.settling import LSB, WaveformError, read_columns, settle_time  # noqa: E402
 
 # title, edge, end of the window, as in benches/settling_post.py
 STEPS = (("code 0 to 1023", 19e-6, 23e-6), ("code 1023 to 0", 15e-6, 19e-6),
@@ -47,9 +47,10 @@ def main():
         if not waveform.is_file():
             raise SystemExit(f"{waveform}: no such file")
         try:
-            waveforms.append((folder.name, read_waveform(waveform)))
+            times, (vout, _, _) = read_columns(waveform, 3)
         except WaveformError as error:
             raise SystemExit(f"settling plot: {error}") from None
+        waveforms.append((folder.name, (times, vout)))
         sources.add(netlist_source(folder))
     if len(sources) != 1:
         raise SystemExit(f"the runs differ in their netlists: {sorted(sources)}")
