@@ -163,6 +163,56 @@ INL after calibration of 1.43 LSB at one seed in six
    a unit sigma of 0.15 to 0.27% a sample, a worst tap INL of 0.19 to 0.65 LSB and a T16 INL sigma
    of 0.21 LSB.
 
+INL at the boundary codes with 12% margin
+   With 4u x 15.25u units the INL at the boundary codes after calibration reached 0.799 LSB at tt
+   sample 6, a bow from the coarse units' own draw that peaks near tap 9 at every corner. The units
+   are now 8u x 30.74u (246 um2, the same 1,007 Ohm), and the replica's two half units of unit 16
+   take the same width. The draws keep their order, so each sample sees the same normalised draws at
+   about half the sigma. The table gives each sample before and after (``signoff sim ... boundaries
+   --corner C --samples 6``, ``ibuf`` and ``comp`` extracted, other blocks schematic, at commit
+   ``8b8faad`` before and ``d1aac14`` after). The worst fell from 0.799 to 0.466 LSB, and a sample
+   kept 72% of its INL on average, not half, because the residual-offset sawtooth and the buffers'
+   gain error at the ends stay. Every boundaries row was met in both runs.
+
+   .. list-table:: INL at the boundary codes after calibration (LSB), per sample
+      :header-rows: 1
+
+      * - Corner
+        - sample 1
+        - sample 2
+        - sample 3
+        - sample 4
+        - sample 5
+        - sample 6
+      * - tt
+        - 0.355 to 0.217
+        - 0.302 to 0.258
+        - 0.422 to 0.381
+        - 0.397 to 0.254
+        - 0.629 to 0.456
+        - 0.799 to 0.466
+      * - ss_cold
+        - 0.332 to 0.191
+        - 0.381 to 0.339
+        - 0.297 to 0.232
+        - 0.380 to 0.247
+        - 0.433 to 0.260
+        - 0.717 to 0.382
+      * - ss_hot
+        - 0.356 to 0.225
+        - 0.373 to 0.328
+        - 0.515 to 0.374
+        - 0.401 to 0.394
+        - 0.543 to 0.372
+        - 0.682 to 0.334
+      * - ff_hot
+        - 0.409 to 0.278
+        - 0.334 to 0.266
+        - 0.343 to 0.289
+        - 0.484 to 0.369
+        - 0.449 to 0.374
+        - 0.592 to 0.311
+
 Level shifter outputs shorted to their inputs
    ``dobbin_dac`` named the level-shifted copy of CAL ``cal`` and that of STROBE ``strobe``. SPICE
    names are case-blind, so each shifter's output was its own input, and the comparator never saw a
@@ -388,6 +438,39 @@ Calibration deck slow with KLU
    of singular pivots at internal nodes of the bias and mux devices. Sparse took 596 iterations on
    194 points (0.7 s) for the same microsecond and 10 s for the first 6 us, against 67 s for the
    whole macro with KLU. The calibration deck now solves with Sparse, and the whole deck keeps KLU.
+
+Buffer source resistance taken from the tree alone
+   ``ibuf_range`` fed the buffer through a fixed 28 kOhm, called the most that the tap tree
+   presents. The bench now measures, on a copy of the string and both trees with their own
+   references, the resistance into TAP_A and TAP_B (the cal switch's far side, where the buffer's
+   input sits) over all 32 coarse codes, by a DC sweep with +1 uA and -1 uA probes, and runs the
+   phase margin behind the largest. It read 21.4 kOhm at tt, 22.3 kOhm at ss_cold and 34.4 kOhm at
+   ss_hot (coarse code 21, buffer A on T22), of which 7.7 kOhm is the string's own at T22 and about
+   4.4 kOhm the cal switch; at the roots the figures are 19.0, 19.7 and 29.9 kOhm (``signoff sim ...
+   ibuf_range`` at each corner, commit ``2950093``). An AC probe of 1 A at code 21, ss_hot, gave
+   34.39 kOhm against the sweep's 34.36 kOhm. The review's 34.4 kOhm is therefore this whole figure,
+   string and switch included, not the tree alone. The margin behind it is 78.3 degrees at tt, 70.7
+   at ss_cold and 88.7 at ss_hot, and the stability bench now also runs buffer A on T22 (code 672).
+
+Settling blind to a stuck low code bit
+   The settling bench allowed 10 LSB on the full-scale swing and 2 LSB on its level checks against
+   nominal references, so CODE bit 0 stuck at either level passed at tt and ff_hot, and by
+   arithmetic bit 1 stuck low would have passed too. Each settled final is now held within 0.55 LSB
+   of its code's ideal level from the VREFH and VREFL pin voltages, which the deck writes beside
+   VOUT, and a carry step from 528 to its complement 495 holds every bit at both levels. Healthy
+   finals sit between +0.07 and +0.44 LSB (largest at code 0, ff_hot, the MEN switch's drop and the
+   output buffer's offset), which sets the 0.55 LSB. On copies with one bit's shifter input tied to
+   a rail, the bench failed for bit 0 stuck low (tt and ff_hot, -0.92 and -0.90 LSB) and high (tt,
+   +1.34 LSB), bit 9 stuck low and high (tt, about 512 LSB), bit 3 stuck low (ss_cold) and high
+   (ss_hot). The carry step added 0.8% to the bench's CPU time at tt.
+
+Trim written on the strobe edge passed the logic bench
+   A ``dac_cal`` that wrote the trial word on the edge that raises the strobe passed all of the
+   logic bench's checks. The bench now records every change of trim_a, trim_b and sel_b and fails any
+   strobe that comes less than three clocks after one (the healthy FSM gives exactly three, over
+   1,815 strobes). Copies that write the word on the strobe edge (905 failures), one or two clocks
+   before it (453 each) or on the edge after it (452), and one that moves sel_b on the strobe edge
+   (141), all fail it; the first is also a test in ``tests/test_logic_settle.py``.
 
 Coarse taps on the trim nets
    When ``coarse_string`` got its taps as ports, ``ibuf_range`` first named them T1 to T31, which
