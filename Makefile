@@ -129,6 +129,7 @@ coarse-mismatch: netlists
 	signoff sim $(CONFIG) coarse_units --corner tt --samples 16
 
 # each block's shortest bench at the crossings the locked corners do not make, recorded in doc/crossings.rst
+# by doc/crossings.py build/crossings COMMIT
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_cold_bcs ss_hot_bcs ff_hot_wcs
 CROSSING_BENCHES := ibuf_range obuf_step comparator level_shift coarse_units stability
 # each run's whole output goes to its log beside its folder, so that signoff's exit status is kept;

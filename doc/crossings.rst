@@ -63,14 +63,17 @@ drawn as two 40u x 120u halves.
 Result
 ------
 
-The run on the present design, with the extracted cells, meets every row at every crossing. The
-``ibuf_range`` rows below are from a rerun of that bench at the five crossings in release 0.4, after
-its source resistance went from 20 to 28 kOhm (the most that the tap tree presents) and its rows at
-1.7 V and on the trim's carry from word 31 to 32 were added. The margin at ss_cold_bcs rose from 65.1
-to 66.9 degrees with the larger source. The ``stability`` rows are from the run after the Miller
-capacitor change, the others from the second run, whose circuits no later change touches. Well
-capacitance is not in any extracted figure here, because Magic's extraction with the kit's
-technology gives none.
+The run on the present design, with the extracted cells, meets every row at every crossing. Since
+release 0.5 ``ibuf_range`` measures the largest resistance into a buffer's input over the 32 coarse
+codes, with the string, its trees and the cal switch in place, and runs the buffer's phase margin
+behind that figure at each crossing (28 kOhm, called the most that the tree presents, stood there
+before). The coarse units are 8u x 30.74u. Well capacitance is not in any extracted figure here,
+because Magic's extraction with the kit's technology gives none. Where several rows read one
+figure (a shifter's delay at each supply pairing), the table gives the worst.
+
+.. results: written by doc/crossings.py from one make crossings run, do not edit
+
+From ``make crossings`` at commit ``ccc6464``, ``ibuf`` and ``comp`` extracted (Magic, capacitance only, no well capacitance), the other blocks schematic.
 
 .. list-table::
    :header-rows: 1
@@ -81,63 +84,71 @@ technology gives none.
      - ss_cold_bcs
      - ss_hot_bcs
      - ff_hot_wcs
-   * - ibuf phase margin behind 28 kOhm (deg, at least 60)
-     - 71.7
-     - 81.1
-     - 66.9
-     - 81.6
-     - 89.0
+   * - largest source resistance at an ibuf input, string in place (kOhm, reported)
+     - 17.94
+     - 26.11
+     - 21.15
+     - 32.97
+     - 23.1
+   * - ibuf phase margin behind that resistance (deg, at least 60)
+     - 69.45
+     - 81.79
+     - 65.3
+     - 79.84
+     - 89.93
    * - ibuf gain at 0.2 V and 1.7 V in (dB, at least 60 and 70)
-     - 94.7, 116.4
-     - 77.4, 108.6
-     - 99.5, 114.9
-     - 77.0, 108.6
-     - 76.9, 110.6
+     - 94.75, 116.4
+     - 77.42, 108.6
+     - 99.52, 114.8
+     - 77.02, 108.6
+     - 76.92, 110.6
    * - ibuf error change from 0.95 V to 0.2 V and to 1.7 V (mV, within 0.44)
-     - 0.003, -0.127
-     - 0.007, -0.193
-     - 0.001, -0.129
-     - 0.007, -0.198
-     - 0.008, -0.189
+     - 0.002804, -0.1272
+     - 0.006827, -0.1928
+     - 0.001367, -0.1291
+     - 0.006811, -0.1981
+     - 0.007687, -0.1892
    * - trim step, mean and from word 31 to 32 (mV, 0.35 to 0.40, and at least 0.19)
-     - 0.379, 0.376
-     - 0.376, 0.375
-     - 0.373, 0.370
-     - 0.375, 0.373
-     - 0.381, 0.380
+     - 0.3789, 0.3765
+     - 0.3764, 0.3747
+     - 0.3723, 0.3695
+     - 0.3747, 0.3732
+     - 0.3819, 0.3801
    * - obuf gain at 0.2 V out (dB, at least 80)
      - 121.4
-     - 95.9
+     - 95.86
      - 121.4
      - 104.5
-     - 94.7
+     - 94.71
    * - obuf slew, rising and falling (V/us, at least 3)
-     - 4.53, 3.50
-     - 5.28, 3.90
-     - 5.36, 4.05
-     - 5.21, 3.82
-     - 4.42, 3.64
+     - 4.529, 3.495
+     - 5.28, 3.897
+     - 5.364, 4.05
+     - 5.21, 3.815
+     - 4.419, 3.638
    * - comparator preamplifier gain (at least 20)
-     - 36.3
-     - 21.9
-     - 29.8
-     - 21.1
+     - 36.26
+     - 21.87
+     - 29.84
+     - 21.14
      - 26.6
    * - comparator decision for 0.1 mV (ns, at most 100)
-     - 1.33
-     - 1.91
-     - 1.74
-     - 2.58
-     - 1.50
+     - 1.334
+     - 1.907
+     - 1.741
+     - 2.581
+     - 1.495
    * - lsup delay, worst supply pairing (ns, at most 10)
-     - 1.21
-     - 1.42
-     - 1.47
-     - 1.85
+     - 1.212
+     - 1.415
+     - 1.474
+     - 1.851
      - 1.27
    * - phase margin in place, obuf and buffers A, B (deg, at least 55)
-     - 79.1, 73.7, 76.2
-     - 66.2, 88.0, 89.4
-     - 69.9, 70.6, 71.4
-     - 65.7, 85.7, 87.1
-     - 75.3, 96.1, 96.8
+     - 79.11, 73.65, 76.28
+     - 66.23, 87.78, 89.39
+     - 69.88, 70.64, 71.46
+     - 65.75, 85.15, 87.07
+     - 75.32, 96.05, 96.82
+
+.. end of results
