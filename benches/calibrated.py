@@ -10,14 +10,17 @@ after each analysis and the run fails on any difference.
 
 linearity: one process on dac_trimmed, every block and level shifter that acts in calibration. The
 ten code level shifters of dobbin_dac are left out and the code lines are driven at VDDA level,
-because in a DC sweep every flip of one of those latches costs a gmin-stepping solve.
+because in a DC sweep every flip of one of those latches costs a gmin-stepping solve. A second
+process then calibrates the boundaries bench's calibration deck at the same corner, and the two
+transients are compared strobe by strobe at the comparator's preamp output.
 
 boundaries: two processes, for time. The calibration transient runs on cal_core alone, the blocks
 that act in calibration, with the fine string's resistors as the buffers' load and the FSM's lines at
 VDDA level. ngspice draws mismatch in the order in which it expands instances, and cal_core comes
 first in dac_trimmed too, so the residual point and the sweeps then run on the whole dac_trimmed in
-a second process with the same draws. Both processes print FA - T16 and FB - T16 at words 000000 and
-111111, and their difference shows that the draws agree.
+a second process with the same draws. Both processes print FA - T16, FB - T16 and the comparator's
+preamp output at words 000000 and 111111 and at the words found, and their differences show that the
+draws agree.
 """
 
 import argparse
@@ -33,6 +36,9 @@ sys.path.insert(0, str(ROOT))
 from dobbin import linearity  # noqa: E402
 
 LSB_MV = 1500.0 / 1024
+
+# T16, where both buffers sit in calibration, with VREFH 1.7 V and VREFL 0.2 V
+MID_TAP_V = 0.95
 
 # reset released at 1 us with EN already high; dac_cal's EN synchroniser resets low, so it first
 # waits the wake interval (two synchroniser clocks, 64 counted and the clock that leaves WAIT, 67
@@ -142,6 +148,10 @@ xfine fa fb 0 fine_load
 xload_o ib_o ib_o 0 0 sg13_hv_nmos w=40u l=2u ng=8 m=1
 ccmp cmp 0 5f
 {fine_load}
+
+* The fine string's inner nodes meet nothing but rppd units here, and from 0 V the first Newton attempt
+* of each operating point drove them past the model's vmax, thousands of warnings a log. They start at T16.
+{nodeset}
 """
 
 # Sweep deck of the boundaries bench: the whole dac_trimmed, the FSM's lines from sources at VDDD
@@ -174,6 +184,14 @@ LINES = [("cal", "cal", "calb"), ("sel_b", "sel", "selb"), ("strobe", "strobe", 
     + [(f"trim_a{bit}", f"ta{bit}", f"tab{bit}") for bit in range(5, -1, -1)] \
     + [(f"trim_b{bit}", f"tb{bit}", f"tbb{bit}") for bit in range(5, -1, -1)] \
     + [("busy", None, None), ("fail", None, None)]
+
+# comparator preamp outputs and inputs (pap, pan, mux output, T16) in each deck
+MACRO_COMPARATOR = ("xdut.xcore.xcal.xcomp.pap", "xdut.xcore.xcal.xcomp.pan", "xdut.xcore.xcal.cmp_in",
+                    "xdut.xcore.tap_mid")
+CAL_COMPARATOR = ("xcal.xcomp.pap", "xcal.xcomp.pan", "xcal.cmp_in", "tap_mid")
+
+# strobes of a whole run: range ends and six bits, four decisions each, for two buffers
+STROBES = 2 * 8 * 4
 
 # the code at which both decks compare the buffers: its trees hold the roots where CAL_BENCH puts them
 ALIGN_CODE = 512
@@ -218,20 +236,53 @@ def deck_body(vdd, vddd, codes):
 
 
 def fine_load(netlist):
-    """The fine string's rppd units from the cells' netlist, as a subcircuit between FA and FB."""
+    """The fine string's rppd units from the cells' netlist, as a subcircuit between FA and FB, and the
+    chain's inner nodes. A unit counts when both its ends lie on the chain from FA to FB, so tied
+    dummies stay out."""
     text = Path(netlist).read_text()
     found = re.search(r"^\.subckt fine_string (FA FB .*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not found:
         raise SystemExit(f"no fine_string subcircuit in {netlist}")
-    units = [line for line in found.group(2).splitlines() if re.search(r"\srppd\s", line, re.I)]
-    if len(units) != 33:
-        raise SystemExit(f"expected 33 rppd units in fine_string, found {len(units)}")
-    return "\n".join([".subckt fine_load FA FB VSS"] + units + [".ends fine_load"])
+    units = []
+    for line in found.group(2).splitlines():
+        fields = line.split()
+        if any(field.lower() == "rppd" for field in fields[3:]):
+            units.append((fields[1].upper(), fields[2].upper(), line))
+
+    # shortest path of units from FA to FB
+    neighbours = {}
+    for first, second, _ in units:
+        if first != second:
+            neighbours.setdefault(first, set()).add(second)
+            neighbours.setdefault(second, set()).add(first)
+    previous = {"FA": None}
+    queue = ["FA"]
+    while queue and "FB" not in previous:
+        node = queue.pop(0)
+        for neighbour in sorted(neighbours.get(node, ())):
+            if neighbour not in previous:
+                previous[neighbour] = node
+                queue.append(neighbour)
+    if "FB" not in previous:
+        raise SystemExit(f"no chain of rppd units from FA to FB in fine_string of {netlist}")
+    chain = ["FB"]
+    while chain[-1] != "FA":
+        chain.append(previous[chain[-1]])
+    chain.reverse()
+
+    links = {frozenset(pair) for pair in zip(chain, chain[1:])}
+    on_chain = [line for first, second, line in units if frozenset((first, second)) in links]
+    if len(on_chain) != 33:
+        raise SystemExit(f"expected 33 rppd units on fine_string's chain from FA to FB, found {len(on_chain)}")
+    subcircuit = "\n".join([".subckt fine_load FA FB VSS"] + on_chain + [".ends fine_load"])
+    return subcircuit, [node.lower() for node in chain[1:-1]]
 
 
 def cal_deck_body(vdd, vddd, netlist):
     bridged = [line for _, line, _ in LINES if line] + [name for name, line, _ in LINES if not line]
     inverted = [(name, bar) for name, _, bar in LINES if bar]
+    load, chain = fine_load(netlist)
+    chain = [f"xfine.{node}" for node in chain]
     return CAL_BENCH.format(
         root=ROOT, solver=SOLVER, supplies=SUPPLIES.format(vdd=vdd, vddd=vddd),
         clock=CLOCK.format(vddd=vddd, reset_us=RESET_US, reset_end_us=RESET_US + 0.002),
@@ -241,7 +292,8 @@ def cal_deck_body(vdd, vddd, netlist):
         digital_inverted=" ".join(f"d_{name}" for name, _ in inverted),
         bridged_inverted=" ".join(f"{bar}_o" for _, bar in inverted),
         holds=holds(bridged + [bar for _, bar in inverted]),
-        taps=" ".join(f"t{k}" for k in range(0, 32) if k != 16), fine_load=fine_load(netlist))
+        taps=" ".join(f"t{k}" for k in range(0, 32) if k != 16), fine_load=load,
+        nodeset=".nodeset " + " ".join(f"v({node})={MID_TAP_V}" for node in ["fa", "fb"] + chain))
 
 
 def sweep_deck_body(vdd, vddd, codes):
@@ -297,9 +349,10 @@ def trim_pins(side, bit):
     return f"trim_{side}{bit}"
 
 
-def calibrate(threshold, bridged, pins, later):
+def calibrate(threshold, bridged, pins, later, trace=None):
     """The calibration transient, then the FSM's final levels from its bridge outputs. The save list
-    holds for every later analysis too, so it names the nodes that those read."""
+    holds for every later analysis too, so it names the nodes that those read. trace = (file,
+    comparator) writes the strobe line and the preamp's differential output of the whole transient."""
     saved = " ".join([bridged(name) for name in OUTPUTS] + [pins(side, bit) for side in "ab" for bit in range(6)]
                      + list(later))
     lines = [f"save {saved}", f"tran 10n {CAL_STOP_US}u 0 50n"]
@@ -308,12 +361,34 @@ def calibrate(threshold, bridged, pins, later):
     for side in "ab":
         weights = " + ".join(f"{2 ** bit} * final_trim_{side}{bit}" for bit in range(6))
         lines.append(f"let word_{side} = {weights}")
-    lines += [f"meas tran busy_fall when v({bridged('busy')}) = {threshold} fall = last",
+
+    # a run that never ends has no falling edge to measure, and a failed meas is an error line
+    lines += ["echo WORDS $&word_a $&word_b", "echo END $&final_busy $&final_fail $&final_cal",
+              "if final_busy eq 0",
+              f"meas tran busy_fall when v({bridged('busy')}) = {threshold} fall = last",
               "let cal_us = busy_fall * 1e6",
-              "echo WORDS $&word_a $&word_b", "echo END $&final_busy $&final_fail $&final_cal",
-              "echo CALIBRATED $&cal_us"]
+              "echo CALIBRATED $&cal_us",
+              "else",
+              "echo CALIBRATED never",
+              "end"]
+    if trace:
+        path, (pap, pan, _, _) = trace
+        lines += [f"let preamp_trace = v({pap}) - v({pan})", f"wrdata {path} v({bridged('strobe')}) preamp_trace"]
     lines += read_back("calibration", threshold, pins, scalar=False)
     lines += ["destroy"]
+    return lines
+
+
+def preamp_points(apply, word_a, word_b, comparator, pins, threshold):
+    """Preamp output and comparator input at the words found and with buffer A one step up (one down
+    from 63), cal high and sel_b low, for the preamp's gain at the decision point."""
+    pap, pan, mux, mid = comparator
+    lines = [f"let word_step = {word_a} + 1 - 2 * ({word_a} gt 62)"]
+    for tag, word in (("decision", word_a), ("decision_step", "word_step")):
+        lines += apply(word, word_b) + ["op", f"let preamp_out = v({pap}) - v({pan})",
+                                        f"let preamp_in = v({mux}) - v({mid})",
+                                        f"echo PREAMP_POINT {tag} $&preamp_out $&preamp_in"]
+        lines += read_back(tag, threshold, pins) + ["destroy"]
     return lines
 
 
@@ -322,28 +397,34 @@ def residual(tag, fa, fb, pins, threshold):
         + read_back(tag, threshold, pins) + ["destroy"]
 
 
-def align(tag, fa, fb, mid, pins, threshold, inverted_pins=None):
-    """FA - T16 and FB - T16 in uV, the trims at the words that the caller applied."""
+def align(tag, fa, fb, comparator, pins, threshold, inverted_pins=None):
+    """FA - T16 and FB - T16 in uV and the preamp's differential output (on FA), the trims at the words
+    that the caller applied."""
+    pap, pan, _, mid = comparator
     lines = ["op", f"let offset_a = (v({fa}) - v({mid})) * 1e6", f"let offset_b = (v({fb}) - v({mid})) * 1e6",
-             f"echo ALIGN {tag} $&offset_a $&offset_b"] + read_back(tag, threshold, pins)
+             f"echo ALIGN {tag} $&offset_a $&offset_b", f"let preamp_out = v({pap}) - v({pan})",
+             f"echo PREAMP_POINT {tag} $&preamp_out"] + read_back(tag, threshold, pins)
     if inverted_pins:
         lines += read_back(f"{tag}_inverted", threshold, inverted_pins, inverted=True)
     return lines + ["destroy"]
 
 
-def sweep(tag, codes, threshold, pins):
+def sweep(tag, codes, threshold, pins, reference_pins=False):
     """DC sweep of the code, restarted from a fresh operating point wherever a step fails to converge.
 
     A point that even a fresh operating point misses is left out, so the sweep then fails its
-    completeness check rather than being filled in.
+    completeness check rather than being filled in. reference_pins also writes VREFH and VREFL after
+    their 10 Ohm at every point.
     """
     source, last = ("vcode", 1023) if codes is None else ("vindex", len(codes) - 1)
+    references = [f"wrdata pins_{tag}.part v(vrefh) v(vrefl)"] if reference_pins else []
     return ["let start = 0",
             f"while start le {last}",
             f"echo SWEEP {tag} from $&start",
             f"dc {source} $&start {last} 1",
             "let done = length(v(vout))",
-            f"wrdata sweep_{tag}.part v(vout)"] + read_back(f"sweep_{tag}", threshold, pins, scalar=False) + [
+            f"wrdata sweep_{tag}.part v(vout)"] + references \
+        + read_back(f"sweep_{tag}", threshold, pins, scalar=False) + [
             "destroy",
             "if done lt 1",
             "let done = 1",
@@ -353,7 +434,7 @@ def sweep(tag, codes, threshold, pins):
 
 
 VARIABLES = ["start", "done", "level", "offset", "offset_a", "offset_b", "pin_a", "pin_b", "word_a", "word_b",
-             "busy_fall", "cal_us"] + [f"final_{name}" for name in OUTPUTS]
+             "busy_fall", "cal_us", "preamp_out", "preamp_in", "word_step"] + [f"final_{name}" for name in OUTPUTS]
 
 
 def control(lines):
@@ -363,7 +444,10 @@ def control(lines):
 
 def linearity_control(vddd):
     threshold = vddd / 2
-    lines = calibrate(threshold, lambda name: f"{name}_o", trim_pins, ["vout", "xdut.fa", "xdut.fb"])
+    later = ["vout", "xdut.fa", "xdut.fb"] + list(MACRO_COMPARATOR)
+    lines = calibrate(threshold, lambda name: f"{name}_o", trim_pins, later, ("strobes_macro.txt", MACRO_COMPARATOR))
+    lines += preamp_points(lambda word_a, word_b: apply_words(vddd, word_a, word_b, 1), "word_a", "word_b",
+                           MACRO_COMPARATOR, trim_pins, threshold)
     lines += apply_words(vddd, "word_a", "word_b", 0) + sweep("trimmed", None, threshold, trim_pins)
 
     # untrimmed: both words at mid-code
@@ -384,14 +468,28 @@ def cal_bridged(name):
     return f"{line or name}_o"
 
 
+def reduced_calibration(vdd, trace=None):
+    """Calibration on cal_core and the preamp at the words found."""
+    threshold = vdd / 2
+    inverted = [cal_line_inverted(side, bit) for side in "ab" for bit in range(6)]
+    lines = calibrate(threshold, cal_bridged, cal_line, ["fa", "fb"] + list(CAL_COMPARATOR) + inverted, trace)
+    lines += preamp_points(lambda word_a, word_b: apply_words_vdda(vdd, word_a, word_b, 1), "word_a", "word_b",
+                           CAL_COMPARATOR, cal_line, threshold)
+    return lines
+
+
+def linearity_cal_control(vdd):
+    """The boundaries bench's calibration deck, for the linearity bench's comparison."""
+    return control(reduced_calibration(vdd, ("strobes_reduced.txt", CAL_COMPARATOR)))
+
+
 def boundaries_cal_control(vdd, vddd):
     """Calibration on cal_core, then the buffers against T16 at both ends of the trim range."""
     threshold = vdd / 2
-    inverted = [cal_line_inverted(side, bit) for side in "ab" for bit in range(6)]
-    lines = calibrate(threshold, cal_bridged, cal_line, ["fa", "fb", "tap_mid"] + inverted)
+    lines = reduced_calibration(vdd)
     for word in (0, 63):
         lines += apply_words_vdda(vdd, word, word, 1)
-        lines += align(f"word{word}", "fa", "fb", "tap_mid", cal_line, threshold, cal_line_inverted)
+        lines += align(f"word{word}", "fa", "fb", CAL_COMPARATOR, cal_line, threshold, cal_line_inverted)
     return control(lines)
 
 
@@ -404,13 +502,15 @@ def boundaries_sweep_control(vdd, vddd, codes, word_a, word_b):
         return f"xdut.t{side}{bit}"
 
     lines = [f"alter vindex dc = {codes.index(ALIGN_CODE)}"]
+    lines += preamp_points(lambda word, other: apply_words(vddd, word, other, 1), word_a, word_b,
+                           MACRO_COMPARATOR, shifted, threshold)
     for word in (0, 63):
         lines += apply_words(vddd, word, word, 1)
-        lines += align(f"word{word}", "xdut.fa", "xdut.fb", "xdut.xcore.tap_mid", shifted, threshold)
+        lines += align(f"word{word}", "xdut.fa", "xdut.fb", MACRO_COMPARATOR, shifted, threshold)
     lines += ["alter vindex dc = 0"]
     for tag, words in (("trimmed", (word_a, word_b)), ("untrimmed", (32, 32))):
         lines += apply_words(vddd, *words, 1) + residual(tag, "xdut.fa", "xdut.fb", shifted, threshold)
-        lines += apply_words(vddd, *words, 0) + sweep(tag, codes, threshold, shifted)
+        lines += apply_words(vddd, *words, 0) + sweep(tag, codes, threshold, shifted, tag == "trimmed")
     return control(lines)
 
 
@@ -468,16 +568,62 @@ def report_calibration(log):
     print(f"trim_b = {word_b}")
     print(f"cal_busy = {busy}")
     print(f"cal_fail = {fail}")
-    fell_us = float(one_match(log, r"^CALIBRATED (\S+)$"))
-    print(f"# CAL_BUSY fell at {fell_us:.2f} us")
+    fell = one_match(log, r"^CALIBRATED (\S+)$")
+    if fell == "never":
+        print(f"# CAL_BUSY still high at {CAL_STOP_US} us")
+    else:
+        print(f"# CAL_BUSY fell at {float(fell):.2f} us")
     return word_a, word_b
+
+
+def preamp_gain(log, deck):
+    """Preamp gain at the decision point: the chord of its differential output over the comparator's
+    input between the two operating points one trim step of buffer A apart."""
+    points = {tag: [float(value) for value in one_match(log, rf"^PREAMP_POINT {tag} (\S+) (\S+)$")]
+              for tag in ("decision", "decision_step")}
+    (out, into), (out_step, into_step) = points["decision"], points["decision_step"]
+    if into_step == into:
+        raise SystemExit(f"{deck}: one trim step left the comparator's input unchanged")
+    gain = (out_step - out) / (into_step - into)
+    if not abs(gain) > 1:
+        raise SystemExit(f"{deck}: preamp gain {gain:.4g} at the decision point")
+    print(f"# {deck}: preamp gain {gain:.3f} at the decision point, input {into * 1e6:+.2f} and "
+          f"{into_step * 1e6:+.2f} uV")
+    return gain
+
+
+def strobe_readings(path, level):
+    """(time, preamp output) just before each rise of the strobe line, from a trace of calibrate().
+
+    The reading is the last time point before the rise at which the line sits within 5% of the level
+    from 0 V. The trace comes interpolated to 10 ns steps, and the step that falls on the bridge's edge
+    can overshoot far below 0 V, with a preamp value that no time point had. The time is that of the
+    rise through half the level.
+    """
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 4:
+            raise SystemExit(f"{path}:{number}: expected time, strobe, time, preamp, got {line!r}")
+        rows.append((float(fields[0]), float(fields[1]), float(fields[3])))
+    readings = []
+    for index in range(1, len(rows)):
+        (time_before, strobe_before, _), (time, strobe, _) = rows[index - 1], rows[index]
+        if strobe_before < level / 2 <= strobe:
+            crossing = time_before + (level / 2 - strobe_before) / (strobe - strobe_before) * (time - time_before)
+            low = index - 1
+            while low > 0 and abs(rows[low][1]) > 0.05 * level:
+                low -= 1
+            readings.append((crossing, rows[low][2]))
+    return readings
 
 
 def report_sweeps(log, codes, work):
     restarts = len(re.findall(r"^SWEEP \S+ from [1-9]", log, re.M))
     print(f"# {restarts} sweep restarts from a fresh operating point")
+    sweeps = {}
     for tag, suffix in (("trimmed", ""), ("untrimmed", "_untrimmed")):
-        sweep_data = read_sweep(tag, codes, work)
+        sweep_data = sweeps[tag] = read_sweep(tag, codes, work)
         inl_code, inl_value = linearity.worst(linearity.inl(sweep_data))
         if codes is None:
             dnl_code, dnl_value = linearity.worst(linearity.dnl(sweep_data))
@@ -491,10 +637,90 @@ def report_sweeps(log, codes, work):
             print(f"dnl_boundary{suffix}_lsb = {abs(value):.5f}")
             print(f"inl_boundary{suffix}_lsb = {abs(inl_value):.5f}")
             print(f"# worst {tag} boundary DNL {value:+.4f} LSB into code {code}, INL {inl_value:+.4f} at {inl_code}")
+    return sweeps
+
+
+def decision_words(word_a, word_b):
+    """Read-back of the two operating points of preamp_points()."""
+    return {"decision": (word_a, word_b), "decision_step": (word_a + 1 if word_a < 63 else word_a - 1, word_b)}
+
+
+def deck_preamp(work, macro_log, cal_log, vdd, vddd):
+    """Largest difference in uV between the two decks' preamp outputs just before the same strobe,
+    each referred to the input through its own deck's gain at the decision point."""
+    readings = {}
+    for deck, log, level in (("whole deck", macro_log, vddd), ("calibration deck", cal_log, vdd)):
+        gain = preamp_gain(log, deck)
+        trace = "strobes_macro.txt" if deck == "whole deck" else "strobes_reduced.txt"
+        found = strobe_readings(work / trace, level)
+        if len(found) != STROBES:
+            raise SystemExit(f"{deck}: {len(found)} strobes in the calibration transient, expected {STROBES}")
+        readings[deck] = [(time, output / gain * 1e6) for time, output in found]
+    worst, worst_index = 0.0, 0
+    for index, ((time, whole), (time_reduced, reduced)) in enumerate(zip(readings["whole deck"],
+                                                                         readings["calibration deck"])):
+        if abs(time - time_reduced) > 1e-9:
+            raise SystemExit(f"strobe {index + 1} at {time * 1e6:.4f} us in the whole deck and "
+                             f"{time_reduced * 1e6:.4f} us in the calibration deck")
+        if abs(whole - reduced) > worst:
+            worst, worst_index = abs(whole - reduced), index
+    time, whole = readings["whole deck"][worst_index]
+    reduced = readings["calibration deck"][worst_index][1]
+    print(f"# {2 * STROBES} strobes at equal times; largest preamp difference at strobe {worst_index + 1} "
+          f"({time * 1e6:.2f} us): {whole:+.2f} uV whole deck, {reduced:+.2f} uV calibration deck, input-referred")
+    return worst
+
+
+def reference_pins(tag, codes, path):
+    """VREFH and VREFL after their 10 Ohm, keyed by code."""
+    pins = {}
+    part = path / f"pins_{tag}.part"
+    if not part.exists():
+        raise SystemExit(f"no {part.name}")
+    for number, line in enumerate(part.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 4:
+            raise SystemExit(f"{part.name}:{number}: expected index, VREFH, index, VREFL, got {line!r}")
+        pins[codes[round(float(fields[0]))]] = (float(fields[1]), float(fields[3]))
+    return pins
+
+
+def end_errors(sweep_data, pins):
+    """Offset and gain error in LSB against the datasheet's line VREFL + (CODE + 0.5) LSB, with LSB
+    (VREFH - VREFL) / 1024 from the pin voltages at each end code."""
+    last = linearity.CODES - 1
+    for code in (0, last):
+        if code not in pins or code not in sweep_data:
+            raise SystemExit(f"no output or pin voltages at code {code}")
+        print(f"# code {code}: VOUT {sweep_data[code]:.6f} V, pins VREFH {pins[code][0]:.6f} V, "
+              f"VREFL {pins[code][1]:.6f} V")
+
+    def ideal(code):
+        high, low = pins[code]
+        return low + (code + 0.5) * (high - low) / linearity.CODES
+
+    lsb = (pins[0][0] - pins[0][1]) / linearity.CODES
+    offset = (sweep_data[0] - ideal(0)) / lsb
+    gain = ((sweep_data[last] - sweep_data[0]) - (ideal(last) - ideal(0))) / lsb
+    print(f"offset_error_lsb = {offset:.5f}")
+    print(f"gain_error_lsb = {gain:.5f}")
 
 
 def alignment(cal_log, sweep_log):
-    """Largest difference in uV between the two decks' FA - T16 and FB - T16."""
+    """Largest difference in uV between the two decks' FA - T16 and FB - T16, and between their preamp
+    outputs at words 000000 and 111111 and at the words found, referred to the input."""
+    preamp = {}
+    for deck, log in (("calibration", cal_log), ("whole", sweep_log)):
+        gain = preamp_gain(log, f"{deck} deck")
+        for tag in ("word0", "word63", "decision"):
+            preamp[deck, tag] = float(one_match(log, rf"^PREAMP_POINT {tag} (\S+)(?: \S+)?$")) / gain * 1e6
+    worst_preamp = 0.0
+    for tag in ("word0", "word63", "decision"):
+        print(f"# preamp output at {tag}, input-referred: {preamp['calibration', tag]:+.3f} uV calibration deck, "
+              f"{preamp['whole', tag]:+.3f} uV whole deck")
+        worst_preamp = max(worst_preamp, abs(preamp["calibration", tag] - preamp["whole", tag]))
+    print(f"align_preamp_uv = {worst_preamp:.4f}")
+
     offsets = {}
     for deck, log in (("calibration", cal_log), ("sweep", sweep_log)):
         for word in (0, 63):
@@ -523,29 +749,41 @@ def main():
                        deck_body(vdd, vddd, None), linearity_control(vddd))
         word_a, word_b = report_calibration(log)
         checked = check_read_back(log, {"calibration": (word_a, word_b), "trimmed": (word_a, word_b),
-                                        "untrimmed": (32, 32)})
+                                        "untrimmed": (32, 32), **decision_words(word_a, word_b)})
         print(f"# trim pins read back after {checked} analyses, all equal to the words applied")
         report_sweeps(log, None, work)
+
+        # the boundaries bench's calibration deck at this corner, then both transients strobe by strobe
+        cal_log = run_deck(work, "calibration", "* dobbin-taps linearity: the boundaries bench's calibration deck",
+                           cal_deck_body(vdd, vddd, os.environ["SIGNOFF_NETLIST"]), linearity_cal_control(vdd))
+        reduced = [round(float(value)) for value in one_match(cal_log, r"^WORDS (\S+) (\S+)$")]
+        busy, fail, _ = (round(float(value)) for value in one_match(cal_log, r"^END (\S+) (\S+) (\S+)$"))
+        print(f"# calibration deck: words {reduced[0]} and {reduced[1]}, CAL_BUSY {busy}, CAL_FAIL {fail}")
+        check_read_back(cal_log, {"calibration": tuple(reduced), **decision_words(*reduced)})
+        print(f"deck_word_steps = {abs(reduced[0] - word_a) + abs(reduced[1] - word_b)}")
+        print(f"deck_preamp_uv = {deck_preamp(work, log, cal_log, vdd, vddd):.4f}")
         return
 
     codes = linearity.boundary_codes()
     cal_log = run_deck(work, "calibration", "* dobbin-taps boundaries: calibration by dac_cal on cal_core",
                        cal_deck_body(vdd, vddd, os.environ["SIGNOFF_NETLIST"]), boundaries_cal_control(vdd, vddd))
     word_a, word_b = report_calibration(cal_log)
-    checked = check_read_back(cal_log, {"calibration": (word_a, word_b), "word0": (0, 0), "word63": (63, 63)})
+    checked = check_read_back(cal_log, {"calibration": (word_a, word_b), "word0": (0, 0), "word63": (63, 63),
+                                        **decision_words(word_a, word_b)})
     print(f"# calibration deck: trim lines read back after {checked} analyses, all equal to the words applied")
 
     sweep_log = run_deck(work, "sweep", "* dobbin-taps boundaries: residual and boundary sweeps on dac_trimmed",
                          sweep_deck_body(vdd, vddd, codes), boundaries_sweep_control(vdd, vddd, codes, word_a, word_b))
     checked = check_read_back(sweep_log, {"word0": (0, 0), "word63": (63, 63), "trimmed": (word_a, word_b),
-                                          "untrimmed": (32, 32)})
+                                          "untrimmed": (32, 32), **decision_words(word_a, word_b)})
     print(f"# whole deck: trim lines read back after {checked} analyses, all equal to the words applied")
     print(f"align_uv = {alignment(cal_log, sweep_log):.4f}")
 
     residuals = {tag: float(one_match(sweep_log, rf"^RESIDUAL {tag} (\S+)$")) for tag in ("untrimmed", "trimmed")}
     print(f"residual_offset_mv = {abs(residuals['trimmed']):.5f}")
     print(f"residual_offset_untrimmed_mv = {abs(residuals['untrimmed']):.5f}")
-    report_sweeps(sweep_log, codes, work)
+    sweeps = report_sweeps(sweep_log, codes, work)
+    end_errors(sweeps["trimmed"], reference_pins("trimmed", codes, work))
 
 
 if __name__ == "__main__":
