@@ -149,8 +149,9 @@ xload_o ib_o ib_o 0 0 sg13_hv_nmos w=40u l=2u ng=8 m=1
 ccmp cmp 0 5f
 {fine_load}
 
-* The fine string's inner nodes meet nothing but rppd units here, and from 0 V the first Newton attempt
-* of each operating point drove them past the model's vmax, thousands of warnings a log. They start at T16.
+* The fine string's inner nodes meet nothing but rppd units here. From 0 V the first Newton attempt of
+* each operating point drove them past the model's vmax, 564 and 5,578 warnings in two logs at tt, so
+* they start at T16.
 {nodeset}
 """
 
