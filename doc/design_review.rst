@@ -478,3 +478,161 @@ Review of the plan for releases 0.4 and 0.5
        ``pd_vout_low`` (19.9 uA) and ``pd_vdda_current`` (1,500 uA) at tt. No slip was found that
        pulls the IBIAS pin below VSS, so ``pd_ibias_low`` was not tried on a copy.
      - ``power_down``, ``settling``; the miss stays listed here.
+
+Review of release 0.4 part 1
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - No row saw a failed calibration in the boundaries bench, where 32/32 would have passed every
+       boundaries row in 5 of 24 runs.
+     - Serious
+     - Rows ``boundaries_cal_done`` and ``boundaries_cal_no_fail`` at every corner and sample. A
+       run whose CAL_BUSY never falls now prints ``cal_busy = 1`` rather than stopping on a failed
+       measurement. On copies at tt (two samples, ``signoff sim ... boundaries``, patches in
+       ``tests/tries``): the comparator's inputs swapped and buffer B's trim held both gave CAL_FAIL
+       high and failed ``boundaries_cal_no_fail``, while sample 1 passed every other boundaries row;
+       the transient stopped at 55 us (in buffer B's last bit) and at 30 us both failed
+       ``boundaries_cal_done``, the first with every other row met.
+     - ``boundaries`` at every corner and sample.
+   * - G2, Q2
+     - The reduced calibration deck was shown equal to the whole macro at tt only, and equal words
+       alone would pass a 0.15 mV difference.
+     - Serious
+     - The linearity bench also runs the boundaries bench's calibration deck at its corner and reads
+       the comparator preamp's differential output just before each of the 64 strobes of each
+       transient (128 in all; any other count, or strobes more than 1 ns apart, fails the bench),
+       referred to the input through each deck's preamp gain, the chord over one trim step at the
+       words found. Row ``cal_deck_preamp`` holds the largest difference at 20 uV and
+       ``cal_deck_words`` the words equal. The boundaries alignment points add the preamp output,
+       row ``boundaries_preamp_alignment`` at 5 uV. A copy whose calibration deck loads FA (or FB)
+       with 30 MOhm, about 32 nA, read 47.7 uV with the words equal and failed the row. Listed
+       miss: one trim line's bridge at 2.5 V in place of VDDA level, tried on bits 5 and 0 of each
+       buffer, read 6.4, 6.8, 0.78 and 0.83 uV and passed. A 2.5 V gate still turns its NMOS switch
+       fully on, so the static trim is unchanged and only the switching kick differs, which has
+       decayed by the next strobe.
+     - ``linearity`` at every corner; ``boundaries`` at every corner and sample.
+   * - G3, Q3
+     - The model's Monte Carlo drew no part-to-part offset against level or output resistance, and
+       could not place CI's boundaries samples.
+     - Serious
+     - G3_FIX
+     - ``model_mc``; ``make monte-carlo``; ``doc/performance.py``.
+   * - G4
+     - The INL at the boundary codes had 12% margin (0.876 LSB at tt sample 6 then, 0.799 in the
+       run of ``e0e2fcf``), a bow from the coarse units' draw.
+     - Serious
+     - Coarse units of 8u x 30.74u (246 um2, the same resistance), the replica's half units alike.
+       Rerun at every corner and seed before and after (design notes, "INL at the boundary codes
+       with 12% margin"): the worst fell from 0.799 to 0.466 LSB, and every sample fell.
+     - ``boundaries``, row ``inl_boundary``, at every corner and sample.
+   * - G5
+     - Untrimmed DNL was printed but in no row and no table.
+     - Minor
+     - Reported row ``dnl_untrimmed`` on the linearity bench at every corner; it sits beside DNL in
+       the performance table.
+     - ``linearity``.
+   * - G6
+     - Settling could not see a stuck low code bit.
+     - Serious
+     - Finals held within 0.55 LSB of their ideal levels from the pin voltages, and a carry step
+       528 to 495 (design notes, "Settling blind to a stuck low code bit"). Copies with bit 0 and
+       bit 9 stuck at either level fail it at tt, bit 0 low at ff_hot too, and bit 3 at the slow
+       corners. These are recorded once here and in the design notes, not as fault entries.
+     - ``settling`` at every corner.
+   * - G7
+     - Nothing checked the settle interval between a trim write and the first strobe.
+     - Serious
+     - The logic bench fails any strobe less than three clocks after a change of either trim word
+       or ``sel_b``. A ``dac_cal`` writing the trial word on the strobe's own edge fails it (905
+       failed checks), and so do the neighbours tried (design notes, "Trim written on the strobe
+       edge passed the logic bench").
+     - ``logic``, row ``logic_bench``; ``tests/test_logic_settle.py`` applies that patch to a copy.
+   * - G8
+     - The datasheet left out what an integrator needs and what is not guaranteed.
+     - Serious
+     - Reported rows ``offset_error`` and ``gain_error`` from the boundaries sweep's codes 0 and 1023
+       against the pin voltages at every corner and sample. The datasheet gains the table of lines
+       between ``dac_cal`` and the core, an electrical limits table (clock range, settle time, the
+       wait before reset release, VDDD current from the flow bench's OpenSTA estimate, VDDA current
+       while calibrating from the ``startup`` bench), what VOUT does during calibration and retries,
+       the CAL_START corner cases, a status column in the performance table (the missed stretch
+       row on 1 us settling now says so) and a section on what this release does not guarantee. The
+       comparator's "powered only while calibrating" now says that its bias branch stays on with EN
+       high.
+     - ``boundaries``, ``startup`` (rows ``startup_cal_current``, ``startup_cal_vout``), ``flow``
+       (row ``flow_vddd_current``); the datasheet.
+   * - G9
+     - Figures disagreed between documents.
+     - Minor
+     - ``doc/performance.py`` also writes ``doc/figures.rst``, substitutions for every row's worst
+       figure and each entry, which the datasheet includes, so a figure that the datasheet shares
+       with the tables comes from the same run. Figures in the design notes and the datasheet that
+       come from other runs name their run.
+     - ``doc/performance.py`` on the clean-clone run.
+   * - G, minor
+     - The plots, stale reasons and small gaps of the review's minor points.
+     - Minor
+     - A boundaries plot of the sample where the trims move the INL most, beside the nominal
+       linearity plot; the output loop plotted at its least-margin code, which the stability bench
+       names; ``make plots`` draws the GDS beside the run it names, not this checkout's; the MSL
+       switches' currents (0.125 to 4 uA by bit), MU0's "1 unit" and MN4's cascode current made
+       true; ``dac_cal``'s sampling comment counts two edges; the calibration deck's vmax warnings
+       gone (a nodeset of the fine string at T16; at tt its log went from 517 kB with 5,578 warning lines to
+       23 kB with none); the crossings
+       table written by ``doc/crossings.py`` with its commit; the flow and logic rows' where no longer
+       reads tt; ``settling_post.py``'s worst-of pairs tested in both orders; ``fine_load`` selects
+       the units on the chain from FA to FB, tested with tied dummies and a missing unit.
+     - ``tests/test_plots.py``, ``tests/test_settling_post.py``, ``tests/test_fine_load.py``;
+       ``make plots``; ``make crossings``.
+
+Review of the plan for release 0.5
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1
+     - No check sees the coarse string's wiring, and a fold cancels a gradient only at T16.
+     - Serious
+     - Open: it belongs to the drawn coarse string of release 0.5 part 2.
+     - ``signoff/pending``.
+   * - Q2
+     - Equal words cannot show that the two calibration decks agree.
+     - Serious
+     - See G2 above.
+     - ``linearity``, row ``cal_deck_preamp``.
+   * - Q3
+     - The Monte Carlo cannot place CI's boundaries samples.
+     - Serious
+     - See G3 above.
+     - ``doc/performance.py``.
+   * - Q4
+     - A tree row on the tree alone limits the wrong resistance.
+     - Serious
+     - ``ibuf_range`` measures the largest resistance into either buffer's input over the 32 coarse
+       codes with the string, both trees and the cal switch in place, and runs the margin behind it
+       (21.4 kOhm at tt, 34.4 kOhm at ss_hot; design notes, "Buffer source resistance taken from the
+       tree alone"). The review's 34.4 kOhm is this whole figure, string included, so the tree alone
+       is about 22 kOhm there. The stability bench adds buffer A on T22 (code 672). Texts that called
+       28.4 kOhm the most now give the measured figures.
+     - ``ibuf_range`` (rows ``ibuf_pm_alone``, ``ibuf_source``), ``stability``.
+   * - Q5
+     - Dropping a drawn cell's wire loads would drop routes that nothing extracts.
+     - Serious
+     - Nothing is drawn in part 1, so every estimate stays; part 2 keeps those between cells.
+     - Release 0.5 part 2.
