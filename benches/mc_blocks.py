@@ -14,6 +14,12 @@ LSB = 1.5 / 1024
 SEGMENT = 1.5 / 32
 MID_LEVEL = 0.95
 
+# Buffer levels: the taps at both ends, their neighbours and T16, each with a load current out of the
+# output and then into it. The offset is the mean of the two, which matched a run without load within 1 nV.
+LEVEL_TAPS = [0, 1, 16, 31, 32]
+LOAD_CURRENT = 50e-9
+REPEAT_TOLERANCE = 10e-6
+
 STRING_COPIES = 8
 BUFFER_COPIES = 32
 COMPARATOR_COPIES = 32
@@ -179,6 +185,33 @@ def strings(work, env, figures, notes):
     notes.append(f"fine unit step {mean([mean(row) for row in steps]) * 1e3:.4f} mV")
 
 
+def level_expression():
+    """Tap number of the sweep index v(level) as a B-source expression: two points a level, LEVEL_TAPS
+    in turn."""
+    expression = str(LEVEL_TAPS[-1])
+    for index in range(len(LEVEL_TAPS) - 2, -1, -1):
+        expression = f"(v(level) < {2 * index + 1.5} ? {LEVEL_TAPS[index]} : {expression})"
+    return expression
+
+
+def load_expression():
+    """Load direction of the sweep index v(level): +1 (out of the output) at even points, -1 at odd
+    points, and none while v(on) is low."""
+    return "v(on) * (1 - 2 * (floor(v(level) + 0.5) - 2 * floor((v(level) + 0.5) / 2)))"
+
+
+def tap_level(tap):
+    return 0.2 + tap * SEGMENT
+
+
+def closed_loop_resistance(out_loaded, in_loaded, current=LOAD_CURRENT):
+    """Output resistance in Ohm from the output voltages with current flowing out of the output and the
+    same current flowing into it."""
+    if not current > 0:
+        raise ValueError(f"load current {current} is not positive")
+    return (in_loaded - out_loaded) / (2 * current)
+
+
 def buffers_deck(vdd):
     lines = [f"vdda vdda 0 {vdd}"]
 
@@ -198,7 +231,9 @@ def buffers_deck(vdd):
                   f"rt{bit} t{bit}_s t{bit} 1k", f"rtb{bit} tb{bit}_s tb{bit} 1k"]
     trims = " ".join(f"t{bit}" for bit in range(5, -1, -1)) + " " + " ".join(f"tb{bit}" for bit in range(5, -1, -1))
 
-    lines.append(f"vin in_s 0 {MID_LEVEL}")
+    # input level and load direction from one index, T16 (MID_LEVEL) without load for the trim sweep
+    lines += [f"vlevel level 0 {2 * LEVEL_TAPS.index(16)}", "von on 0 0",
+              f"bin in_s 0 v = 0.2 + {SEGMENT} * {level_expression()}", f"bdirection load 0 v = {load_expression()}"]
     for copy in range(BUFFER_COPIES):
         lines += [f"ibias{copy} vdda ibias{copy} 10u", f"rbias{copy} vdda ibias{copy} 10meg",
                   f"xbias{copy} ibias{copy} tap_mid tap_midh ib_a{copy} ib_b{copy} ib_o{copy} ib_c{copy} "
@@ -209,15 +244,20 @@ def buffers_deck(vdd):
                   f"xload_t{copy} itrim_b{copy} itrim_b{copy} 0 0 sg13_hv_nmos w=8u l=4u ng=1 m=1",
                   f"rin{copy} in_s in{copy} 20k",
                   f"xbuf{copy} in{copy} out{copy} out{copy} {trims} ib_a{copy} itrim_a{copy} vdda 0 ibuf",
-                  f"cw_out{copy} out{copy} 0 150f"]
+                  f"cw_out{copy} out{copy} 0 150f",
+                  f"bload{copy} out{copy} 0 i = {LOAD_CURRENT} * v(load)"]
     return "\n".join(lines)
 
 
-def buffers(work, env, figures, notes):
+def buffers(work, env, figures, notes, copies=None):
     names = [name for copy in range(BUFFER_COPIES) for name in (f"v(in{copy})", f"v(out{copy})")]
-    control = "\n".join([f"dc vword 0 {len(WORDS) - 1} 1", f"wrdata buffers.txt {' '.join(names)}"])
+    # Both load directions at one level come one after the other, so the sweep jumps between levels
+    # only five times.
+    control = [f"dc vword 0 {len(WORDS) - 1} 1", f"wrdata buffers.txt {' '.join(names)}", "destroy",
+               f"alter vword dc = {WORDS.index(32)}", "alter von dc = 1",
+               f"dc vlevel 0 {2 * len(LEVEL_TAPS) - 1} 1", f"wrdata levels.txt {' '.join(names)}", "destroy"]
     run_ngspice(work, "buffers", "* dobbin-taps mismatch: interpolation buffers on their own bias blocks",
-                buffers_deck(env["vdd"]), control, env, f"{EXACT} {KLU}")
+                buffers_deck(env["vdd"]), "\n".join(control), env, f"{EXACT} {KLU}")
     _, columns = read_table(work / "buffers.txt", names)
     if any(len(column) != len(WORDS) for column in columns):
         raise SystemExit(f"the buffer sweep does not have {len(WORDS)} points")
@@ -248,6 +288,49 @@ def buffers(work, env, figures, notes):
     notes.append(f"buffer offset mean {mean(offsets):+.4f} mV at trim 100000, trim step mean {mean(steps):.5f} mV")
     notes.append("bit weight means " + ", ".join(f"bit{bit} {mean(weights[bit]):.5f} mV" for bit in range(5, -1, -1)))
     notes.append(f"single bits add up to trim 111111 within {misfit * 1e3:.1f} uV")
+    levels(work, figures, notes, copies, [offset * 1e-3 for offset in offsets])
+
+
+def levels(work, figures, notes, copies, offsets_t16):
+    """Offset and closed-loop output resistance of every buffer copy at each of LEVEL_TAPS, trim 100000."""
+    names = [name for copy in range(BUFFER_COPIES) for name in (f"v(in{copy})", f"v(out{copy})")]
+    _, columns = read_table(work / "levels.txt", names)
+    if any(len(column) != 2 * len(LEVEL_TAPS) for column in columns):
+        raise SystemExit(f"the buffer level sweep does not have {2 * len(LEVEL_TAPS)} points")
+
+    measured, repeat = [], 0.0
+    for copy in range(BUFFER_COPIES):
+        offset, rcl = {}, {}
+        for index, tap in enumerate(LEVEL_TAPS):
+            levels_seen = columns[2 * copy][2 * index:2 * index + 2]
+            if any(abs(level - tap_level(tap)) > 1e-3 for level in levels_seen):
+                raise SystemExit(f"buffer copy {copy} has its input at {levels_seen} V for tap T{tap}")
+            level = levels_seen[0]
+            out_loaded, in_loaded = columns[2 * copy + 1][2 * index:2 * index + 2]
+            offset[tap] = (out_loaded + in_loaded) / 2 - level
+            rcl[tap] = closed_loop_resistance(out_loaded, in_loaded)
+            if not 0 < rcl[tap] < 1e6:
+                raise SystemExit(f"buffer copy {copy} at T{tap}: closed-loop output resistance {rcl[tap]:.4g} Ohm")
+        repeat = max(repeat, abs(offset[16] - offsets_t16[copy]))
+        measured.append({"offset": offset, "rcl": rcl})
+    if copies is not None:
+        copies["buffers"] = measured
+
+    # the level sweep at T16 and the trim sweep at 100000 are one operating point
+    if repeat > REPEAT_TOLERANCE:
+        raise SystemExit(f"buffer offsets at T16 differ by {repeat * 1e6:.2f} uV between the level and trim sweeps")
+
+    for tap in LEVEL_TAPS:
+        offsets = [entry["offset"][tap] * 1e3 for entry in measured]
+        resistances = [entry["rcl"][tap] for entry in measured]
+        figures[f"ibuf_offset_t{tap}_mean_mv"] = mean(offsets)
+        figures[f"ibuf_offset_t{tap}_sigma_mv"] = stdev(offsets)
+        if tap != 16:
+            shape = [(entry["offset"][tap] - entry["offset"][16]) * 1e3 for entry in measured]
+            figures[f"ibuf_shape_t{tap}_sigma_mv"] = stdev(shape)
+        figures[f"ibuf_rcl_t{tap}_mean_kohm"] = mean(resistances) / 1e3
+        figures[f"ibuf_rcl_t{tap}_sigma_pct"] = 100 * stdev(resistances) / mean(resistances)
+    notes.append(f"buffer offsets at T16 in the level sweep against the trim sweep: within {repeat * 1e6:.3f} uV")
 
 
 def search_rate():
@@ -367,26 +450,27 @@ def comparators(work, env, figures, notes):
     notes.append(f"preamp gain {gain:.2f}, noise of the preamp and its sources from 1 kHz")
 
 
-def measure(work: Path, notes=None) -> dict:
-    """Runs every block's copies in work and returns the figures. Comment lines are added to notes."""
+def measure(work: Path, notes=None, copies=None) -> dict:
+    """Runs every block's copies in work and returns the figures. Comment lines are added to notes, and
+    each buffer copy's offset and output resistance by level to copies["buffers"]."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     env = environment()
     notes = [] if notes is None else notes
     figures = {}
     strings(work, env, figures, notes)
-    buffers(work, env, figures, notes)
+    buffers(work, env, figures, notes, copies)
     comparators(work, env, figures, notes)
     figures["zero_sigmas"] = sum(1 for name, value in figures.items()
                                  if "sigma" in name and (value == 0 or not math.isfinite(value)))
     return figures
 
 
-def report(work):
+def report(work, copies=None):
     """Measures the sigmas in work, prints them with the notes, and fails when any is zero or not
     finite, which is what the kit's nominal sections give."""
     notes = []
-    figures = measure(work, notes)
+    figures = measure(work, notes, copies)
     for note in notes:
         print(f"# {note}")
     for name, value in figures.items():

@@ -7,8 +7,10 @@ SIGNOFF_FOLDER holds the output folders of the three configurations (build/signo
 """
 
 import csv
+import math
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -188,6 +190,110 @@ def readme_table(table, commit):
     return "\n".join(lines + ["", README_END])
 
 
+# boundaries figures placed in the model's Monte Carlo, by the names that both benches print
+PLACED = ["inl_boundary_lsb", "dnl_boundary_lsb", "residual_offset_mv"]
+PERCENTILE_LINE = re.compile(r"^# percentile (\S+) (\S+) (p[0-9.]+|worst) = (\S+)$", re.M)
+
+
+def read_percentiles(log):
+    """{(state, figure): {percent: value}} from model_mc's percentile lines, the worst part under 100."""
+    table = {}
+    for state, figure, label, value in PERCENTILE_LINE.findall(log):
+        percent = 100.0 if label == "worst" else float(label[1:])
+        table.setdefault((state, figure), {})[percent] = float(value)
+    return table
+
+
+def read_figure(log, name):
+    """The one value that a bench printed as 'name = value'."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", log, re.M)
+    if len(found) != 1:
+        raise SystemExit(f"expected one line '{name} = ...', found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SystemExit(f"unparsable value in '{name} = {found[0]}'") from None
+    if not math.isfinite(value):
+        raise SystemExit(f"'{name} = {found[0]}' is not finite")
+    return value
+
+
+def placement(percentiles, value):
+    """(low, high, beyond): at least low % and under high % of the model's parts lie at or below value,
+    by nearest-rank percentiles; beyond is True where value exceeds the worst part."""
+    if 100.0 not in percentiles:
+        raise ValueError("the percentiles lack the worst part")
+    below = [percent for percent, level in percentiles.items() if level <= value]
+    above = [percent for percent, level in percentiles.items() if level > value]
+    low = max(below, default=0.0)
+    high = min(above, default=100.0)
+    return low, high, value > percentiles[100.0]
+
+
+def sample_folders(bench_folder):
+    """A bench's sample folders (tt_sample_3), corner by corner in the order of CORNERS, then by sample."""
+    def order(path):
+        corner, sample = path.name.rsplit("_sample_", 1)
+        return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), corner, int(sample))
+
+    folders = sorted(bench_folder.glob("*_sample_*"), key=order)
+    if not folders:
+        raise SystemExit(f"no sample folders in {bench_folder}")
+    return folders
+
+
+def where_of(folder):
+    corner, sample = folder.name.rsplit("_sample_", 1)
+    return f"{corner} sample {sample}"
+
+
+def write_placement(run, path):
+    """Adds to path where each boundaries sample of the run lies among the model_mc parts of each of its
+    samples, at or below which fraction and whether beyond the worst part."""
+    models = []
+    for folder in sample_folders(run / "spec" / "model_mc"):
+        log = (folder / "command.log").read_text() if (folder / "command.log").is_file() else ""
+        parts = re.findall(r"^# (\d+) parts drawn with seed", log, re.M)
+        percentiles = read_percentiles(log)
+        wanted = {percent for key in percentiles for percent in percentiles[key]} | {50.0, 90.0, 99.0, 100.0}
+        for figure in PLACED:
+            if set(percentiles.get(("trimmed", figure), {})) != wanted:
+                raise SystemExit(f"{folder}: the percentiles of the trimmed {figure} are missing or incomplete")
+        if len(parts) != 1:
+            raise SystemExit(f"{folder}: no single line giving the number of parts")
+        models.append((where_of(folder), int(parts[0]), percentiles))
+
+    samples = []
+    for folder in sample_folders(run / "spec" / "boundaries"):
+        log_path = folder / "command.log"
+        if not log_path.is_file():
+            raise SystemExit(f"no {log_path}")
+        log = log_path.read_text()
+        samples.append((where_of(folder), {figure: read_figure(log, figure) for figure in PLACED}))
+
+    counts = " and ".join(f"{count} parts at {where}" for where, count, _ in models)
+    text = (f"Each boundaries sample against the model's Monte Carlo after calibration (``model_mc``, {counts}). "
+            "A column gives the share of the model's parts at or below the sample, bracketed by the nearest-rank "
+            "percentiles that ``model_mc`` prints. The model runs at tt only, so a sample at another corner is "
+            "set against the tt distribution. A sample above the model's worst part is marked in the last column.")
+    lines = [""] + textwrap.wrap(text, 100) + ["", ".. list-table::", "   :header-rows: 1", "", "   * - Sample",
+                                               "     - Figure", "     - Value"]
+    lines += [f"     - Parts at or below, model {where}" for where, _, _ in models]
+    lines.append("     - Beyond the worst part")
+    for where, values in samples:
+        for figure in PLACED:
+            lines += [f"   * - {where}", f"     - ``{figure}``", f"     - {values[figure]:.4g}"]
+            beyond = []
+            for model_where, _, percentiles in models:
+                low, high, outside = placement(percentiles["trimmed", figure], values[figure])
+                lines.append("     - 100 %" if low == 100.0 else f"     - {low:g} to {high:g} %")
+                if outside:
+                    beyond.append(model_where)
+            lines.append(f"     - yes, model {' and '.join(beyond)}" if beyond else "     - no")
+    with open(path, "a") as file:
+        file.write("\n".join(lines) + "\n")
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: performance.py SIGNOFF_FOLDER COMMIT")
@@ -196,6 +302,7 @@ def main():
         raise SystemExit(f"not a commit: {commit}")
     table = collect(signoff)
     (ROOT / "doc" / "performance.rst").write_text(performance_rst(table, commit))
+    write_placement(signoff / "dobbin_taps", ROOT / "doc" / "performance.rst")
 
     readme = ROOT / "README.md"
     text = readme.read_text()

@@ -1,8 +1,12 @@
 """Measurements of the model benches: INL and DNL differences, trim step, CAL_FAIL, Monte Carlo yields and
 percentiles, and the pooled unit sigma."""
 
+import importlib.util
 import math
 import random
+import re
+import statistics
+import subprocess
 import sys
 from pathlib import Path
 
@@ -269,3 +273,355 @@ def test_transistor_sweeps_save_the_output():
     assert any("vout" in names for names in saves)
     tags = [line.split()[2] for line in lines if line.startswith("echo READBACK sweep_")]
     assert tags == ["sweep_calibrated"] + [f"sweep_{tag}" for tag, _, _ in model.FORCED]
+
+
+def test_closed_loop_resistance_known_answer():
+    # 1.2 kOhm: 50 nA out of the output drops it by 60 uV, 50 nA into it raises it by as much
+    assert mc_blocks.closed_loop_resistance(0.95 - 60e-6, 0.95 + 60e-6) == pytest.approx(1.2e3, rel=1e-6)
+    assert mc_blocks.closed_loop_resistance(0.95 - 60e-6, 0.95 + 60e-6, 100e-9) == pytest.approx(600, rel=1e-6)
+
+
+def test_closed_loop_resistance_in_both_orders_and_bad_current():
+    assert mc_blocks.closed_loop_resistance(0.95 + 60e-6, 0.95 - 60e-6) == pytest.approx(-1.2e3, rel=1e-6)
+    for current in (0.0, -50e-9):
+        with pytest.raises(ValueError):
+            mc_blocks.closed_loop_resistance(0.95, 0.95, current)
+
+
+def evaluate(expression, **nodes):
+    """A B-source expression of ternaries, floor and arithmetic, evaluated in Python."""
+    text = expression
+    for name, value in nodes.items():
+        text = text.replace(f"v({name})", repr(float(value)))
+    while "?" in text:
+        text = re.sub(r"\(([0-9.]+) < ([0-9.]+) \? ([0-9]+) : ([0-9]+)\)",
+                      lambda match: match.group(3) if float(match.group(1)) < float(match.group(2)) else match.group(4),
+                      text)
+    return eval(text, {"floor": math.floor})
+
+
+def test_level_and_load_expressions_pick_each_point():
+    # two points a level, out of the output first, then into it
+    for index, tap in enumerate(mc_blocks.LEVEL_TAPS):
+        for point, sign in ((2 * index, 1), (2 * index + 1, -1)):
+            assert evaluate(mc_blocks.level_expression(), level=point) == tap
+            assert evaluate(mc_blocks.load_expression(), level=point, on=1) == sign
+            assert evaluate(mc_blocks.load_expression(), level=point, on=0) == 0
+    assert evaluate(mc_blocks.level_expression(), level=2 * mc_blocks.LEVEL_TAPS.index(16)) == 16
+    assert mc_blocks.tap_level(16) == pytest.approx(mc_blocks.MID_LEVEL)
+
+
+def level_copies(count=32, offset_spread=1e-3, shape_spread=0.2e-3, rcl_spread=0.05, seed=7):
+    """Buffer copies with a random offset, a shape tilted against level and a scaled Rcl."""
+    rng = random.Random(seed)
+    copies = []
+    for _ in range(count):
+        offset, tilt, scale = rng.gauss(0, offset_spread), rng.gauss(0, shape_spread), 1 + rng.gauss(0, rcl_spread)
+        copies.append({"offset": {tap: offset + tilt * (tap - 16) / 16 for tap in mc_blocks.LEVEL_TAPS},
+                       "rcl": {tap: scale * (1000 + 20 * abs(tap - 16)) for tap in mc_blocks.LEVEL_TAPS}})
+    return copies
+
+
+def test_draw_levels_keeps_the_copies_covariance():
+    vectors = model_mc.level_vectors(level_copies())
+    rng = random.Random(11)
+    draws = [model_mc.draw_levels(rng, vectors) for _ in range(20000)]
+    offsets = [draw[0] for draw in draws]
+    assert statistics.fmean(offsets) == pytest.approx(statistics.fmean(vector[0] for vector in vectors), abs=2e-5)
+    assert statistics.stdev(offsets) == pytest.approx(statistics.stdev(vector[0] for vector in vectors), rel=0.03)
+
+    # T0 and T32 lie either side of T16 on one tilt, so their deviations are opposite and equal
+    low = [draw[1][0] for draw in draws]
+    high = [draw[1][32] for draw in draws]
+    assert statistics.correlation(low, high) == pytest.approx(-1.0, abs=1e-6)
+    shape_sigma = statistics.stdev(vector[0] - vector[0] + vector[1] for vector in vectors)
+    assert statistics.stdev(low) == pytest.approx(shape_sigma, rel=0.03)
+    assert all(draw[1][16] == 0.0 for draw in draws)
+    ratios = [draw[2][0] for draw in draws]
+    assert statistics.fmean(ratios) == pytest.approx(1.0, abs=1e-3)
+    assert statistics.stdev(ratios) == pytest.approx(statistics.stdev(vector[5] for vector in vectors), rel=0.03)
+
+
+def test_draw_levels_of_identical_copies_is_the_nominal_shape():
+    vectors = model_mc.level_vectors(level_copies(offset_spread=0, shape_spread=0, rcl_spread=0))
+    offset, shape, rcl = model_mc.draw_levels(random.Random(3), vectors)
+    assert offset == pytest.approx(0.0, abs=1e-15)
+    assert all(value == pytest.approx(0.0, abs=1e-15) for value in shape.values())
+    assert all(value == pytest.approx(1.0, abs=1e-12) for value in rcl.values())
+    with pytest.raises(ValueError):
+        model_mc.draw_levels(random.Random(3), vectors[:2])
+
+
+def test_interpolate_between_the_levels():
+    points = {0: 1.0, 1: 2.0, 16: 5.0, 31: -1.0, 32: 0.0}
+    assert [model_mc.interpolate(points, tap) for tap in (0, 1, 16, 31, 32)] == [1.0, 2.0, 5.0, -1.0, 0.0]
+    assert model_mc.interpolate(points, 6) == pytest.approx(3.0)
+    assert model_mc.interpolate(points, 26) == pytest.approx(1.0)
+    for tap in (-1, 33):
+        with pytest.raises(ValueError):
+            model_mc.interpolate(points, tap)
+
+
+def fake_base():
+    base = {"coarse": {k: k / 32 for k in range(33)}, "fine": {k: (k + 0.5) / 32 for k in range(32)}}
+    for side in "ab":
+        base[f"offset_{side}"] = {k: -12e-3 + 1e-6 * (k - 16) ** 2 for k in range(33)}
+        base[f"step_{side}"] = {bit * 33 + k: 0.375e-3 * (1 << bit) for bit in range(6) for k in range(33)}
+        base[f"rcl_{side}"] = {k: 1000.0 + 10 * abs(k - 16) for k in range(33)}
+    return base
+
+
+def fake_sigmas():
+    sigmas = {"coarse_unit_sigma_pct": 0.1, "fine_unit_sigma_pct": 0.37, "trim_step_mean_mv": 0.375,
+              "trim_step_sigma_pct": 6.0, "comp_offset_mean_mv": 0.0, "comp_offset_sigma_mv": 0.7,
+              "comp_noise_mv": 0.048}
+    sigmas.update({f"trim_bit{bit}_relative_sigma_pct": 0.5 for bit in range(6)})
+    return sigmas
+
+
+@pytest.mark.parametrize("side", "ab")
+def test_draw_part_takes_shape_and_rcl_from_the_copies(side):
+    base, sigmas = fake_base(), fake_sigmas()
+
+    # identical copies: every part has the nominal shape and Rcl, as the draw before the level runs did
+    vectors = model_mc.level_vectors(level_copies(offset_spread=0, shape_spread=0, rcl_spread=0))
+    rng = random.Random(5)
+    for _ in range(20):
+        params = model_mc.draw_part(rng, base, sigmas, vectors)
+        offsets = params[f"offset_{side}"]
+        assert all(offsets[k] - offsets[16] == pytest.approx(base[f"offset_{side}"][k] - base[f"offset_{side}"][16],
+                                                             abs=1e-12) for k in range(33))
+        assert params[f"rcl_{side}"] == pytest.approx(base[f"rcl_{side}"], rel=1e-12)
+
+    # copies with a tilt and an Rcl spread: T0 and T32 move against T16 part by part, and so does Rcl
+    vectors = model_mc.level_vectors(level_copies())
+    rng = random.Random(5)
+    parts = [model_mc.draw_part(rng, base, sigmas, vectors) for _ in range(400)]
+    for tap in (0, 32):
+        shapes = [part[f"offset_{side}"][tap] - part[f"offset_{side}"][16] for part in parts]
+        assert statistics.stdev(shapes) == pytest.approx(0.2e-3, rel=0.25)
+        ratios = [part[f"rcl_{side}"][tap] / base[f"rcl_{side}"][tap] for part in parts]
+        assert statistics.stdev(ratios) == pytest.approx(0.05, rel=0.25)
+    # interpolated half way from T16 to T0
+    shapes_8 = [part[f"offset_{side}"][8] - part[f"offset_{side}"][16] - base[f"offset_{side}"][8]
+                + base[f"offset_{side}"][16] for part in parts]
+    shapes_0 = [part[f"offset_{side}"][0] - part[f"offset_{side}"][16] - base[f"offset_{side}"][0]
+                + base[f"offset_{side}"][16] for part in parts]
+    assert shapes_8 == pytest.approx([value / 2 for value in shapes_0], abs=1e-12)
+
+
+def test_the_two_buffers_draw_apart():
+    vectors = model_mc.level_vectors(level_copies())
+    params = model_mc.draw_part(random.Random(9), fake_base(), fake_sigmas(), vectors)
+    assert params["offset_a"][0] != params["offset_b"][0]
+    assert params["rcl_a"][0] != params["rcl_b"][0]
+
+
+@pytest.mark.parametrize("code", [31, 32, 991, 992, 511, 512])
+def test_inl_boundary_sees_a_bump_at_each_boundary_code(code):
+    assert model_mc.inl_boundary(ramp({code: 0.4})) == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("code", [30, 33, 300, 990])
+def test_inl_boundary_leaves_other_codes_out(code):
+    assert model_mc.inl_boundary(ramp({code: 0.4})) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_inl_boundary_of_a_truncated_sweep_fails():
+    truncated = ramp()
+    del truncated[32]
+    with pytest.raises(KeyError):
+        model_mc.inl_boundary(truncated)
+
+
+def fake_kit(tmp_path, smm_rsh="1.5", smm_w="0.01", smm_l="0.01", rzspec="35e-6", section="res_typ_mismatch"):
+    (tmp_path / "cornerRES.lib").write_text(
+        f".LIB {section}\n  .param rsh_rppd  = 260.0\n\n.include resistors_mod_mismatch.lib\n.ENDL {section}\n")
+    (tmp_path / "resistors_mod_mismatch.lib").write_text(
+        ".subckt rhigh 1 2 bn\n+smm_rsh=5\n+smm_w=0.01\n+smm_l=0.01\n.ends rhigh\n\n"
+        f".subckt rppd 1 2 bn\n+rzspec={rzspec}\n+xw=0.006\n+smm_rsh={smm_rsh} ; relative [%]\n"
+        f"+smm_w={smm_w}  ; absolute [um]\n+smm_l={smm_l}\n.ends rppd\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt sample 1\n.lib {tmp_path / 'cornerRES.lib'} res_typ_mismatch\n")
+    return header
+
+
+def test_unit_area_law_known_answers(tmp_path):
+    # sheet term alone, no heads: 1.5 % um over the square root of 8.006 um by 30.74 um
+    header = fake_kit(tmp_path, smm_w="0", smm_l="0", rzspec="0")
+    sigma, law = model_mc.unit_area_law(8e-6, 30.74e-6, header)
+    assert sigma == pytest.approx(1.5 / math.sqrt(8.006 * 30.74), rel=1e-9)
+    assert law["smm_rsh"] == 1.5 and law["rsh"] == 260.0
+
+    # the kit's values: the resized unit near 0.098 %, the old 4 um by 15.25 um unit near 0.20 %
+    header = fake_kit(tmp_path)
+    assert model_mc.unit_area_law(8e-6, 30.74e-6, header)[0] == pytest.approx(0.0980, abs=2e-4)
+    assert model_mc.unit_area_law(4e-6, 15.25e-6, header)[0] == pytest.approx(0.2013, abs=2e-4)
+
+
+def test_unit_area_law_without_the_kit_fails(tmp_path):
+    header = fake_kit(tmp_path, section="res_nokit")
+    with pytest.raises(SystemExit):
+        model_mc.unit_area_law(8e-6, 30.74e-6, header)
+    header.write_text("* no resistor library\n")
+    with pytest.raises(SystemExit):
+        model_mc.unit_area_law(8e-6, 30.74e-6, header)
+    header = fake_kit(tmp_path)
+    (tmp_path / "resistors_mod_mismatch.lib").write_text(".subckt rppd 1 2 bn\n+smm_w=0.01\n.ends rppd\n")
+    with pytest.raises(SystemExit):
+        model_mc.unit_area_law(8e-6, 30.74e-6, header)
+
+
+def test_coarse_unit_size(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    units = "".join(f"XR{k + 1} T{k} T{k + 1} VSS rppd w=8e-06 l=3.074e-05 m=1 b=0\n" for k in range(3))
+    netlist.write_text(f".subckt coarse_string VREFH VREFL T0 T1 T2 T3\n{units}.ends\n"
+                       ".subckt fine_string FA FB\nXR1 FA S0 VSS rppd w=5e-07 l=2.767e-05 m=1 b=0\n.ends\n")
+    assert model_mc.coarse_unit_size(netlist) == (8e-6, 3.074e-5)
+    netlist.write_text(f".subckt coarse_string VREFH VREFL T0 T1 T2 T3\n{units}"
+                       "XR9 T3 T4 VSS rppd w=4e-06 l=1.525e-05 m=1 b=0\n.ends\n")
+    with pytest.raises(SystemExit):
+        model_mc.coarse_unit_size(netlist)
+    netlist.write_text(".subckt fine_string FA FB\n.ends\n")
+    with pytest.raises(SystemExit):
+        model_mc.coarse_unit_size(netlist)
+
+
+def test_percentile_lines_carry_every_figure_and_state():
+    figures = [part(inl=value / 100, boundary=value / 200) for value in range(1, 101)]
+    for entry, value in zip(figures, range(1, 101)):
+        entry["inl_boundary_trimmed"] = entry["inl_boundary_untrimmed"] = value / 400
+    lines = model_mc.percentile_lines(figures)
+    assert len(lines) == 2 * len(model_mc.FIGURES) * (len(model_mc.PERCENTS) + 1)
+    assert "# percentile trimmed inl_lsb p50 = 0.50000" in lines
+    assert "# percentile trimmed inl_lsb p99 = 0.99000" in lines
+    assert "# percentile trimmed inl_lsb worst = 1.00000" in lines
+    assert "# percentile untrimmed inl_boundary_lsb p90 = 0.22500" in lines
+    assert "# percentile trimmed dnl_boundary_lsb p99.9 = 0.50000" in lines
+
+
+def write_levels(folder, offsets, resistances, shift_t16=0.0, signs=(1, -1)):
+    """levels.txt as wrdata writes it, every copy at the given offsets and Rcl, each level with the load
+    out of the output and then into it."""
+    names = [name for copy in range(mc_blocks.BUFFER_COPIES) for name in (f"v(in{copy})", f"v(out{copy})")]
+    lines = ["v(level) " + " ".join(names)]
+    for index, tap in enumerate(mc_blocks.LEVEL_TAPS):
+        for point, sign in enumerate(signs):
+            fields = [f"{2 * index + point}"]
+            for copy in range(mc_blocks.BUFFER_COPIES):
+                level = mc_blocks.tap_level(tap)
+                out = level + offsets[copy][tap] + (shift_t16 if tap == 16 else 0.0) \
+                    - sign * mc_blocks.LOAD_CURRENT * resistances[copy][tap]
+                fields += [f"{level:.12e}", f"{out:.12e}"]
+            lines.append(" ".join(fields))
+    (folder / "levels.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_levels_read_offset_and_rcl_of_every_copy(tmp_path):
+    copies = level_copies(count=mc_blocks.BUFFER_COPIES)
+    offsets = [copy["offset"] for copy in copies]
+    resistances = [copy["rcl"] for copy in copies]
+    write_levels(tmp_path, offsets, resistances)
+    figures, notes, measured = {}, [], {}
+    mc_blocks.levels(tmp_path, figures, notes, measured, [offset[16] for offset in offsets])
+    for copy, entry in enumerate(measured["buffers"]):
+        for tap in mc_blocks.LEVEL_TAPS:
+            assert entry["offset"][tap] == pytest.approx(offsets[copy][tap], abs=1e-9)
+            assert entry["rcl"][tap] == pytest.approx(resistances[copy][tap], rel=1e-5)
+    assert figures["ibuf_offset_t0_sigma_mv"] == pytest.approx(
+        statistics.stdev(offset[0] * 1e3 for offset in offsets), rel=1e-6)
+    assert figures["ibuf_rcl_t32_mean_kohm"] == pytest.approx(
+        statistics.fmean(resistance[32] for resistance in resistances) / 1e3, rel=1e-5)
+    assert "ibuf_shape_t16_sigma_mv" not in figures
+    assert figures["ibuf_shape_t31_sigma_mv"] == pytest.approx(
+        statistics.stdev((offset[31] - offset[16]) * 1e3 for offset in offsets), rel=1e-5)
+
+
+def test_levels_fail_on_a_t16_that_disagrees_with_the_trim_sweep(tmp_path):
+    copies = level_copies(count=mc_blocks.BUFFER_COPIES)
+    offsets = [copy["offset"] for copy in copies]
+    write_levels(tmp_path, offsets, [copy["rcl"] for copy in copies], shift_t16=20e-6)
+    with pytest.raises(SystemExit):
+        mc_blocks.levels(tmp_path, {}, [], {}, [offset[16] for offset in offsets])
+
+
+def test_levels_fail_on_a_missing_or_short_sweep(tmp_path):
+    copies = level_copies(count=mc_blocks.BUFFER_COPIES)
+    offsets = [copy["offset"] for copy in copies]
+    write_levels(tmp_path, offsets, [copy["rcl"] for copy in copies])
+    table = tmp_path / "levels.txt"
+    table.write_text("\n".join(table.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(SystemExit):
+        mc_blocks.levels(tmp_path, {}, [], {}, [offset[16] for offset in offsets])
+    table.unlink()
+    with pytest.raises(SystemExit):
+        mc_blocks.levels(tmp_path, {}, [], {}, [offset[16] for offset in offsets])
+
+
+def test_levels_fail_on_a_load_of_the_wrong_sign(tmp_path):
+    # the load into the output first gives a negative Rcl
+    copies = level_copies(count=mc_blocks.BUFFER_COPIES)
+    offsets = [copy["offset"] for copy in copies]
+    write_levels(tmp_path, offsets, [copy["rcl"] for copy in copies], signs=(-1, 1))
+    with pytest.raises(SystemExit):
+        mc_blocks.levels(tmp_path, {}, [], {}, [offset[16] for offset in offsets])
+
+
+def liveness(module):
+    """Spread over parts of each buffer's offset shape at T0 and its Rcl at T32, against the nominal."""
+    base, sigmas = fake_base(), fake_sigmas()
+    vectors = module.level_vectors(level_copies())
+    rng = random.Random(13)
+    parts = [module.draw_part(rng, base, sigmas, vectors) for _ in range(200)]
+    spread = {}
+    for side in "ab":
+        nominal = base[f"offset_{side}"][0] - base[f"offset_{side}"][16]
+        spread[side, "shape"] = statistics.pstdev(part[f"offset_{side}"][0] - part[f"offset_{side}"][16] - nominal
+                                                  for part in parts)
+        spread[side, "rcl"] = statistics.pstdev(part[f"rcl_{side}"][32] / base[f"rcl_{side}"][32] for part in parts)
+    return spread
+
+
+PLANTED_DRAWS = {
+    "model_mc_nominal_shape": {("a", "shape"), ("a", "rcl"), ("b", "shape"), ("b", "rcl")},
+    "model_mc_nominal_shape_a": {("a", "shape"), ("a", "rcl")},
+    "model_mc_nominal_shape_b": {("b", "shape"), ("b", "rcl")},
+    "model_mc_nominal_offset_shape": {("a", "shape"), ("b", "shape")},
+    "model_mc_nominal_rcl": {("a", "rcl"), ("b", "rcl")},
+}
+
+
+def test_every_draw_is_live_in_the_product():
+    assert all(value > 1e-5 for value in liveness(model_mc).values())
+
+
+@pytest.mark.parametrize("patch", sorted(PLANTED_DRAWS))
+def test_planted_nominal_draws_are_seen(tmp_path, patch):
+    # the patch goes on a copy of model_mc.py, which is imported under its own name
+    copy = tmp_path / "benches"
+    copy.mkdir()
+    (copy / "model_mc.py").write_text((ROOT / "benches" / "model_mc.py").read_text())
+    applied = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{patch}.patch")],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    spec = importlib.util.spec_from_file_location(f"planted_{patch}", copy / "model_mc.py")
+    planted = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(planted)
+    spread = liveness(planted)
+    dead = {key for key, value in spread.items() if value < 1e-12}
+    assert dead == PLANTED_DRAWS[patch]
+    assert all(spread[key] > 1e-5 for key in set(spread) - dead)
+
+
+def test_levels_fail_on_an_input_at_the_wrong_level(tmp_path):
+    copies = level_copies(count=mc_blocks.BUFFER_COPIES)
+    offsets = [copy["offset"] for copy in copies]
+    write_levels(tmp_path, offsets, [copy["rcl"] for copy in copies])
+    table = tmp_path / "levels.txt"
+    lines = table.read_text().splitlines()
+    fields = lines[8].split()
+    fields[1] = f"{mc_blocks.tap_level(32):.12e}"
+    lines[8] = " ".join(fields)
+    table.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit):
+        mc_blocks.levels(tmp_path, {}, [], {}, [offset[16] for offset in offsets])
