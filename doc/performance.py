@@ -247,6 +247,11 @@ def where_of(folder):
     return f"{corner} sample {sample}"
 
 
+def listing(items):
+    """The items as one phrase, for example "a, b and c"."""
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def write_placement(run, path):
     """Adds to path where each boundaries sample of the run lies among the model_mc parts of each of its
     samples, at or below which fraction and whether beyond the worst part."""
@@ -271,7 +276,7 @@ def write_placement(run, path):
         log = log_path.read_text()
         samples.append((where_of(folder), {figure: read_figure(log, figure) for figure in PLACED}))
 
-    counts = " and ".join(f"{count} parts at {where}" for where, count, _ in models)
+    counts = listing([f"{count} parts at {where}" for where, count, _ in models])
     text = (f"Each boundaries sample against the model's Monte Carlo after calibration (``model_mc``, {counts}). "
             "A column gives the share of the model's parts at or below the sample, bracketed by the nearest-rank "
             "percentiles that ``model_mc`` prints. The model runs at tt only, so a sample at another corner is "
@@ -289,7 +294,7 @@ def write_placement(run, path):
                 lines.append("     - 100 %" if low == 100.0 else f"     - {low:g} to {high:g} %")
                 if outside:
                     beyond.append(model_where)
-            lines.append(f"     - yes, model {' and '.join(beyond)}" if beyond else "     - no")
+            lines.append(f"     - yes, model {listing(beyond)}" if beyond else "     - no")
     with open(path, "a") as file:
         file.write("\n".join(lines) + "\n")
 

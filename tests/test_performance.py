@@ -164,3 +164,9 @@ def test_run_without_model_or_boundaries_folders_fails(tmp_path):
     run = fake_run(tmp_path / "other", {"tt_sample_1": (0.3, 0.1, 0.1)}, models=())
     with pytest.raises(SystemExit):
         performance.write_placement(run, tmp_path / "performance.rst")
+
+
+def test_listing_of_one_two_and_four():
+    assert performance.listing(["tt sample 1"]) == "tt sample 1"
+    assert performance.listing(["a", "b"]) == "a and b"
+    assert performance.listing(["a", "b", "c", "d"]) == "a, b, c and d"
