@@ -160,7 +160,9 @@ SWEEP_BENCH = """\
 .include {root}/spice/cal_core.spice
 .include {root}/spice/dac_core.spice
 .include {root}/spice/dac_trimmed.spice
-.option method=gear reltol=1e-4 interp
+* reltol 1e-4 let VOUT off by about 0.1 mV at 1.3 to 1.7 V on a jump of the sweep, which read as
+* 0.19 LSB of boundary DNL at code 768 against 0.108 at 1e-6
+.option method=gear reltol=1e-6 vntol=1e-9 interp
 .option klu rshunt=1e12
 
 {supplies}
@@ -552,13 +554,17 @@ def run_deck(work, name, title, body, control_text):
     deck = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
                       body, control_text])
     (work / f"{name}.sp").write_text(deck + "\n")
-    with open(work / f"{name}.log", "w") as log_file:
+    # stderr goes to its own file: ngspice buffers stdout, and a warning written between two of its
+    # flushes once split an echoed line in a shared log, which then failed to parse
+    with open(work / f"{name}.log", "w") as log_file, open(work / f"{name}.err", "w") as error_file:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log_file,
-                                stderr=subprocess.STDOUT, text=True)
+                                stderr=error_file, text=True)
     log = (work / f"{name}.log").read_text()
-    if result.returncode != 0 or re.search(r"^Error|error:|doAnalyses: TRAN|Timestep too small", log, re.M | re.I):
-        sys.stdout.write(log[-3000:])
-        raise SystemExit(f"ngspice failed, see {name}.log")
+    errors = (work / f"{name}.err").read_text()
+    failed = re.compile(r"^Error|error:|doAnalyses: TRAN|Timestep too small", re.M | re.I)
+    if result.returncode != 0 or failed.search(log) or failed.search(errors):
+        sys.stdout.write(log[-3000:] + errors[-2000:])
+        raise SystemExit(f"ngspice failed, see {name}.log and {name}.err")
     return log
 
 
