@@ -510,12 +510,16 @@ Monte Carlo
 The ``model_mc`` bench takes its mismatch from repeated blocks in one netlist under the kit's mismatch
 models: 8 coarse strings, 8 fine strings, 32 buffers each on its own bias block with its own trim
 replica, and 32 comparators behind their muxes, whose thresholds are found by a parallel bisection at
-the FSM's strobe rate. The parts of the model's Monte Carlo draw each coarse and fine unit, each
-buffer's offset at mid-code, each buffer's trim step (the replica) and each bit's weight against it,
-and the comparator's threshold, and every decision draws the comparator's noise. Each part is
-calibrated by ``dac_cal`` and swept with the words found and with both words at mid-code.
+the FSM's strobe rate. Each repeated buffer is measured at the levels of T0, T1, T16, T31 and T32, each
+with 50 nA pulled out of its output and pushed into it, which gives its offset at each level and its
+closed-loop output resistance from the difference. A part of the model's Monte Carlo draws each
+coarse and fine unit, each buffer's offset at the five levels and its output resistance together
+(a Gaussian with the covariance of the 32 copies, interpolated over the 33 taps on the shape of the
+block runs), each buffer's trim step (the replica) and each bit's weight against it, and the
+comparator's threshold, and every decision draws the comparator's noise. Each part is calibrated by
+``dac_cal`` and swept with the words found and with both words at mid-code.
 
-The figures below are from ``make monte-carlo`` at commit ``e232b65``: four mismatch samples at tt,
+The figures below are from ``make monte-carlo`` at commit ``b146ff1``: four mismatch samples at tt,
 1000 parts on each sample's sigmas. Strings, bias and muxes are schematics there, and ``ibuf`` and
 ``comp`` their extracted layouts. The sigmas are given as the range over the four samples. With 32
 copies a sigma is itself uncertain by about 13%, and with 8 strings by about 25%. Percentiles are
@@ -526,18 +530,23 @@ taken by nearest rank.
 
    * - Quantity from repeated blocks
      - Sigma, range over 4 samples
-   * - Coarse unit (4 um x 15.25 um rppd)
-     - 0.195 to 0.209 %
+   * - Coarse unit (8 um x 30.74 um rppd)
+     - 0.093 to 0.099 %, against 0.098 % from the kit's area law (its sheet, width and length terms
+       on the unit's body)
    * - Coarse tap T16, INL
-     - 0.157 to 0.186 LSB
+     - 0.053 to 0.103 LSB
    * - Fine unit
-     - 0.359 to 0.376 %
+     - 0.365 to 0.377 %
    * - Buffer offset at trim 100000
-     - 0.98 to 1.10 mV (means -0.08 to +0.53 mV)
-   * - Trim step of a buffer (its replica), mean 0.376 to 0.382 mV
-     - 5.0 to 8.6 %
+     - 0.81 to 1.25 mV (means +0.13 to +0.58 mV)
+   * - Buffer offset against level, T0 and T32 against T16
+     - 0.040 to 0.064 mV
+   * - Buffer closed-loop output resistance, mean 1.48 kOhm
+     - 0.71 to 0.84 %
+   * - Trim step of a buffer (its replica), mean 0.373 to 0.378 mV
+     - 5.4 to 6.7 %
    * - Each trim bit against its own buffer's step, bit 5 to bit 0
-     - 0.12 % for bit 5, up to 0.83 to 1.14 % for bit 0
+     - 0.09 to 0.11 % for bit 5, up to 0.87 to 1.04 % for bit 0
    * - Comparator threshold
      - 0.67 to 0.85 mV
    * - Comparator noise, preamp and its sources from ``.noise`` (an estimate, without the latch's share)
@@ -546,38 +555,37 @@ taken by nearest rank.
 .. list-table::
    :header-rows: 1
 
-   * - Figure over 4000 parts
-     - Trimmed: mean, sigma, worst
-     - Untrimmed: mean, sigma, worst
+   * - Figure over 1000 parts a sample
+     - Trimmed: median, 99th percentile, worst
+     - Untrimmed: median, 99th percentile, worst
      - Yield against the limit, trimmed and untrimmed
-   * - INL (limit 1 LSB)
-     - 0.37, 0.11, 0.93 LSB
-     - 1.02, 0.59, 3.49 LSB
-     - 100 % and 56 to 58 %
-   * - DNL (limit 0.5 LSB)
-     - 0.107, 0.004, 0.123 LSB
-     - 0.107, 0.004, 0.123 LSB
-     - 100 % and 100 %
-   * - DNL at coarse boundaries (limit 0.5 LSB)
-     - 0.107, 0.004, 0.123 LSB
-     - 0.107, 0.004, 0.123 LSB
+   * - INL (limit 1 LSB), and INL at the boundary codes, which is the same in every part
+     - 0.24 to 0.26, 0.45 to 0.47, 0.52 to 0.54 LSB
+     - 0.68 to 0.97, 2.2 to 3.4, 3.3 to 5.0 LSB
+     - 100 % and 52 to 73 %
+   * - DNL, and DNL at coarse boundaries (limit 0.5 LSB)
+     - 0.106 to 0.108, 0.116 to 0.118, 0.120 to 0.122 LSB
+     - 0.106 to 0.108, 0.116 to 0.119, 0.120 to 0.169 LSB
      - 100 % and 100 %
    * - Residual offset between buffers (limit 0.5 mV)
-     - 0.13, 0.09, 0.46 mV
-     - 1.18, 0.90, 4.96 mV
-     - 100 % and 26 to 29 %
+     - 0.11 to 0.12, 0.35 to 0.38, 0.40 to 0.46 mV
+     - 0.75 to 1.23, 2.9 to 4.8, 4.7 to 7.1 mV
+     - 100 % and 23 to 35 %
    * - Every limit with CAL_FAIL low
      - all 4000 parts
-     - 713 to 742 of each 1000 fail
-     - 100 % and 26 to 29 %
+     - 654 to 775 of each 1000 fail
+     - 100 % and 23 to 35 %
 
 Every part calibrated without CAL_FAIL. The worst DNL of every part sits at a coarse boundary, where
 the current flip adds about 0.1 LSB, so DNL hardly depends on mismatch. Calibration buys the INL and
-residual-offset yield. To see where the margins end, the bench reruns the parts with one sigma
-scaled. The residual-offset yield is 97 to 98 % at four times the comparator noise (0.19 mV rms), 84
-to 87 % at eight times (0.39 mV), and falls below half at 32 times (1.55 mV rms). The INL yield is 93
-to 96 % at twice the coarse unit sigma (a unit of a quarter the area) and 33 to 40 % at four times
-(a sixteenth), so the coarse unit area is the first limit on INL.
+residual-offset yield. The performance table places each of CI's boundaries samples in the
+percentiles of CI's own ``model_mc`` run, and the yields above are quoted because every one of those
+samples lies inside the model's distribution of INL at the boundary codes, boundary DNL and residual
+offset. To see where the margins end, the bench reruns the parts with one sigma scaled. The
+residual-offset yield is 96 to 98 % at four times the comparator noise (0.19 mV rms), 85 to 86 % at
+eight times (0.39 mV), and falls below half at 32 times (1.55 mV rms). The INL yield stays 100 % at
+twice the coarse unit sigma, is 96 to 98 % at four times and 38 to 43 % at eight times (a unit of a
+sixty-fourth of the area).
 
 .. image:: plots/monte_carlo.png
    :width: 90%

@@ -472,6 +472,43 @@ Trim written on the strobe edge passed the logic bench
    before it (453 each) or on the edge after it (452), and one that moves sel_b on the strobe edge
    (141), all fail it; the first is also a test in ``tests/test_logic_settle.py``.
 
+Model Monte Carlo narrower than the transistors
+   Over 4000 parts the model's boundary DNL had a worst of 0.123 LSB while the boundaries bench read
+   0.19 to 0.20 LSB on some samples, and every part took one buffer copy's offset against level and
+   output resistance. Each part now draws both from the 32 repeated buffers, measured at five levels
+   with 50 nA either way (``model_mc``, ``make monte-carlo`` at commit ``b146ff1``). That widened the
+   INL at the boundary codes, each part moving by up to 0.13 LSB against a copy of the bench that
+   gave every part the nominal shape, but left boundary DNL at about 2 Rcl I, 0.107 LSB, since Rcl
+   varies by only 0.8% between copies. The transistors' excess was numerical: the boundaries sweep
+   deck solved at reltol 1e-4, which let VOUT off by about 0.1 mV on the sweep's jump into code 768.
+   At reltol 1e-6 and vntol 1 nV the two tt samples read 0.1076 and 0.1088 LSB, inside the model's
+   spread, and the deck now runs there (``signoff sim ... boundaries --corner tt --samples 2``, 3.9
+   CPU-minutes against 3.5). At 1e-6 sample 2 still alternates between 0.090 and 0.108 LSB at
+   the boundaries where buffer A and buffer B hold the shared tap, more than the repeated buffers'
+   Rcl spread explains; it is not explained yet.
+
+Split log lines
+   With the sweep deck at reltol 1e-6 one tt sample stopped on a missing ``RESIDUAL untrimmed`` line.
+   ngspice buffers its stdout, and a singular-matrix warning on stderr, written into the same log
+   between two flushes, had split the echoed line. The calibration benches now write ngspice's
+   stderr to its own file and search both files for errors.
+
+Preamp read on an interpolated step
+   The linearity bench's first comparison of the comparator preamp between the two calibration decks
+   read 29.3 uV at tt on a sound design. It took the last 10 ns step before each strobe, and with
+   ``.option interp`` the step on a bridge edge sometimes interpolated the strobe line to -8 to -23 V
+   and the preamp to a value no time point had. The reading now takes the last step where the strobe
+   sits within 5% of 0 V, and tt reads 0.22 uV. The preamp gain, which refers the difference to the
+   input, is the chord over one trim step of buffer A at the words found, taken as a magnitude, so a
+   copy with the comparator's inputs swapped reaches the CAL_FAIL row instead of stopping on a
+   negative gain.
+
+vmax warnings in the calibration deck
+   In the calibration deck the fine string's inner nodes touch nothing but rppd units, and from 0 V
+   the first Newton attempt at each operating point drove them past r3_cmc's vmax: 5,578 warning
+   lines and a 517 kB log at tt. A nodeset of FA, FB and the 32 inner nodes at 0.95 V removes them
+   without moving any figure (a side-by-side operating point gave the same node voltages).
+
 Coarse taps on the trim nets
    When ``coarse_string`` got its taps as ports, ``ibuf_range`` first named them T1 to T31, which
    joined T1 to T5 to the trim word's nets of the same names. The trim step read 0.242 mV against

@@ -524,7 +524,16 @@ Review of release 0.4 part 1
      - The model's Monte Carlo drew no part-to-part offset against level or output resistance, and
        could not place CI's boundaries samples.
      - Serious
-     - G3_FIX
+     - Each part draws its buffers' offset at T0, T1, T16, T31 and T32 and their closed-loop output
+       resistance from the repeated buffers, measured with 50 nA either way, as one Gaussian with the
+       copies' covariance. ``model_mc`` prints the coarse unit sigma beside the kit's area law
+       (0.093 to 0.099 % against 0.098 % for 8u x 30.74u) and the percentiles of every figure, and
+       ``doc/performance.py`` places each boundaries sample of the run in them. Copies of the bench
+       that give every part the nominal shape (both buffers, each alone, the offset shape alone, Rcl
+       alone) move each part's INL at the boundary codes by up to 0.13 LSB but its boundary DNL by at
+       most 0.003 LSB. The gap in boundary DNL was numerical, the boundaries sweep deck's reltol of
+       1e-4 (design notes, "Model Monte Carlo narrower than the transistors"); at 1e-6 the
+       transistors read 0.108 LSB, inside the model's spread.
      - ``model_mc``; ``make monte-carlo``; ``doc/performance.py``.
    * - G4
      - The INL at the boundary codes had 12% margin (0.876 LSB at tt sample 6 then, 0.799 in the
