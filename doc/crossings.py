@@ -6,10 +6,11 @@
 CROSSINGS_FOLDER holds one signoff sim folder a bench and crossing (build/crossings after `make crossings`).
 """
 
-import csv
 import re
 import sys
 from pathlib import Path
+
+import performance
 
 ROOT = Path(__file__).resolve().parent.parent
 CROSSINGS = ["ss_cold_3v6", "ff_hot_3v0", "ss_cold_bcs", "ss_hot_bcs", "ff_hot_wcs"]
@@ -41,14 +42,8 @@ TABLE = [
 
 
 def read_values(folder):
-    path = folder / "spec" / "values.csv"
-    if not path.is_file():
-        raise SystemExit(f"no {path}: that run did not finish")
-    values = {}
-    with open(path) as table:
-        for entry in csv.DictReader(table):
-            values.setdefault(entry["row"], []).append(float(entry["value"]))
-    return values
+    """{row: [value]} of one run."""
+    return {row: [value for _, value, _ in entries] for row, entries in performance.read_values(folder).items()}
 
 
 def cell(runs, crossing, figures):
@@ -80,13 +75,7 @@ def main():
     folder, commit = Path(sys.argv[1]), sys.argv[2]
     if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
         raise SystemExit(f"not a commit: {commit}")
-    document = ROOT / "doc" / "crossings.rst"
-    text = document.read_text()
-    if text.count(START) != 1 or text.count(END) != 1:
-        raise SystemExit("doc/crossings.rst must hold the results markers once each")
-    before, rest = text.split(START)
-    _, after = rest.split(END)
-    document.write_text(before + table(folder, commit) + after)
+    performance.replace_marked(ROOT / "doc" / "crossings.rst", START, END, table(folder, commit))
 
 
 if __name__ == "__main__":

@@ -336,6 +336,17 @@ def write_placement(run, path):
         file.write("\n".join(lines) + "\n")
 
 
+def replace_marked(path, start, end, text):
+    """Puts text, which begins with the start marker and ends with the end marker, in place of the
+    part of the file between them."""
+    whole = path.read_text()
+    if whole.count(start) != 1 or whole.count(end) != 1:
+        raise SystemExit(f"{path} must hold the results markers once each")
+    before, rest = whole.split(start)
+    _, after = rest.split(end)
+    path.write_text(before + text + after)
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: performance.py SIGNOFF_FOLDER COMMIT")
@@ -347,13 +358,7 @@ def main():
     write_placement(signoff / "dobbin_taps", ROOT / "doc" / "performance.rst")
     (ROOT / "doc" / "figures.rst").write_text(figures_rst(table, commit))
 
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if text.count(README_START) != 1 or text.count(README_END) != 1:
-        raise SystemExit("README.md must hold the results markers once each")
-    before, rest = text.split(README_START)
-    _, after = rest.split(README_END)
-    readme.write_text(before + readme_table(table, commit) + after)
+    replace_marked(ROOT / "README.md", README_START, README_END, readme_table(table, commit))
 
 
 if __name__ == "__main__":

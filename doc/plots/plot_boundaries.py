@@ -9,13 +9,9 @@ import argparse
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plot_sources import netlist_source  # noqa: E402
+from plot_linearity import inl_dnl_axes  # noqa: E402
+from plot_sources import finish, netlist_source  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from dobbin import linearity  # noqa: E402
@@ -62,29 +58,15 @@ def main():
     sweeps = read_sample(sample)
     source = netlist_source(sample)
 
-    figure, (inl_axis, dnl_axis) = plt.subplots(2, 1, figsize=(7, 4.8), sharex=True)
-    for tag, style in (("untrimmed", dict(color="0.55", marker="o", ms=2.5, lw=0.7)),
-                       ("trimmed", dict(color="C0", marker="o", ms=2.5, lw=0.9))):
-        inl = linearity.inl(sweeps[tag])
-        dnl = linearity.boundary_dnl(sweeps[tag])
-        inl_axis.plot(list(inl), list(inl.values()), label=tag, **style)
-        dnl_axis.plot(list(dnl), list(dnl.values()), label=tag, **style)
+    figure, (inl_axis, dnl_axis) = inl_dnl_axes(sweeps, linearity.boundary_dnl, "INL at boundary codes (LSB)",
+                                                "boundary DNL (LSB)", dict(color="0.55", marker="o", ms=2.5, lw=0.7),
+                                                dict(color="C0", marker="o", ms=2.5, lw=0.9))
     dnl_axis.axhline(0.5, color="C3", lw=0.7, ls="--")
     dnl_axis.axhline(-0.5, color="C3", lw=0.7, ls="--")
-    inl_axis.set_ylabel("INL at boundary codes (LSB)", fontsize=9)
-    dnl_axis.set_ylabel("boundary DNL (LSB)", fontsize=9)
-    dnl_axis.set_xlabel("code", fontsize=9)
-    dnl_axis.set_xlim(0, 1023)
-    inl_axis.legend(loc="upper right", fontsize=8)
-    for axis in (inl_axis, dnl_axis):
-        axis.grid(alpha=0.3)
-        axis.tick_params(labelsize=8)
 
     inl_axis.set_title(f"dobbin-taps boundaries bench at {sample.name.replace('_sample_', ' sample ')}, "
                        f"the largest trim effect on INL", fontsize=9)
-    figure.text(0.01, 0.01, f"Run: {args.run}\nNetlists: {source}", fontsize=7, color="0.3")
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    figure.savefig(args.out, dpi=100)
+    finish(figure, args.run, source, args.out)
 
 
 if __name__ == "__main__":

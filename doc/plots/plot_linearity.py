@@ -11,10 +11,29 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plot_sources import netlist_source  # noqa: E402
+from plot_sources import finish, netlist_source  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from dobbin import linearity  # noqa: E402
+
+
+def inl_dnl_axes(sweeps, dnl_of, inl_label, dnl_label, untrimmed_style, trimmed_style):
+    """INL over DNL of both trim states against code, on a shared code axis."""
+    figure, (inl_axis, dnl_axis) = plt.subplots(2, 1, figsize=(7, 4.8), sharex=True)
+    for tag, style in (("untrimmed", untrimmed_style), ("trimmed", trimmed_style)):
+        inl = linearity.inl(sweeps[tag])
+        dnl = dnl_of(sweeps[tag])
+        inl_axis.plot(list(inl), list(inl.values()), label=tag, **style)
+        dnl_axis.plot(list(dnl), list(dnl.values()), label=tag, **style)
+    inl_axis.set_ylabel(inl_label, fontsize=9)
+    dnl_axis.set_ylabel(dnl_label, fontsize=9)
+    dnl_axis.set_xlabel("code", fontsize=9)
+    dnl_axis.set_xlim(0, 1023)
+    inl_axis.legend(loc="upper right", fontsize=8)
+    for axis in (inl_axis, dnl_axis):
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=8)
+    return figure, (inl_axis, dnl_axis)
 
 
 def main():
@@ -32,25 +51,10 @@ def main():
         sweeps[tag] = linearity.read_sweep(path)
     source = netlist_source(args.folder)
 
-    figure, (inl_axis, dnl_axis) = plt.subplots(2, 1, figsize=(7, 4.8), sharex=True)
-    for tag, style in (("untrimmed", dict(color="0.6", lw=0.7)), ("trimmed", dict(color="C0", lw=0.9))):
-        inl = linearity.inl(sweeps[tag])
-        dnl = linearity.dnl(sweeps[tag])
-        inl_axis.plot(list(inl), list(inl.values()), label=tag, **style)
-        dnl_axis.plot(list(dnl), list(dnl.values()), label=tag, **style)
-    inl_axis.set_ylabel("INL (LSB)", fontsize=9)
-    dnl_axis.set_ylabel("DNL (LSB)", fontsize=9)
-    dnl_axis.set_xlabel("code", fontsize=9)
-    dnl_axis.set_xlim(0, 1023)
-    inl_axis.legend(loc="upper right", fontsize=8)
-    for axis in (inl_axis, dnl_axis):
-        axis.grid(alpha=0.3)
-        axis.tick_params(labelsize=8)
-
+    figure, (inl_axis, dnl_axis) = inl_dnl_axes(sweeps, linearity.dnl, "INL (LSB)", "DNL (LSB)",
+                                                dict(color="0.6", lw=0.7), dict(color="C0", lw=0.9))
     inl_axis.set_title(f"dobbin-taps linearity bench at {args.folder.name}", fontsize=9)
-    figure.text(0.01, 0.01, f"Run: {args.run}\nNetlists: {source}", fontsize=7, color="0.3")
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    figure.savefig(args.out, dpi=100)
+    finish(figure, args.run, source, args.out)
 
 
 if __name__ == "__main__":

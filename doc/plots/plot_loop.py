@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plot_sources import netlist_source  # noqa: E402
+from plot_sources import finish, netlist_source  # noqa: E402
 
 
 def read_loop(path):
@@ -67,11 +67,9 @@ def main():
         axis.grid(alpha=0.3, which="both")
         axis.tick_params(labelsize=8)
 
-    gain_axis.set_title(f"dobbin-taps obuf loop gain in place at code {code} (least margin), 50 pF || 10 kOhm, "
+    gain_axis.set_title(f"dobbin-taps obuf loop gain at code {code} (least margin), 50 pF || 10 kOhm, "
                         f"stability bench at {args.folder.name}", fontsize=9)
-    figure.text(0.01, 0.01, f"Run: {args.run}\nNetlists: {source}", fontsize=7, color="0.3")
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    figure.savefig(args.out, dpi=110)
+    finish(figure, args.run, source, args.out, dpi=110)
 
 
 if __name__ == "__main__":

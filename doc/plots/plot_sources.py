@@ -13,3 +13,10 @@ def netlist_source(folder):
         return "every block from its schematic"
     return (f"{' and '.join(extracted)} extracted (Magic, capacitance only, no well capacitance), "
             "other blocks schematic")
+
+
+def finish(figure, run, source, out, dpi=100):
+    """The run and netlist footnote under the axes, then the PNG."""
+    figure.text(0.01, 0.01, f"Run: {run}\nNetlists: {source}", fontsize=7, color="0.3")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.savefig(out, dpi=dpi)
