@@ -487,6 +487,14 @@ Model Monte Carlo narrower than the transistors
    the boundaries where buffer A and buffer B hold the shared tap, more than the repeated buffers'
    Rcl spread explains; it is not explained yet.
 
+Planted fault that no longer applied
+   The clean-clone CI run of ``a6c6fae`` met every row but ended in SIGNOFF FAIL: the planted fault
+   ``coarse_mid_tap_off_centre`` patches the schematic's unit 16, whose lines the wider units had
+   changed, so the patch did not apply and the faults check stood in error. The patch now splits the
+   8 um unit at three quarters (22.99 um and 7.485 um), and a copy with it read a trim step of
+   0.546 mV at tt and missed ``trim_step_high``. A test now dry-runs every fault's patch against the
+   tree; with the old patch it failed.
+
 Split log lines
    With the sweep deck at reltol 1e-6 one tt sample stopped on a missing ``RESIDUAL untrimmed`` line.
    ngspice buffers its stdout, and a singular-matrix warning on stderr, written into the same log
