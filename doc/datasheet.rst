@@ -259,7 +259,7 @@ rising to VOUT within 0.5 LSB of its final level with VOUT starting at 0 V, is a
 bench at every corner, as is VOUT at code 528 after a power-down cycle against before it.
 
 .. list-table:: Power-down figures, whole macro (ibuf and comp extracted, other blocks schematic), from
-   the ``power_down`` and ``settling`` benches of the clean-clone sign-off run of commit ``e0e2fcf``
+   the ``power_down`` and ``settling`` benches of |run|
    :header-rows: 1
 
    * - Figure (limit)
@@ -268,45 +268,45 @@ bench at every corner, as is VOUT at code 528 after a power-down cycle against b
      - ss_hot
      - ff_hot
    * - VDDA current with EN low, IBIAS source off (at most 1 uA)
-     - 0.167 uA
-     - 0.124 uA
-     - 0.228 uA
-     - 0.274 uA
+     - |pd_vdda_current, tt|
+     - |pd_vdda_current, ss_cold|
+     - |pd_vdda_current, ss_hot|
+     - |pd_vdda_current, ff_hot|
    * - IBIAS pin with EN low, source left on (0 to 0.1 V)
-     - 7.5 mV
-     - 6.5 mV
-     - 10.9 mV
-     - 8.6 mV
+     - |pd_ibias_high, tt|
+     - |pd_ibias_high, ss_cold|
+     - |pd_ibias_high, ss_hot|
+     - |pd_ibias_high, ff_hot|
    * - Current out of VREFH with EN low (at most 0.1 uA)
-     - 0.0040 uA
-     - 0.0027 uA
-     - 0.0055 uA
-     - 0.0056 uA
+     - |pd_vrefh_current, tt|
+     - |pd_vrefh_current, ss_cold|
+     - |pd_vrefh_current, ss_hot|
+     - |pd_vrefh_current, ff_hot|
    * - Current into VOUT held at 0.2 V with EN low (at most 0.1 uA)
-     - 0.00003 uA
-     - below 0.000001 uA
-     - 0.0007 uA
-     - 0.0067 uA
+     - |pd_vout_low, tt|
+     - |pd_vout_low, ss_cold|
+     - |pd_vout_low, ss_hot|
+     - |pd_vout_low, ff_hot|
    * - Current into VOUT held at 1.7 V with EN low (at most 0.1 uA)
-     - 0.0045 uA
-     - 0.0044 uA
-     - 0.0045 uA
-     - 0.0034 uA
+     - |pd_vout_high, tt|
+     - |pd_vout_high, ss_cold|
+     - |pd_vout_high, ss_hot|
+     - |pd_vout_high, ff_hot|
    * - Power-down switch with EN high (at most 10 Ohm)
-     - 4.89 Ohm
-     - 4.31 Ohm
-     - 7.26 Ohm
-     - 5.54 Ohm
+     - |pd_switch, tt|
+     - |pd_switch, ss_cold|
+     - |pd_switch, ss_hot|
+     - |pd_switch, ff_hot|
    * - Wake, EN rising to VOUT within 0.5 LSB, worse of codes 528 and 1023 (at most 10 us)
-     - 2.59 us
-     - 2.83 us
-     - 2.83 us
-     - 2.35 us
+     - |wake, tt|
+     - |wake, ss_cold|
+     - |wake, ss_hot|
+     - |wake, ff_hot|
    * - Code 528 after a power-down cycle against before it (at most 0.1 LSB)
-     - 0.000001 LSB
-     - below 0.000001 LSB
-     - 0.000013 LSB
-     - 0.000013 LSB
+     - |pd_cycle, tt|
+     - |pd_cycle, ss_cold|
+     - |pd_cycle, ss_hot|
+     - |pd_cycle, ff_hot|
 
 The currents with EN low come from the ``power_down`` bench, a 34 us transient of the whole macro at
 code 528 with the trims at mid-code: EN falls at 2 us, the IBIAS source stays on until 8 us (the pin
@@ -318,8 +318,8 @@ Start-up with EN: bring up the supplies, references and bias source with RST_N l
 with EN low or high, which requests a calibration; raise EN. The calibration starts 67 clocks after
 EN rises (or after RST_N is released with EN high) and ends 208 clocks later with CAL_BUSY falling.
 The ``startup`` bench runs this sequence at tt: RST_N released at 5 us with EN low, EN rising at 6 us
-with the request pending. In the run of ``e0e2fcf`` the first strobe came 14.1 us after EN rose, and
-the probe codes lay within 0.099 LSB of the endpoint line.
+with the request pending. In |run| the first strobe came |startup_wake| after EN rose, and the probe
+codes lay within |startup_tt| of the endpoint line.
 
 Integration
 -----------
@@ -409,6 +409,14 @@ Monte Carlo below shows the same over many parts.
 .. image:: plots/linearity_tt.png
    :width: 90%
 
+The linearity bench above runs without mismatch, so its trimmed and untrimmed curves lie close. The
+boundaries bench's samples show what the trims do: below is the sample of |run| where calibration
+moves the INL at the boundary codes most, a sawtooth of half the buffers' offset difference
+untrimmed, while the boundary DNL hardly moves.
+
+.. image:: plots/boundaries_trim.png
+   :width: 90%
+
 .. image:: plots/settling_slow.png
    :width: 90%
 
@@ -444,8 +452,8 @@ model and transistors code by code.
 
 The figures in this section come from the ``model`` and ``comparator`` benches of release 0.4 part
 1's sign-off run (commit ``e232b65``), with ``ibuf`` and ``comp`` extracted, and were not taken again
-from the run that the performance table names, where the model follows EN and its rows read 0.04649
-LSB (INL) and 0.00435 LSB (DNL) against the transistors. At tt the model and the transistors both
+from the run that the performance table names (|run|), where the model follows EN and its rows read
+|model_inl| (INL) and |model_dnl| (DNL) against the transistors. At tt the model and the transistors both
 calibrate to words 31 and 31.
 
 .. list-table::
@@ -579,9 +587,12 @@ taken by nearest rank.
 Every part calibrated without CAL_FAIL. The worst DNL of every part sits at a coarse boundary, where
 the current flip adds about 0.1 LSB, so DNL hardly depends on mismatch. Calibration buys the INL and
 residual-offset yield. The performance table places each of CI's boundaries samples in the
-percentiles of CI's own ``model_mc`` run, and the yields above are quoted because every one of those
-samples lies inside the model's distribution of INL at the boundary codes, boundary DNL and residual
-offset. To see where the margins end, the bench reruns the parts with one sigma scaled. The
+percentiles of CI's own ``model_mc`` run at tt. Every sample at tt and ss_cold lies inside the model's
+distribution of INL at the boundary codes, boundary DNL and residual offset, so the yields above are
+quoted for tt. At ss_hot and ff_hot the samples' boundary DNL (|dnl_boundary| at worst,
+|dnl_boundary where|) lies beyond the worst tt part, because the buffers' output resistance and the fine string move
+with the corner and the model's Monte Carlo runs at tt only, so no yield is quoted for the hot
+corners. To see where the margins end, the bench reruns the parts with one sigma scaled. The
 residual-offset yield is 96 to 98 % at four times the comparator noise (0.19 mV rms), 85 to 86 % at
 eight times (0.39 mV), and falls below half at 32 times (1.55 mV rms). The INL yield stays 100 % at
 twice the coarse unit sigma, is 96 to 98 % at four times and 38 to 43 % at eight times (a unit of a

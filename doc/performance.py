@@ -35,17 +35,25 @@ SOURCES = {"boundaries": MACRO, "linearity": MACRO, "settling": MACRO, "stabilit
 README_ROWS = [
     ("dobbin_taps", "inl", "INL after calibration"),
     ("dobbin_taps", "dnl", "DNL after calibration"),
+    ("dobbin_taps", "dnl_untrimmed", "DNL, trims at mid-code"),
     ("dobbin_taps", "dnl_boundary", "DNL at coarse boundaries after calibration"),
     ("dobbin_taps", "dnl_boundary_untrimmed", "DNL at coarse boundaries, trims at mid-code"),
     ("dobbin_taps", "inl_boundary", "Endpoint INL at the boundary codes after calibration"),
     ("dobbin_taps", "inl_boundary_untrimmed", "Endpoint INL at the boundary codes, trims at mid-code"),
     ("dobbin_taps", "residual_offset", "Residual offset between buffers after calibration"),
     ("dobbin_taps", "boundaries_alignment", "Calibration deck against whole deck, FA and FB at T16"),
+    ("dobbin_taps", "boundaries_preamp_alignment", "Calibration deck against whole deck, comparator preamp"),
+    ("dobbin_taps", "cal_deck_preamp", "Calibration deck against the macro, preamp at each strobe"),
+    ("dobbin_taps", "cal_deck_words", "Calibration deck against the macro, trim words"),
+    ("dobbin_taps", "boundaries_cal_no_fail", "CAL_FAIL at the end of each boundaries calibration"),
+    ("dobbin_taps", "offset_error", "Offset error at code 0 after calibration, pin voltages"),
+    ("dobbin_taps", "gain_error", "Gain error from code 0 to 1023 after calibration, pin voltages"),
     ("dobbin_taps", "settling", "Full-scale settling to 0.5 LSB"),
     ("dobbin_taps", "settling_1us", "Full-scale settling, stretch"),
     ("dobbin_taps", "pm_output", "Phase margin, output buffer"),
     ("dobbin_taps", "pm_buffer_a", "Phase margin, interpolation buffer A"),
     ("dobbin_taps", "pm_buffer_b", "Phase margin, interpolation buffer B"),
+    ("dobbin_taps", "ibuf_source", "Largest source resistance at a buffer input, string in place"),
     ("dobbin_taps", "supply_current", "Supply current at mid-scale, load excluded"),
     ("dobbin_taps", "model_inl", "Model against transistor INL"),
     ("dobbin_taps", "model_dnl", "Model against transistor DNL"),
@@ -199,8 +207,12 @@ def figures_rst(table, commit):
         name = f"{prefix}{row['name']}"
         lines.append(f".. |{name}| replace:: {figure_text(row, value)}")
         lines.append(f".. |{name} where| replace:: {where_text(row, where)}")
-        for entry_where, entry_value, _ in entries:
-            lines.append(f".. |{name}, {entry_where}| replace:: {figure_text(row, entry_value)}")
+        # a row that prints more than one value at a place (two windows of one run) gives its worst there
+        places = {}
+        for entry in entries:
+            places.setdefault(entry[0], []).append(entry)
+        for entry_where, found in places.items():
+            lines.append(f".. |{name}, {entry_where}| replace:: {figure_text(row, worst(row, found)[1])}")
     return "\n".join(lines) + "\n"
 
 

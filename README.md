@@ -29,15 +29,18 @@ the crossings of the operating ranges (`doc/crossings.rst`).
 
 ## Results
 
-Release 0.4 keeps every row of release 0.3 and adds the repairs of its review. The boundaries bench
-now calibrates on `cal_core`, the blocks that act in calibration, and sweeps the whole core in a
-second ngspice process, which cut a mismatch sample from about 7.6 to about 2 CPU-minutes. A project
-row checks that both processes draw the same mismatch. Release 0.4 part 2 adds the power-down mode. A pin EN turns the analog core off with the trim
+Release 0.4 split the boundaries bench in two ngspice processes, a calibration deck on `cal_core`
+and the whole core, and added the power-down mode: a pin EN turns the analog core off with the trim
 words kept in `dac_cal`, which waits a wake interval of 67 clocks after EN rises before its first
-decision. The `power_down` bench holds the pin currents with EN low and the power-down switch at
-every corner, the settling bench adds the wake from EN and a power-down cycle to its transient, the
-start-up bench runs a microcontroller's sequence with EN raised after reset, and the logic bench
-adds five EN scenarios. Every figure below comes from one whole run of
+decision. Release 0.5 part 1 carries the repairs of the review of release 0.4. The coarse units are
+8 um by 30.74 um of rppd, four times the area, which took the worst endpoint INL at the boundary codes
+from 0.799 to 0.463 LSB. The boundaries bench holds CAL_BUSY and CAL_FAIL at every corner and sample
+and reports offset and gain error against the pin voltages. The linearity bench also runs the
+calibration deck and holds its comparator preamp, strobe by strobe, and its words against the whole
+macro's. Settling sees every stuck code bit, the logic bench checks three clocks between a trim change
+and a strobe, `ibuf_range` measures the largest source resistance at a buffer input over every coarse
+code, and the model's Monte Carlo draws each buffer's offset against level and output resistance.
+Every figure below comes from one whole run of
 `make test` in `.ci/run` on a clean clone. `doc/performance.py` writes this table and the
 datasheet's table of every row (`doc/performance.rst`) from that run. "Macro" is the whole core with
 `ibuf` and `comp` extracted (Magic, capacitance only, fingers merged, no well capacitance) and every
@@ -45,88 +48,89 @@ other block as its schematic, and "extracted" a drawn cell alone in its own conf
 
 <!-- results: written by doc/performance.py from one sign-off run, do not edit -->
 
-From `signoff run --release` of commit `e0e2fcf` in `.ci/run`, worst over the corners and samples.
+From `signoff run --release` of commit `dc65711` in `.ci/run`, worst over the corners and samples.
 
 | Row | Limit | Worst figure, where | Source, bench |
 |---|---|---|---|
-| INL after calibration | at most 1 LSB | 0.133 LSB, ff_hot | macro, `linearity` |
-| DNL after calibration | at most 0.5 LSB | 0.1349 LSB, ff_hot | macro, `linearity` |
-| DNL at coarse boundaries after calibration | at most 0.5 LSB | 0.1906 LSB, tt sample 2 | macro, `boundaries` |
-| DNL at coarse boundaries, trims at mid-code | reported | 0.2178 LSB, ff_hot sample 2 | macro, `boundaries` |
-| Endpoint INL at the boundary codes after calibration | at most 1 LSB | 0.7986 LSB, tt sample 6 | macro, `boundaries` |
-| Endpoint INL at the boundary codes, trims at mid-code | reported | 2.945 LSB, ff_hot sample 2 | macro, `boundaries` |
-| Residual offset between buffers after calibration | at most 0.5 mV | 0.293 mV, tt sample 3 | macro, `boundaries` |
-| Calibration deck against whole deck, FA and FB at T16 | at most 5 uV | 0.9 uV, ff_hot sample 2 | macro, `boundaries` |
+| INL after calibration | at most 1 LSB | 0.1331 LSB, ff_hot | macro, `linearity` |
+| DNL after calibration | at most 0.5 LSB | 0.135 LSB, ff_hot | macro, `linearity` |
+| DNL, trims at mid-code | reported | 0.135 LSB, ff_hot | macro, `linearity` |
+| DNL at coarse boundaries after calibration | at most 0.5 LSB | 0.143 LSB, ff_hot sample 4 | macro, `boundaries` |
+| DNL at coarse boundaries, trims at mid-code | reported | 0.143 LSB, ff_hot sample 4 | macro, `boundaries` |
+| Endpoint INL at the boundary codes after calibration | at most 1 LSB | 0.4634 LSB, tt sample 6 | macro, `boundaries` |
+| Endpoint INL at the boundary codes, trims at mid-code | reported | 2.993 LSB, ff_hot sample 2 | macro, `boundaries` |
+| Residual offset between buffers after calibration | at most 0.5 mV | 0.2935 mV, tt sample 3 | macro, `boundaries` |
+| Calibration deck against whole deck, FA and FB at T16 | at most 5 uV | 0.9 uV, ff_hot sample 1 | macro, `boundaries` |
+| Calibration deck against whole deck, comparator preamp | at most 5 uV | 1.127 uV, ff_hot sample 5 | macro, `boundaries` |
+| Calibration deck against the macro, preamp at each strobe | at most 20 uV | 0.9447 uV, ff_hot | macro, `linearity` |
+| Calibration deck against the macro, trim words | at most 0 | 0, tt | macro, `linearity` |
+| CAL_FAIL at the end of each boundaries calibration | at most 0 | 0, tt sample 1 | macro, `boundaries` |
+| Offset error at code 0 after calibration, pin voltages | reported | -2.542 LSB, ss_hot sample 2 | macro, `boundaries` |
+| Gain error from code 0 to 1023 after calibration, pin voltages | reported | -0.4754 LSB, ff_hot sample 3 | macro, `boundaries` |
 | Full-scale settling to 0.5 LSB | at most 2 us | 1.132 us, ss_hot | macro, `settling` |
 | Full-scale settling, stretch | at most 1 us (stretch) | 1.132 us, ss_hot | macro, `settling` |
 | Phase margin, output buffer | at least 55 deg | 66.26 deg, ff_hot | macro, `stability` |
 | Phase margin, interpolation buffer A | at least 55 deg | 75.25 deg, ss_cold | macro, `stability` |
-| Phase margin, interpolation buffer B | at least 55 deg | 76.95 deg, ss_cold | macro, `stability` |
+| Phase margin, interpolation buffer B | at least 55 deg | 76.99 deg, ss_cold | macro, `stability` |
+| Largest source resistance at a buffer input, string in place | reported | 34.36 kOhm, ss_hot | ibuf extracted, `ibuf_range` |
 | Supply current at mid-scale, load excluded | at most 600 uA | 518.9 uA, tt | macro, `supply` |
-| Model against transistor INL | at most 0.15 LSB | 0.04649 LSB, tt | model and macro, `model` |
+| Model against transistor INL | at most 0.15 LSB | 0.04653 LSB, tt | model and macro, `model` |
 | Model against transistor DNL | at most 0.05 LSB | 0.00435 LSB, tt | model and macro, `model` |
 | Comparator input noise, estimate from .noise | at most 0.3 mV (stretch) | 0.04744 mV, ff_hot | comp extracted, `comparator` |
 | CAL_FAIL at the end of the macro's calibration | at most 0 | 0, tt | macro, `linearity` |
 | VDDA current with EN low, IBIAS source off | at most 1 uA | 0.274 uA, ff_hot | macro, `power_down` |
 | IBIAS pin with EN low, source left on | at most 0.1 V | 0.01091 V, ss_hot | macro, `power_down` |
-| Current out of VREFH with EN low | at most 0.1 uA | 0.005553 uA, ff_hot | macro, `power_down` |
+| Current out of VREFH with EN low | at most 0.1 uA | 0.005554 uA, ff_hot | macro, `power_down` |
 | Current into VOUT at 0.2 V with EN low | at most 0.1 uA | 0.006701 uA, ff_hot | macro, `power_down` |
 | Current into VOUT at 1.7 V with EN low | at most 0.1 uA | 0.004533 uA, tt | macro, `power_down` |
 | Power-down switch at VREFL, EN high | at most 10 Ohm | 7.26 Ohm, ss_hot | macro, `power_down` |
 | EN rising to VOUT within 0.5 LSB, codes 528 and 1023 | at most 10 us | 2.834 us, ss_hot | macro, `settling` |
 | Code 528 after a power-down cycle against before | at most 0.1 LSB | 1.3e-05 LSB, ss_hot | macro, `settling` |
-| Start-up with dac_cal in the loop, probe codes | at most 1 LSB | 0.09897 LSB, tt | macro, `startup` |
+| Start-up with dac_cal in the loop, probe codes | at most 1 LSB | 0.09932 LSB, tt | macro, `startup` |
 | Reset with EN low: request pending until EN rises | at least 1 | 1, tt | macro, `startup` |
 | Reset with EN low: EN rising to the first strobe | at least 10 us | 14.1 us, tt | macro, `startup` |
-| VDDA 20 us after reset, probe codes after the retry | at most 1 LSB | 0.09897 LSB, tt | macro, `startup_late` |
-| Self-checking bench of dac_cal, failed checks | at most 0 | 0, tt | RTL in Icarus, `logic` |
-| dac_cal's wait from EN rising to its first strobe | at least 10 us | 14.06 us, tt | RTL in Icarus, `logic` |
-| Routed dac_cal, setup slack at slow and fast corners | at least 0 ns | 7.759 ns, tt | routed netlist, `flow` |
-| Routed dac_cal, hold slack at slow and fast corners | at least 0 ns | 0.117 ns, tt | routed netlist, `flow` |
+| VDDA 20 us after reset, probe codes after the retry | at most 1 LSB | 0.09932 LSB, tt | macro, `startup_late` |
+| Self-checking bench of dac_cal, failed checks | at most 0 | 0, logic simulation, no analog corner | RTL in Icarus, `logic` |
+| dac_cal's wait from EN rising to its first strobe | at least 10 us | 14.06 us, logic simulation, no analog corner | RTL in Icarus, `logic` |
+| Routed dac_cal, setup slack at slow and fast corners | at least 0 ns | 7.759 ns, slow and fast corners of one flow run | routed netlist, `flow` |
+| Routed dac_cal, hold slack at slow and fast corners | at least 0 ns | 0.117 ns, slow and fast corners of one flow run | routed netlist, `flow` |
 | Drawn ibuf alone, phase margin | at least 55 deg | 72.35 deg, ss_cold | ibuf extracted, `ibuf_range` |
 | Drawn comp alone, decision time | at most 100 ns | 2.048 ns, ss_hot | comp extracted, `comparator` |
 
 <!-- end of results -->
 
-The clean-clone run of `.ci/run` at commit `e0e2fcf`, with an empty HOME and `../shared` beside it,
-took 2,798 s (47 minutes) on 8 cores and 278.7 minutes of CPU time (277.4 user, 1.2 system, as
+The clean-clone run of `.ci/run` at commit `dc65711`, with an empty HOME and `../shared` beside it,
+took 1,841 s (31 minutes) on 8 cores and 185.4 minutes of CPU time (183.7 user, 1.7 system, as
 `.ci/run` prints it). `signoff run --release` ended in `SIGNOFF PASS` on `signoff/ibuf.toml`,
 `signoff/comp.toml` and `signoff/dobbin_taps.toml`. By the run folders' file times the boundaries
-bench took 100 of those minutes (24 samples, each about 2.5 minutes of calibration deck and 1.5 to
-2 of whole deck), linearity 48, the model bench 23, settling 19, the Monte Carlo 15, stability 15,
-the two start-up runs 31 and power-down 4. That is over the architecture's aim of about 180
-core-minutes, and spread over 2 cores it would take about 140 minutes, over CI's 120, so the row
-`ci_cpu_time` stands in `signoff/pending` again with its next lever. Much of the rise is the
-machine: benches that this release does not touch ran 1.5 to 2.4 times as long as in release 0.4
-part 1's run of `e232b65` (stability 15 minutes against 8, the Monte Carlo 15 against 10, a
-boundaries whole-deck sweep 85 to 133 s against 55 s). That comparison is an estimate from those
-benches; part 1's commit was not run again on this machine. What this release adds is the wake
-interval in every calibration transient (67 clocks, 13.4 us more in each), the settling bench's
-longer transient at a fourth corner, and the power-down bench. An earlier clean-clone run, of
-`f1d2e91` before the `startup_wake` row, took 298.2 core-minutes and 2,939 s with the same figures
-in every other row.
+bench took 59 of those minutes (24 samples of about 2.5 minutes), linearity 33, settling 14, the model
+bench 13, stability 11, the two start-up runs 20, the Monte Carlo 10 and the flow 9. That is 3% over
+the architecture's aim of about 180 core-minutes, so the row `ci_cpu_time` stays in `signoff/pending`
+with its next lever; spread over 2 cores it would take about 93 minutes, within CI's 120. The run
+before it, of `a6c6fae`, gave the same figures in 178.2 core-minutes but ended in `SIGNOFF FAIL`,
+because the planted fault on the coarse string's mid tap no longer applied to the wider units; that
+patch is mended and a test now dry-runs every fault's patch. The release 0.4 run of `e0e2fcf` took
+278.7 core-minutes on a busier machine.
 
 The only figures not met are that CPU time and the stretch row on 1 us settling (1.132 us at
 ss_hot, 1.099 us at ss_cold), which gates nothing. The Miller capacitor of `ibuf` is 14.4 pF for its
 phase margin at the ss_cold crossing with low-value passives (`doc/crossings.rst`), which costs that
-settling time.
+settling time. Offset and gain error are reported without a limit: the offset error reaches -2.54
+LSB (ss_hot sample 2), the output buffer's own offset being a draw of about 1.8 LSB sigma, and the
+gain error -0.48 LSB (ff_hot sample 3).
 
-The power-down switch in `coarse_string` is expanded ahead of the buffers, so it shifts the mismatch
-draws of everything after the string's units, and every seed's words changed (the tt words of seeds 1
-and 2 from 33/30 and 34/31 to 31/30 and 33/23). Seed 6 puts the endpoint INL at the boundary codes at
-0.799 LSB after calibration (tt, code 288), against 0.876 LSB in the run of `e232b65` and 1 LSB
-allowed; untrimmed it reads 1.099 LSB at the same seed. That is the coarse string's own mismatch,
-which calibration does not touch, and it lies inside the worst of the model Monte Carlo's 4000 parts
-(0.93 LSB, `make monte-carlo` at commit `e232b65`).
-
-The planted faults are all caught in the run of `e0e2fcf`: `bias_full_width_reference` (supply
-current 1059 uA), `coarse_mid_tap_off_centre` (trim step 0.535 to 0.556 mV against 0.40 mV),
+The boundary DNL of CI's samples at ss_hot and ff_hot (up to 0.143 LSB) lies beyond the worst part of
+the model's Monte Carlo, which runs at tt only; every sample at tt and ss_cold lies inside its
+distribution (the performance table places each sample), so the datasheet quotes the model's yields
+for tt only. The planted faults are all caught in the run of `dc65711`: `bias_full_width_reference` (supply
+current 1059 uA), `coarse_mid_tap_off_centre` (trim step 0.536 to 0.556 mV against 0.40 mV),
 `dac_cal_tie_sets_bit` (21 failed checks of the logic bench), `obuf_gate_not_pulled` (80.6 to 82.3 uA
-into VOUT held at 0.2 V with EN low, at all four corners) and, in `signoff/ibuf.toml`, the layout
-fault `sink_tie_strip_dropped` (LU.b in `make rules`). The model's long Monte Carlo (`make
-monte-carlo`) and its yields are in the datasheet. The drawn cells have configurations of their own,
-`signoff/ibuf.toml` and `signoff/comp.toml`, which check DRC, LVS and extraction and hold the locked
-row of each cell on its extracted netlist. Pictures of both layouts are in `doc/plots/`.
+into VOUT held at 0.2 V with EN low) and, in `signoff/ibuf.toml`, the layout fault
+`sink_tie_strip_dropped` (LU.b in `make rules`). The model's long
+Monte Carlo (`make monte-carlo`) and its yields are in the datasheet. The drawn cells have
+configurations of their own, `signoff/ibuf.toml` and `signoff/comp.toml`, which check DRC, LVS and
+extraction and hold the locked row of each cell on its extracted netlist. Pictures of both layouts
+are in `doc/plots/`.
 
 ## Using it
 
@@ -134,7 +138,7 @@ Tools the project needs on the machine: `signoff` (the sign-off command), ngspic
 code models and `vlnggen`, xschem, Magic, Verilator, Icarus Verilog, OpenROAD with OpenSTA and Yosys,
 the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), GNU make, Python 3.11 with
 venv, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The Python packages (pytest,
-matplotlib and the KLayout module) come from PyPI into `build/venv`. `signoff` judges every row of the
+matplotlib, docutils and the KLayout module) come from PyPI into `build/venv`. `signoff` judges every row of the
 specification on the circuits that `make` builds. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off.
 
@@ -145,7 +149,7 @@ Two commands do all set-up on a fresh machine:
 | `make` | netlists every schematic, builds the FSM for d_cosim, draws and extracts `ibuf` and `comp`, and runs the datasheet's curves: the linearity bench at tt, the settling bench at ss_cold and ss_hot and the stability bench at tt, plotted with both layout pictures to `build/plots/` |
 | `make test` | the Python tests (`pytest`), the project's own layout rules on both drawn cells (`make rules`), then `signoff run --release` on `signoff/ibuf.toml`, `signoff/comp.toml` and `signoff/dobbin_taps.toml`, and prints `signoff/pending` |
 
-`make plots RUN=build/signoff/dobbin_taps COMMIT=...` refreshes the committed plots in `doc/plots/` from a whole sign-off run and names it. `.ci/run` installs the Debian packages it needs, checks the tools and the flow scripts, calls `make
+`make plots RUN=build/signoff/dobbin_taps COMMIT=...` refreshes the committed plots in `doc/plots/` from a whole sign-off run and names it, the layout pictures from the GDS beside that run. `.ci/run` installs the Debian packages it needs, checks the tools and the flow scripts, calls `make
 test` and prints its wall time, the number of cores and the CPU time of what it started. One bench at
 one corner runs with `signoff sim signoff/dobbin_taps.toml BENCH --corner tt`. Runs outside CI:
 `make monte-carlo` (the model's long Monte Carlo, 1000 parts on each of four mismatch samples,
