@@ -320,7 +320,9 @@ Review of releases 0.2 and 0.3
      - ``ibuf_range`` fed the buffer through 20 kOhm where the tree presents up to 28 kOhm.
      - Minor
      - 28 kOhm in ``ibuf_range`` and in the drawn cell's own bench. The margin is 72.1 degrees at
-       ss_cold and 66.9 at the ss_cold_bcs crossing.
+       ss_cold and 66.9 at the ss_cold_bcs crossing. 28 kOhm was not the most: release 0.5 measures
+       21.4 to 34.4 kOhm over the corners with the string and cal switch in place and feeds each
+       corner's own figure (Q4 below).
      - ``ibuf_range`` (row ``ibuf_pm_alone``), ``signoff/ibuf.toml``, ``doc/crossings.rst``.
    * - Minor
      - The trim rows could not see a non-monotonic trim.

@@ -143,7 +143,7 @@ T {output cascode} 3940 1550 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 5000 1500 0 0 {name=CC1 model=cap_cmim w=40u l=120u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5000 1470 0 1 {name=l77 lab=OUT}
 C {devices/lab_pin.sym} 5000 1530 0 1 {name=l78 lab=CZ}
-T {14.4 pF with CC2, dominant pole, crossover 11.3 MHz at tt for the drawn cell behind the 28 kOhm of the tap tree (14.1 MHz at ss cold), margin also with low-value passives at ss cold} 4940 1550 0 0 0.20 0.20 {}
+T {14.4 pF with CC2, dominant pole, crossover 11.3 MHz at tt for the drawn cell behind 28 kOhm (14.1 MHz at ss cold), in place the source is 21 to 34 kOhm, margin also with low-value passives at ss cold} 4940 1550 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 5300 1500 0 0 {name=CC2 model=cap_cmim w=40u l=120u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5300 1470 0 1 {name=l225 lab=OUT}
 C {devices/lab_pin.sym} 5300 1530 0 1 {name=l226 lab=CZ}
@@ -151,7 +151,7 @@ T {two halves, since one MIM may not pass 5625 um2} 5240 1550 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RZ w=4u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l79 lab=CZ}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l80 lab=VSS}
-T {about 1.6 kOhm, zero near 7 MHz with CC1 and CC2 (5.7 to 8.5 MHz over the corners) buys back the phase of the 28 kOhm source, also with low-value passives at ss cold} -60 1850 0 0 0.20 0.20 {}
+T {about 1.6 kOhm, zero near 7 MHz with CC1 and CC2 (5.7 to 8.5 MHz over the corners) buys back the phase of the 21 to 34 kOhm source, also with low-value passives at ss cold} -60 1850 0 0 0.20 0.20 {}
 T {cascode boosters, one a side} -60 2250 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MBT1 l=4u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l81 lab=VBP}
