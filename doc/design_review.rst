@@ -301,6 +301,8 @@ Review of releases 0.2 and 0.3
      - A row ``ci_cpu_time`` in ``signoff/pending`` carried CI's CPU figure while it was over about
        180 core-minutes. The clean-clone ``.ci/run`` of release 0.4 measured 142.8 core-minutes
        (1,563 s on 8 cores), so the row went. The README states the figure of the run that it cites.
+       Release 0.4 part 2 put it back at 278.7 core-minutes; release 0.5 part 1's clean-clone run of
+       ``4cdb2b6`` measured 171.5 (185.4 for ``dc65711`` with the same benches), and it went again.
      - The CPU line of ``.ci/run``.
    * - Minor
      - The layout fault removed the tie strip under the lower sink row, not the one between the two

@@ -1,7 +1,7 @@
 .. Written by doc/performance.py from one whole sign-off run; do not edit.
-.. Every substitution below comes from ``signoff run --release`` of commit ``dc65711``.
+.. Every substitution below comes from ``signoff run --release`` of commit ``4cdb2b6``.
 
-.. |run| replace:: the clean-clone sign-off run of commit ``dc65711``
+.. |run| replace:: the clean-clone sign-off run of commit ``4cdb2b6``
 .. |dnl_boundary| replace:: 0.143 LSB
 .. |dnl_boundary where| replace:: ff_hot sample 4
 .. |dnl_boundary, tt sample 1| replace:: 0.1076 LSB

@@ -1,6 +1,6 @@
 .. Written by doc/performance.py from one whole sign-off run; do not edit.
 
-Figures from ``signoff run --release`` of commit ``dc65711`` in ``.ci/run``. Where gives the
+Figures from ``signoff run --release`` of commit ``4cdb2b6`` in ``.ci/run``. Where gives the
 corner and, for rows with mismatch, the sample. Extracted cells come from Magic with capacitance
 only, and Magic gives no well capacitance with the kit's technology.
 
