@@ -34,6 +34,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dobbin import linearity  # noqa: E402
+from dobbin.settling import ideal_level, level_error  # noqa: E402
 
 LSB_MV = 1500.0 / 1024
 
@@ -702,13 +703,9 @@ def end_errors(sweep_data, pins):
         print(f"# code {code}: VOUT {sweep_data[code]:.6f} V, pins VREFH {pins[code][0]:.6f} V, "
               f"VREFL {pins[code][1]:.6f} V")
 
-    def ideal(code):
-        high, low = pins[code]
-        return low + (code + 0.5) * (high - low) / linearity.CODES
-
+    offset = level_error(sweep_data[0], 0, *pins[0])
     lsb = (pins[0][0] - pins[0][1]) / linearity.CODES
-    offset = (sweep_data[0] - ideal(0)) / lsb
-    gain = ((sweep_data[last] - sweep_data[0]) - (ideal(last) - ideal(0))) / lsb
+    gain = ((sweep_data[last] - sweep_data[0]) - (ideal_level(last, *pins[last]) - ideal_level(0, *pins[0]))) / lsb
     print(f"offset_error_lsb = {offset:.5f}")
     print(f"gain_error_lsb = {gain:.5f}")
 
