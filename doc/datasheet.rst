@@ -327,6 +327,8 @@ Integration
 - Bring up VDDA, VDDD, VREFH, VREFL and IBIAS, and keep RST_N low until all of them have settled. The
   trim step follows VREFH - VREFL, so a word found on a ramping reference is scaled to the wrong step.
   CAL_FAIL catches a dead comparator or a missing VDDA, not a reference that is still ramping.
+- The level shifters need VDDD. With VDDA up and VDDD at 0 V both outputs of every shifter are low,
+  so EN cannot power the core down and its VDDA current is not bounded.
 - CLK must run from the release of RST_N until CAL_BUSY falls. It can then be stopped, but a
   CAL_START pulse is only seen with the clock running.
 - Hold CODE while CAL_BUSY is high. The output is not valid until CAL_BUSY falls.

@@ -649,3 +649,22 @@ Review of the plan for release 0.5
      - Serious
      - Nothing is drawn in part 1, so every estimate stays; part 2 keeps those between cells.
      - Release 0.5 part 2.
+
+Review of release 0.5 part 1
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - With VDDA up and VDDD at 0 V both outputs of every level shifter are low, so EN cannot power
+       the core down.
+     - Minor
+     - No requirement sets the supply order; the datasheet states the case.
+     - Datasheet, Integration.
