@@ -106,10 +106,12 @@ took 1,648 s (27 minutes) on 8 cores and 171.5 minutes of CPU time (169.9 user, 
 bench took 55 of those minutes (24 samples of about 2.3 minutes), linearity 30, settling 13, the model
 bench 12, stability 10, the two start-up runs 17, the Monte Carlo 10 and the flow 9. That is within
 the architecture's aim of about 180 core-minutes, and spread over 2 cores it would take about 86
-minutes, within CI's 120, so `signoff/pending` no longer holds the row `ci_cpu_time`. The run of
-`dc65711`, a few commits earlier with the same circuits and benches and the same figures in every
-row, took 185.4 core-minutes and 1,841 s, so the total moves by a few percent from run to run on this machine. The run of `a6c6fae`
-before that gave the same figures in 178.2 core-minutes but ended in `SIGNOFF FAIL`, because the
+minutes, within CI's 120. The run of `dc65711`, a few commits earlier with the same circuits and
+benches and the same figures in every row, took 185.4 core-minutes and 1,841 s, and the later run of
+`a88b663`, which adds only a datasheet bullet, took 185.4 core-minutes and 1,867 s, so the total moves
+by a few percent from run to run on this machine; since that last run is over the aim,
+`signoff/pending` holds the row `ci_cpu_time` again. The run of `a6c6fae`,
+before `dc65711`, gave the same figures in 178.2 core-minutes but ended in `SIGNOFF FAIL`, because the
 planted fault on the coarse string's mid tap no longer applied to the wider units; that patch is
 mended and a test now dry-runs every fault's patch. The release 0.4 run of `e0e2fcf` took 278.7
 core-minutes on a busier machine.
