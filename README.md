@@ -108,9 +108,12 @@ bench 12, stability 10, the two start-up runs 17, the Monte Carlo 10 and the flo
 the architecture's aim of about 180 core-minutes, and spread over 2 cores it would take about 86
 minutes, within CI's 120. The run of `dc65711`, a few commits earlier with the same circuits and
 benches and the same figures in every row, took 185.4 core-minutes and 1,841 s, and the later run of
-`a88b663`, which adds only a datasheet bullet, took 185.4 core-minutes and 1,867 s, so the total moves
-by a few percent from run to run on this machine; since that last run is over the aim,
-`signoff/pending` holds the row `ci_cpu_time` again. The run of `a6c6fae`,
+`a88b663`, which adds only a datasheet bullet, took 185.4 core-minutes and 1,867 s, and that of
+`a1fc9a9`, which changes only this paragraph and `signoff/pending`, 208.7 core-minutes and 2,082 s
+(the boundaries bench 76 minutes against 59), so the total moves by up to a fifth from run to run
+on this machine; since those last runs are over the aim, `signoff/pending` holds the row
+`ci_cpu_time` again. Spread over 2 cores, 208.7 core-minutes would take about 104 minutes, still
+within CI's 120. The run of `a6c6fae`,
 before `dc65711`, gave the same figures in 178.2 core-minutes but ended in `SIGNOFF FAIL`, because the
 planted fault on the coarse string's mid tap no longer applied to the wider units; that patch is
 mended and a test now dry-runs every fault's patch. The release 0.4 run of `e0e2fcf` took 278.7
